@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 export PDK_ROOT ?= /opt/pdk
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 
 PYTHON   ?= python3

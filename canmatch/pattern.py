@@ -1,0 +1,136 @@
+# ----------------------------------------------------------------------------
+# pattern.py : figures of the pattern bench from its waveforms
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+from . import cases, schedule, waves
+
+DATA_FILE = "pattern.dat"
+CASE_FILE = "tests/cases/pattern.txt"
+
+# a level counts as a logic value only outside this band, as a share of vdd
+LOW_BAND = 0.3
+HIGH_BAND = 0.7
+
+
+def logic_level(value, vdd):
+    if value <= LOW_BAND * vdd:
+        return 0
+    if value >= HIGH_BAND * vdd:
+        return 1
+    return None
+
+
+def read_bus(data, name, width, at, vdd):
+    """Integer on a bus at time at, or None where a bit is not a logic level."""
+    time = data["time"]
+    total = 0
+    for bit in range(width):
+        level = logic_level(waves.level_at(time, waves.vector(data, f"{name}{bit}"), at), vdd)
+        if level is None:
+            return None
+        total |= level << bit
+    return total
+
+
+def count_errors(data, plan, expected, vdd):
+    """Wrong match bits, hit flags and addresses, and failed calibrations."""
+    time = data["time"]
+    errors = 0
+    for index, result in enumerate(expected):
+        at = plan.sample_time(index) * 1e-9
+        match = read_bus(data, "match", cases.WORDS, at, vdd)
+        errors += cases.WORDS if match is None else bin(match ^ result.match).count("1")
+        hit = logic_level(waves.level_at(time, waves.vector(data, "hit"), at), vdd)
+        errors += hit != int(result.hit)
+        address = read_bus(data, "addr", 4, at, vdd)
+        errors += address != result.address
+    errors += calibration_errors(data, plan, vdd)
+    return errors
+
+
+def calibration_errors(data, plan, vdd):
+    """One error where calibration never ended, one where no code fired."""
+    time = data["time"]
+    end = plan.search_time(0) * 1e-9
+    done = waves.crossings(time, waves.vector(data, "cal_done"), vdd / 2, end=end, edge="rise")
+    if done.size == 0:
+        return 1
+    fired = waves.crossings(
+        time, waves.vector(data, "cal_fired"), vdd / 2, end=done[0], edge="rise"
+    )
+    return int(fired.size == 0)
+
+
+def search_delay(data, plan, vdd):
+    """Worst time from se rising to the last edge of hit or addr, in ns."""
+    time = data["time"]
+    se = waves.vector(data, "se")
+    outputs = ["hit"] + [f"addr{bit}" for bit in range(4)]
+    worst = None
+    for index in range(len(plan.searches)):
+        start = waves.first_crossing(
+            time, se, vdd / 2, start=plan.search_time(index) * 1e-9, edge="rise"
+        )
+        end = plan.sample_time(index) * 1e-9
+        for name in outputs:
+            edges = waves.crossings(time, waves.vector(data, name), vdd / 2, start, end)
+            if edges.size:
+                delay = (edges[-1] - start) * 1e9
+                worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise waves.WaveError("no output moved in any search, so no delay was seen")
+    return worst
+
+
+def search_power(data, plan):
+    """Macro supply power over the searches, in mW."""
+    start, end = (t * 1e-9 for t in plan.power_window())
+    current = data.get("i(vsup)", data.get("vsup#branch"))
+    if current is None:
+        raise waves.WaveError("supply current i(vsup) is missing")
+    return waves.mean_power(data["time"], waves.vector(data, "vdd"), current, start, end) * 1e3
+
+
+def final_code(data, vdd):
+    code = read_bus(data, "code", 3, data["time"][-1], vdd)
+    if code is None:
+        raise waves.WaveError("code pins are not at logic levels at the end")
+    return code
+
+
+def figures(data, operations, vdd):
+    plan = schedule.Schedule(operations)
+    expected = cases.expected_results(operations)
+    return {
+        "errors": count_errors(data, plan, expected, vdd),
+        "t_search_ns": search_delay(data, plan, vdd),
+        "p_search_mw": search_power(data, plan),
+        "code": final_code(data, vdd),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the pattern bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--case", default=CASE_FILE)
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+    try:
+        if args.vdd is None:
+            raise waves.WaveError("supply voltage unknown (SIGNOFF_VDD or --vdd)")
+        data = waves.read_wrdata(os.path.join(args.dir, DATA_FILE))
+        results = figures(data, cases.load(args.case), float(args.vdd))
+    except (OSError, cases.CaseError, waves.WaveError) as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
