@@ -25,10 +25,10 @@ WE_FALL = 1.7
 # se is raised before the earliest and dropped after the latest end of
 # calibration (seven trials), so the interlock is exercised at every corner.
 HOLD_RISE = 50.0
-HOLD_FALL = 128.0
-CLOCK_STOP = 128.0
+HOLD_FALL = 132.0
+CLOCK_STOP = 132.0
 
-SEARCH_START = 130.0
+SEARCH_START = 134.0
 SEARCH_PERIOD = 5.0
 SE_RISE = 0.5
 SE_FALL = 3.0

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# energy.py : match-line energy ratio of the energy bench
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+from . import waves
+
+DATA_FILE = "energy.dat"
+
+# the search runs from 3.0 ns to 5.5 ns, and every line is restored by 8 ns
+WINDOW = (2.5e-9, 8.0e-9)
+
+
+def supply_energy(data, supply, window=WINDOW):
+    """Energy a supply source delivers over the window, in J."""
+    time = data["time"]
+    current = data.get(f"i({supply})", data.get(f"{supply}#branch"))
+    if current is None:
+        raise waves.WaveError(f"current of {supply} is missing")
+    start, end = window
+    return waves.mean_power(time, waves.vector(data, supply), current, start, end) * (end - start)
+
+
+def figures(data):
+    rows = supply_energy(data, "vrows")
+    base = supply_energy(data, "vbase")
+    if base <= 0:
+        raise waves.WaveError("the baseline drew no energy")
+    return {"e_rows_fj": rows * 1e15, "e_base_fj": base * 1e15, "ml_ratio": rows / base}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the energy bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        results = figures(waves.read_wrdata(os.path.join(args.dir, DATA_FILE)))
+    except waves.WaveError as error:
+        print(f"energy: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+==========================================
+Search enable reached en late at ss
+==========================================
+
+What failed
+-----------
+
+The first ``search_ctrl`` took 579 ps from ``se`` to ``en`` at ss (1.08 V, -40 C), against a budget of 450 ps. The select was one complex gate with three NMOS in series (``we_b``, ``armed``, ``se``), and every gate on the path had the usual 2:1 ratio.
+
+Cause
+-----
+
+At ss a fan-out-of-four inverter takes 83 ps, so the seven stages from ``se`` through the dummy search line to ``en`` leave about 64 ps each. The three-high stack and the balanced gates cost about 130 ps over that.
+
+Fix
+---
+
+``armed`` and ``we`` are folded into two static enables (``ena_se``, ``ena_cal``) ahead of the search, so the select is an AOI22 with two devices in series. Every stage on the path is skewed for its start edge, because the closing edges have several hundred picoseconds of slack. The delay is now 405 ps at ss and 332 ps at fs.
