@@ -81,6 +81,16 @@ xctrl se 0 cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 + code_b2 code_b1 code_b0 vdd 0 search_ctrl
 xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
 xwin  clk cal_go fire_rep cal_se cal_fired vdd 0 cal_window
+cwire_se_i     se_i     0 10f
+cwire_en       en       0 8f
+cwire_en_b     en_b     0 8f
+cwire_laen     laen     0 8f
+cwire_repf_b   repf_b   0 8f
+cwire_code_b2  code_b2  0 8f
+cwire_code_b1  code_b1  0 8f
+cwire_code_b0  code_b0  0 8f
+cwire_fire_rep fire_rep 0 2f
+cwire_cal_se   cal_se   0 10f
 xdum0 dsl 0 0 vdd 0 replica_cell
 xdum1 dsl 0 0 vdd 0 replica_cell
 xdum2 dsl 0 0 vdd 0 replica_cell

@@ -19,6 +19,19 @@ xctrl se we cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 xlaen fire_rep se_i repf_b laen vdd vss laen_buffer
 xwin clk cal_go fire_rep cal_se cal_fired vdd vss cal_window
 
+* estimated wire loads: control nets along 17 rows of 2.8 um at 0.17 fF/um,
+* se_i across 16 columns, cal_se as copied into the window's timing path
+cwire_se_i     se_i     vss 10f
+cwire_en       en       vss 8f
+cwire_en_b     en_b     vss 8f
+cwire_laen     laen     vss 8f
+cwire_repf_b   repf_b   vss 8f
+cwire_code_b2  code_b2  vss 8f
+cwire_code_b1  code_b1  vss 8f
+cwire_code_b0  code_b0  vss 8f
+cwire_fire_rep fire_rep vss 2f
+cwire_cal_se   cal_se   vss 10f
+
 * dummy search line
 * Loaded like a real search line: one compare gate in each of 17 rows.
 xdum0 dsl vss vss vdd vss replica_cell

@@ -20,56 +20,56 @@ C {opin.sym} -400 -240 0 0 {name=p10 lab=match}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=vss}
 T {segments, one unit each, drawn apart for mismatch} 0 -560 0 0 0.3 0.3 {}
-T {7 units of 0.3/2 um: about 6.5 uA each at ff, small gate area keeps the segment node light} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS0 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7 units of 0.3/1 um: about 8 uA each at tt, small gate area keeps the segment node light} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=code_b0}
 C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=seg}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
 T {unit current source, long channel for 1% row sigma} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1A l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l5 lab=code_b1}
 C {lab_pin.sym} 620 -430 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 620 -370 0 0 {name=l7 lab=seg}
 C {lab_pin.sym} 620 -400 0 0 {name=l8 lab=vdd}
 T {unit} 660 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MS1B l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MS1B l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -400 0 0 {name=l9 lab=code_b1}
 C {lab_pin.sym} 1220 -430 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 1220 -370 0 0 {name=l11 lab=seg}
 C {lab_pin.sym} 1220 -400 0 0 {name=l12 lab=vdd}
 T {unit} 1260 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MS2A l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MS2A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -400 0 0 {name=l13 lab=code_b2}
 C {lab_pin.sym} 1820 -430 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1820 -370 0 0 {name=l15 lab=seg}
 C {lab_pin.sym} 1820 -400 0 0 {name=l16 lab=vdd}
 T {unit} 1860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MS2B l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MS2B l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=l17 lab=code_b2}
 C {lab_pin.sym} 2420 -430 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 2420 -370 0 0 {name=l19 lab=seg}
 C {lab_pin.sym} 2420 -400 0 0 {name=l20 lab=vdd}
 T {unit} 2460 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MS2C l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MS2C l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 -400 0 0 {name=l21 lab=code_b2}
 C {lab_pin.sym} 3020 -430 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 3020 -370 0 0 {name=l23 lab=seg}
 C {lab_pin.sym} 3020 -400 0 0 {name=l24 lab=vdd}
 T {unit} 3060 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MS2D l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MS2D l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -400 0 0 {name=l25 lab=code_b2}
 C {lab_pin.sym} 3620 -430 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 3620 -370 0 0 {name=l27 lab=seg}
 C {lab_pin.sym} 3620 -400 0 0 {name=l28 lab=vdd}
 T {unit} 3660 -420 0 0 0.2 0.2 {}
 T {gate, initialise and sense} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MG l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MG l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l29 lab=gp}
 C {lab_pin.sym} 20 -180 0 0 {name=l30 lab=seg}
 C {lab_pin.sym} 20 -120 0 0 {name=l31 lab=ml}
 C {lab_pin.sym} 20 -150 0 0 {name=l32 lab=vdd}
-T {under 50 mV drop at 7 units, small drain on ml} 60 -170 0 0 0.2 0.2 {}
+T {small drain on ml and a light segment node} 60 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l33 lab=en_b}
 C {lab_pin.sym} 20 120 0 0 {name=l34 lab=ml}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 620 -120 0 0 {name=l43 lab=c1}
 C {lab_pin.sym} 620 -150 0 0 {name=l44 lab=vdd}
 T {restores c1 past the keeper within 0.1 ns} 660 -170 0 0 0.2 0.2 {}
 T {keeper, holds c1 in both states} 1200 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKP l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKP l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l45 lab=fire}
 C {lab_pin.sym} 1220 -180 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 1220 -120 0 0 {name=l47 lab=c1}
 C {lab_pin.sym} 1220 -150 0 0 {name=l48 lab=vdd}
-T {about 1.5 uA at tt, sets the trip point with MSN} 1260 -170 0 0 0.2 0.2 {}
+T {under 1 uA at tt, sets the trip point with MSN} 1260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MKN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 150 0 0 {name=l49 lab=fire}
 C {lab_pin.sym} 1220 120 0 0 {name=l50 lab=c1}
@@ -108,12 +108,12 @@ C {lab_pin.sym} 1820 -180 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 0 {name=l55 lab=fire}
 C {lab_pin.sym} 1820 -150 0 0 {name=l56 lab=vdd}
 T {skewed high, fires early on a slow c1, drives fire_rep} 1860 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=MD1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=MD1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 150 0 0 {name=l57 lab=c1}
 C {lab_pin.sym} 1820 120 0 0 {name=l58 lab=fire}
 C {lab_pin.sym} 1820 180 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1820 150 0 0 {name=l60 lab=vss}
-T {restore edge is not critical} 1860 130 0 0 0.2 0.2 {}
+T {4:1 skew, restore edge is not critical} 1860 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -150 0 0 {name=MD2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -150 0 0 {name=l61 lab=fire}
 C {lab_pin.sym} 2420 -180 0 0 {name=l62 lab=vdd}

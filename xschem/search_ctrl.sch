@@ -227,13 +227,13 @@ C {lab_pin.sym} -20 900 0 0 {name=l137 lab=dsl_far}
 C {lab_pin.sym} 20 870 0 0 {name=l138 lab=en_far_b}
 C {lab_pin.sym} 20 930 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=l140 lab=vss}
-T {threshold above half supply} 60 880 0 0 0.2 0.2 {}
+T {start edge, light load on the line} 60 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MEAP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 900 0 0 {name=l141 lab=dsl_far}
 C {lab_pin.sym} 620 930 0 0 {name=l142 lab=en_far_b}
 C {lab_pin.sym} 620 870 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 620 900 0 0 {name=l144 lab=vdd}
-T {threshold above half supply} 660 880 0 0 0.2 0.2 {}
+T {closing edge only} 660 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MEP l=0.13u w=14.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l145 lab=en_far_b}
 C {lab_pin.sym} 1220 930 0 0 {name=l146 lab=en}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 1780 900 0 0 {name=l149 lab=en_far_b}
 C {lab_pin.sym} 1820 870 0 0 {name=l150 lab=en}
 C {lab_pin.sym} 1820 930 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1820 900 0 0 {name=l152 lab=vss}
-T {17 rows, 50 fF} 1860 880 0 0 0.2 0.2 {}
+T {closing edge, has slack} 1860 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MFN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 900 0 0 {name=l153 lab=en_far_b}
 C {lab_pin.sym} 2420 870 0 0 {name=l154 lab=en_mid}

@@ -15,4 +15,4 @@ At ss a fan-out-of-four inverter takes 83 ps, so the seven stages from ``se`` th
 Fix
 ---
 
-``armed`` and ``we`` are folded into two static enables (``ena_se``, ``ena_cal``) ahead of the search, so the select is an AOI22 with two devices in series. Every stage on the path is skewed for its start edge, because the closing edges have several hundred picoseconds of slack. The delay is now 405 ps at ss and 332 ps at fs.
+``armed`` and ``we`` are folded into the static enable ``ena_se`` ahead of the search, with ``ena_cal`` on the calibration side, so the select is an AOI22 with two devices in series. Every stage on the path is skewed for its start edge, because the closing edges have several hundred picoseconds of slack. With the dummy line driver copied from ``sl_driver``, the delay is now 422 ps at ss and 342 ps at fs.
