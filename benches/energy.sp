@@ -17,16 +17,19 @@
 * Supplies
 * ----------------------------------------------------------------------------
 
+* The supplies are on from the start and every transient starts from uic.
+* An operating point with the supply at zero does not converge at -40 C,
+* and the stored words come from .ic.
 * Rows of each array have their own supply, so their energy is read alone.
-vdd    vdd   0 pwl(0 0 0.2n 0 1.2n {vdd})
-vrows  vrows 0 pwl(0 0 0.2n 0 1.2n {vdd})
-vbase  vbase 0 pwl(0 0 0.2n 0 1.2n {vdd})
+vdd    vdd   0 {vdd}
+vrows  vrows 0 {vdd}
+vbase  vbase 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 
-vsrc_clk   src_clk   0 pulse(0 {vdd} 2.975n 50p 50p 0.95n 2n)
+vsrc_clk   src_clk   0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 vsrc_go    src_go    0 pwl(0 0 2.3n 0 2.35n {vdd*(1-phase)})
 vsrc_se    src_se    0 pwl(0 0 3.0n 0 3.05n {vdd*phase} 5.5n {vdd*phase} 5.55n 0)
 vsrc_done  src_done  0 {vdd*phase}
@@ -294,7 +297,9 @@ vblb15 blb15 0 0
 * Baseline array
 * ----------------------------------------------------------------------------
 
-* Same key, search-line drivers and control, precharged while en is low.
+* Same key, search-line drivers and control. The precharge is off from se_i
+* rising, before the search lines rise, until the dummy line has fallen, so it
+* never fights a cell stack.
 xbctrl se 0 0 vdd bse_i bdsl bdsl ben ben_b code2 code1 code0
 + bcode_b2 bcode_b1 bcode_b0 vdd 0 search_ctrl
 xbdum0 bdsl 0 0 vdd 0 replica_cell
@@ -315,6 +320,8 @@ xbdum14 bdsl 0 0 vdd 0 replica_cell
 xbdum15 bdsl 0 0 vdd 0 replica_cell
 xbdum16 bdsl 0 0 vdd 0 replica_cell
 cwire_bdsl bdsl 0 8f
+xbpre_or  bpre_a bse_i bdsl vdd 0 sg13g2_or2_1
+xbpre_buf bpre   bpre_a     vdd 0 sg13g2_buf_4
 xbsl0 key0 bse_i bsl0 bslb0 vdd 0 sl_driver
 cwire_bsl0 bsl0 0 8f
 cwire_bslb0 bslb0 0 8f
@@ -368,97 +375,97 @@ xbrow0 0
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout0 vbase 0 baseline_row
++ bpre bout0 vbase 0 baseline_row
 xbrow1 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout1 vbase 0 baseline_row
++ bpre bout1 vbase 0 baseline_row
 xbrow2 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout2 vbase 0 baseline_row
++ bpre bout2 vbase 0 baseline_row
 xbrow3 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout3 vbase 0 baseline_row
++ bpre bout3 vbase 0 baseline_row
 xbrow4 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout4 vbase 0 baseline_row
++ bpre bout4 vbase 0 baseline_row
 xbrow5 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout5 vbase 0 baseline_row
++ bpre bout5 vbase 0 baseline_row
 xbrow6 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout6 vbase 0 baseline_row
++ bpre bout6 vbase 0 baseline_row
 xbrow7 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout7 vbase 0 baseline_row
++ bpre bout7 vbase 0 baseline_row
 xbrow8 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout8 vbase 0 baseline_row
++ bpre bout8 vbase 0 baseline_row
 xbrow9 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout9 vbase 0 baseline_row
++ bpre bout9 vbase 0 baseline_row
 xbrow10 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout10 vbase 0 baseline_row
++ bpre bout10 vbase 0 baseline_row
 xbrow11 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout11 vbase 0 baseline_row
++ bpre bout11 vbase 0 baseline_row
 xbrow12 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout12 vbase 0 baseline_row
++ bpre bout12 vbase 0 baseline_row
 xbrow13 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout13 vbase 0 baseline_row
++ bpre bout13 vbase 0 baseline_row
 xbrow14 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout14 vbase 0 baseline_row
++ bpre bout14 vbase 0 baseline_row
 xbrow15 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + bsl0 bsl1 bsl2 bsl3 bsl4 bsl5 bsl6 bsl7 bsl8 bsl9 bsl10 bsl11 bsl12 bsl13 bsl14 bsl15
 + bslb0 bslb1 bslb2 bslb3 bslb4 bslb5 bslb6 bslb7 bslb8 bslb9 bslb10 bslb11 bslb12 bslb13 bslb14 bslb15
-+ ben bout15 vbase 0 baseline_row
++ bpre bout15 vbase 0 baseline_row
 
 * loads
 cload_match0 match0 0 10f
@@ -499,24 +506,39 @@ cload_bout15 bout15 0 2f
 * ----------------------------------------------------------------------------
 
 .control
-let code = 7
+* The smallest code whose replica fires in the window is found by bisection,
+* which gives the same code as trying 1 to 7 in turn because a stronger code
+* never fires later. The code kept is one step above it, as in calibration.
+let lo = 1
+let hi = 7
 let fired = 0
-let k = 1
-while k le 7
-  alterparam code = $&k
+while lo lt hi
+  let mid = floor((lo + hi) / 2)
+  alterparam code = $&mid
   alterparam phase = 0
   reset
-  tran 20p 6.6n
+  tran 20p 6.6n 0 100p uic
+  meas tran trial_fired find v(cal_fired) at=6.5n
+  if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
+    let hi = mid
+    let fired = 1
+  else
+    let lo = mid + 1
+  end
+end
+if fired eq 0
+  alterparam code = 7
+  alterparam phase = 0
+  reset
+  tran 20p 6.6n 0 100p uic
   meas tran trial_fired find v(cal_fired) at=6.5n
   if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
     let fired = 1
-    let code = k + 1
-    if code gt 7
-      let code = 7
-    end
-    break
   end
-  let k = k + 1
+end
+let code = lo + 1
+if code gt 7
+  let code = 7
 end
 echo "code = $&code"
 echo "trim_fired = $&fired"
@@ -524,7 +546,7 @@ echo "trim_fired = $&fired"
 alterparam code = $&code
 alterparam phase = 1
 reset
-tran 20p 8n
+tran 20p 8n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata energy.dat vrows i(vrows) vbase i(vbase)

@@ -14,9 +14,12 @@
 * Supplies and inputs
 * ----------------------------------------------------------------------------
 
+* The supplies are on from the start and every transient starts from uic.
+* An operating point with the supply at zero does not converge at -40 C,
+* and the stored words come from .ic.
 * The drivers have their own supply, so the macro current is read alone.
-vsup   vdd    0 pwl(0 0 0.2n 0 1.2n {vdd})
-vbench vbench 0 pwl(0 0 0.2n 0 1.2n {vdd})
+vsup   vdd    0 {vdd}
+vbench vbench 0 {vdd}
 
 * Code 7 is the worst case: every segment node sits at vdd behind its cut
 * gated PMOS. The calibration logic is not in this bench, and its five kit
@@ -134,7 +137,7 @@ cload_cal_fired cal_fired 0 10f
 * The operating point is not trusted for idle current, so the current is
 * averaged over the end of a transient.
 .control
-tran 100p 20n
+tran 100p 20n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.dat vdd i(vsup)

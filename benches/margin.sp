@@ -14,21 +14,24 @@
 * Supplies and inputs
 * ----------------------------------------------------------------------------
 
+* The supplies are on from the start and every transient starts from uic.
+* An operating point with the supply at zero does not converge at -40 C,
+* and the stored words come from .ic.
 * The drivers have their own supply, so the macro current is read alone.
-vdd    vdd    0 pwl(0 0 0.2n 0 1.2n {vdd})
-vbench vbench 0 pwl(0 0 0.2n 0 1.2n {vdd})
+vdd    vdd    0 {vdd}
+vbench vbench 0 {vdd}
 
 * phase 0 is a calibration trial at code, phase 1 the two searches at the
 * chosen code, phase 2 the same searches as a slow ramp at code 1
 .param code=1 phase=0
 
-.param se_1f={phase == 2 ? 13.0n : 5.5n}
-.param se_2r={phase == 2 ? 14.5n : 8.0n}
-.param se_2f={phase == 2 ? 24.5n : 10.5n}
-.param key_at={phase == 2 ? 13.8n : 7.0n}
+.param se_1f={phase == 2 ? 12.0n : 5.5n}
+.param se_2r={phase == 2 ? 13.0n : 8.0n}
+.param se_2f={phase == 2 ? 22.0n : 10.5n}
+.param key_at={phase == 2 ? 12.5n : 7.0n}
 .param se_on={phase > 0 ? 1 : 0}
 
-vsrc_clk   src_clk   0 pulse(0 {vdd} 2.975n 50p 50p 0.95n 2n)
+vsrc_clk   src_clk   0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 vsrc_go    src_go    0 pwl(0 0 2.3n 0 2.35n {vdd*(1-se_on)})
 vsrc_se    src_se    0 pwl(0 0 3.0n 0 3.05n {vdd*se_on} {se_1f} {vdd*se_on} {se_1f+50p} 0
 +                          {se_2r} 0 {se_2r+50p} {vdd*se_on} {se_2f} {vdd*se_on} {se_2f+50p} 0)
@@ -138,24 +141,39 @@ cload_cal_fired cal_fired 0 10f
 * ----------------------------------------------------------------------------
 
 .control
-let code = 7
+* The smallest code whose replica fires in the window is found by bisection,
+* which gives the same code as trying 1 to 7 in turn because a stronger code
+* never fires later. The code kept is one step above it, as in calibration.
+let lo = 1
+let hi = 7
 let fired = 0
-let k = 1
-while k le 7
-  alterparam code = $&k
+while lo lt hi
+  let mid = floor((lo + hi) / 2)
+  alterparam code = $&mid
   alterparam phase = 0
   reset
-  tran 20p 6.6n
+  tran 20p 6.6n 0 100p uic
+  meas tran trial_fired find v(cal_fired) at=6.5n
+  if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
+    let hi = mid
+    let fired = 1
+  else
+    let lo = mid + 1
+  end
+end
+if fired eq 0
+  alterparam code = 7
+  alterparam phase = 0
+  reset
+  tran 20p 6.6n 0 100p uic
   meas tran trial_fired find v(cal_fired) at=6.5n
   if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
     let fired = 1
-    let code = k + 1
-    if code gt 7
-      let code = 7
-    end
-    break
   end
-  let k = k + 1
+end
+let code = lo + 1
+if code gt 7
+  let code = 7
 end
 echo "code = $&code"
 echo "trim_fired = $&fired"
@@ -166,13 +184,13 @@ set wr_vecnames
 alterparam code = $&code
 alterparam phase = 1
 reset
-tran 20p 12n
+tran 20p 12n 0 100p uic
 wrdata margin_search.dat xmacro.en xmacro.laen xmacro.repf_b xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1 
 
 alterparam code = 1
 alterparam phase = 2
 reset
-tran 20p 25n
+tran 20p 23n 0 100p uic
 wrdata margin_ramp.dat xmacro.en xmacro.laen xmacro.repf_b xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1 
 .endc
 

@@ -114,7 +114,7 @@ cload_cal_done cal_done 0 10f
 * ----------------------------------------------------------------------------
 
 .control
-tran 50p $&t_stop 0 200p
+tran 50p $&t_stop 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.dat vdd i(vsup) se we cal_done cal_fired hit addr0 addr1 addr2 addr3

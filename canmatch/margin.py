@@ -16,7 +16,7 @@ CASE_FILE = "tests/cases/margin.txt"
 
 # search windows of each run, s; the key changes at the boundary
 SEARCH_WINDOWS = [(2.0e-9, 7.0e-9), (7.0e-9, 12.0e-9)]
-RAMP_WINDOWS = [(2.0e-9, 13.8e-9), (13.8e-9, 25.0e-9)]
+RAMP_WINDOWS = [(2.0e-9, 12.5e-9), (12.5e-9, 23.0e-9)]
 
 # the threshold is read where c1 has fallen to this share of vdd
 TRIP_SHARE = 0.9

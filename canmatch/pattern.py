@@ -53,15 +53,18 @@ def count_errors(data, plan, expected, vdd):
 
 
 def calibration_errors(data, plan, vdd):
-    """One error where calibration never ended, one where no code fired."""
+    """One error where calibration never ended, one where no trial fired.
+
+    The window flip-flops power up in either state, so cal_fired is read only
+    after reset is released.
+    """
     time = data["time"]
+    start = schedule.RESET_RELEASE * 1e-9
     end = plan.search_time(0) * 1e-9
-    done = waves.crossings(time, waves.vector(data, "cal_done"), vdd / 2, end=end, edge="rise")
+    done = waves.crossings(time, waves.vector(data, "cal_done"), vdd / 2, start, end, "rise")
     if done.size == 0:
         return 1
-    fired = waves.crossings(
-        time, waves.vector(data, "cal_fired"), vdd / 2, end=done[0], edge="rise"
-    )
+    fired = waves.crossings(time, waves.vector(data, "cal_fired"), vdd / 2, start, done[0], "rise")
     return int(fired.size == 0)
 
 

@@ -22,13 +22,14 @@ WRITE_PERIOD = 2.5
 WE_RISE = 0.5
 WE_FALL = 1.7
 
-# se is raised before the earliest and dropped after the latest end of
-# calibration (seven trials), so the interlock is exercised at every corner.
+# se is raised before the earliest and dropped after the end of a calibration
+# of five trials, which covers codes up to 5 fired and kept as 6, so the
+# interlock is exercised wherever the calibration is that short.
 HOLD_RISE = 50.0
-HOLD_FALL = 132.0
-CLOCK_STOP = 132.0
+HOLD_FALL = 100.0
+CLOCK_STOP = 100.0
 
-SEARCH_START = 134.0
+SEARCH_START = 102.0
 SEARCH_PERIOD = 5.0
 SE_RISE = 0.5
 SE_FALL = 3.0

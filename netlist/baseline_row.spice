@@ -7,9 +7,9 @@
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en out vdd vss
++ pre out vdd vss
 
-xsense ml en out vdd vss baseline_sense
+xsense ml pre out vdd vss baseline_sense
 
 * sixteen cells
 xcell0  bl0  blb0  wl sl0  slb0  ml vdd vss cam_cell

@@ -53,7 +53,7 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
 def make_ramp(trip=None):
     """Each row's c1 passes 90% of vdd when its ml reaches trip[row], 0.40 V by default."""
     trip = trip or {}
-    time = np.arange(0, 25.0 + 1e-4, 1e-3) * NS
+    time = np.arange(0, 23.0 + 1e-4, 1e-3) * NS
     data = {"time": time}
     for row in range(16):
         data[margin.c1_name(row)] = np.full(time.size, VDD)

@@ -98,6 +98,10 @@ def test_calibration_that_never_fired_or_ended_is_an_error():
     assert pattern.figures(make_waves(done_at=None), OPERATIONS, VDD)["errors"] == 1
 
 
+def test_power_up_state_of_window_is_not_a_trial():
+    assert pattern.figures(make_waves(fired_at=1e-9), OPERATIONS, VDD)["errors"] == 1
+
+
 def test_code_is_read_from_pins():
     assert pattern.figures(make_waves(code=6), OPERATIONS, VDD)["code"] == 6
 

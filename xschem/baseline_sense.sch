@@ -8,17 +8,17 @@ T {baseline_sense.sch : precharge-high NOR match-line sense, energy reference} -
 T {------------------------------------------------------------} -420 -680 0 0 0.4 0.4 {}
 T {ports} -420 -640 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=ml}
-C {ipin.sym} -400 -560 0 0 {name=p2 lab=en}
+C {ipin.sym} -400 -560 0 0 {name=p2 lab=pre}
 C {opin.sym} -400 -520 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=vss}
 T {precharge and sense} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPRE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=en}
+C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=pre}
 C {lab_pin.sym} 20 -180 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -120 0 0 {name=l3 lab=ml}
 C {lab_pin.sym} 20 -150 0 0 {name=l4 lab=vdd}
-T {restores 25 fF from 0 V within 0.3 ns} 60 -170 0 0 0.2 0.2 {}
+T {restores the match line while idle} 60 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MSP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 0 {name=l5 lab=ml}
 C {lab_pin.sym} 620 -180 0 0 {name=l6 lab=vdd}

@@ -60,7 +60,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l25 lab=sl}
 C {lab_pin.sym} 20 230 0 0 {name=l26 lab=ml}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {one-bit miss holds ml 200 mV under threshold at sf, hot} 60 240 0 0 0.2 0.2 {}
+T {one-bit miss holds ml far under the threshold} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MC2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 380 0 0 {name=l29 lab=db}
 C {lab_pin.sym} 20 350 0 0 {name=l30 lab=n1}

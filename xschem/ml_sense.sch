@@ -20,13 +20,13 @@ C {opin.sym} -400 -240 0 0 {name=p10 lab=match}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=vss}
 T {segments, one unit each, drawn apart for mismatch} 0 -560 0 0 0.3 0.3 {}
-T {7 units of 0.3/1 um: about 8 uA each at tt, small gate area keeps the segment node light} 0 -520 0 0 0.2 0.2 {}
+T {7 units of 0.3/1 um, about 8 uA each at tt; small gate area keeps the segment node light} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=code_b0}
 C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=seg}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
-T {unit current source, long channel for 1% row sigma} 60 -420 0 0 0.2 0.2 {}
+T {unit current source} 60 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l5 lab=code_b1}
 C {lab_pin.sym} 620 -430 0 0 {name=l6 lab=vdd}
@@ -75,26 +75,26 @@ C {lab_pin.sym} -20 150 0 0 {name=l33 lab=en_b}
 C {lab_pin.sym} 20 120 0 0 {name=l34 lab=ml}
 C {lab_pin.sym} 20 180 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=l36 lab=vss}
-T {clears 29 fF from 0.7 V within 0.2 ns} 60 130 0 0 0.2 0.2 {}
+T {clears the match line while idle} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 150 0 0 {name=l37 lab=ml}
 C {lab_pin.sym} 620 120 0 0 {name=l38 lab=c1}
 C {lab_pin.sym} 620 180 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=l40 lab=vss}
-T {wide, so the trip point stays under 0.40 V at tt} 660 130 0 0 0.2 0.2 {}
+T {wide, for a low trip point against the keeper} 660 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 0 {name=l41 lab=en}
 C {lab_pin.sym} 620 -180 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 620 -120 0 0 {name=l43 lab=c1}
 C {lab_pin.sym} 620 -150 0 0 {name=l44 lab=vdd}
-T {restores c1 past the keeper within 0.1 ns} 660 -170 0 0 0.2 0.2 {}
+T {restores c1 while idle} 660 -170 0 0 0.2 0.2 {}
 T {keeper, holds c1 in both states} 1200 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKP l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l45 lab=fire}
 C {lab_pin.sym} 1220 -180 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 1220 -120 0 0 {name=l47 lab=c1}
 C {lab_pin.sym} 1220 -150 0 0 {name=l48 lab=vdd}
-T {under 1 uA at tt, sets the trip point with MSN} 1260 -170 0 0 0.2 0.2 {}
+T {weak, sets the trip point with MSN} 1260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MKN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 150 0 0 {name=l49 lab=fire}
 C {lab_pin.sym} 1220 120 0 0 {name=l50 lab=c1}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2980 -150 0 0 {name=l69 lab=en}
 C {lab_pin.sym} 3020 -180 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 3020 -120 0 0 {name=l71 lab=gp}
 C {lab_pin.sym} 3020 -150 0 0 {name=l72 lab=vdd}
-T {pulls gp low slowly is fine, rise matters} 3060 -170 0 0 0.2 0.2 {}
+T {only the rise of gp is timed} 3060 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -150 0 0 {name=MNP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -150 0 0 {name=l73 lab=c1d}
 C {lab_pin.sym} 3620 -180 0 0 {name=l74 lab=vdd}
