@@ -2,13 +2,11 @@
 # array.py : peak match-line voltage of the array bench
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from . import cases, waves
+from . import bench_main, cases, waves
 
 DATA_FILE = "array.dat"
 CASE_FILE = "tests/cases/margin.txt"
@@ -33,19 +31,10 @@ def peak(data, rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the array bench")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--case", default=CASE_FILE)
-    args = parser.parse_args(argv)
-    try:
-        data = waves.read_wrdata(os.path.join(args.dir, DATA_FILE))
-        value = peak(data, matching_rows(cases.load(args.case)))
-    except (OSError, cases.CaseError, waves.WaveError) as error:
-        print(f"array: {error}", file=sys.stderr)
-        return 1
-    print(f"ml_peak_v = {value:.6g}")
-    return 0
-
+    return bench_main.run(
+        "array", lambda data, operations: {"ml_peak_v": peak(data[0], matching_rows(operations))},
+        [DATA_FILE], argv, case_file=CASE_FILE,
+    )
 
 if __name__ == "__main__":
     sys.exit(main())

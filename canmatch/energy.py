@@ -2,11 +2,9 @@
 # energy.py : match-line energy ratio of the energy bench
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 
-from . import waves
+from . import bench_main, waves
 
 DATA_FILE = "energy.dat"
 
@@ -33,18 +31,7 @@ def figures(data):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the energy bench")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        results = figures(waves.read_wrdata(os.path.join(args.dir, DATA_FILE)))
-    except waves.WaveError as error:
-        print(f"energy: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return bench_main.run("energy", lambda data: figures(data[0]), [DATA_FILE], argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -2,11 +2,9 @@
 # leakage.py : idle supply current of the leakage bench
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 
-from . import waves
+from . import bench_main, waves
 
 DATA_FILE = "leakage.dat"
 
@@ -26,17 +24,9 @@ def standby_current(data, window=WINDOW):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the leakage bench")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    try:
-        current = standby_current(waves.read_wrdata(os.path.join(args.dir, DATA_FILE)))
-    except waves.WaveError as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        return 1
-    print(f"i_standby_ua = {current * 1e6:.6g}")
-    return 0
-
+    return bench_main.run(
+        "leakage", lambda data: {"i_standby_ua": standby_current(data[0]) * 1e6}, [DATA_FILE], argv
+    )
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -2,13 +2,11 @@
 # margin.py : latch-enable and miss margins of the margin bench
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from . import cases, waves
+from . import bench_main, cases, waves
 
 SEARCH_FILE = "margin_search.dat"
 RAMP_FILE = "margin_ramp.dat"
@@ -94,24 +92,10 @@ def figures(search, ramp, operations, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the margin bench")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--case", default=CASE_FILE)
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    try:
-        if args.vdd is None:
-            raise waves.WaveError("supply voltage unknown (SIGNOFF_VDD or --vdd)")
-        search = waves.read_wrdata(os.path.join(args.dir, SEARCH_FILE))
-        ramp = waves.read_wrdata(os.path.join(args.dir, RAMP_FILE))
-        results = figures(search, ramp, cases.load(args.case), float(args.vdd))
-    except (OSError, cases.CaseError, waves.WaveError) as error:
-        print(f"margin: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return bench_main.run(
+        "margin", lambda data, operations, vdd: figures(data[0], data[1], operations, vdd),
+        [SEARCH_FILE, RAMP_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
+    )
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -2,11 +2,9 @@
 # pattern.py : figures of the pattern bench from its waveforms
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 
-from . import cases, schedule, waves
+from . import bench_main, cases, schedule, waves
 
 DATA_FILE = "pattern.dat"
 CASE_FILE = "tests/cases/pattern.txt"
@@ -117,23 +115,10 @@ def figures(data, operations, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the pattern bench")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--case", default=CASE_FILE)
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    try:
-        if args.vdd is None:
-            raise waves.WaveError("supply voltage unknown (SIGNOFF_VDD or --vdd)")
-        data = waves.read_wrdata(os.path.join(args.dir, DATA_FILE))
-        results = figures(data, cases.load(args.case), float(args.vdd))
-    except (OSError, cases.CaseError, waves.WaveError) as error:
-        print(f"pattern: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return bench_main.run(
+        "pattern", lambda data, operations, vdd: figures(data[0], operations, vdd),
+        [DATA_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
+    )
 
 if __name__ == "__main__":
     sys.exit(main())

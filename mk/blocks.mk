@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# blocks.mk : corners and run rule of the block benches
+# ----------------------------------------------------------------------------
+
+BLOCK_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+# corner                process  vdd    temp
+BLOCK_CORNER_tt      := tt       1.20   27
+BLOCK_CORNER_ss      := ss       1.08   -40
+BLOCK_CORNER_ff      := ff       1.32   105
+BLOCK_CORNER_sf      := sf       1.08   105
+BLOCK_CORNER_fs      := fs       1.08   105
+BLOCK_CORNER_ss_hot  := ss       1.08   105
+BLOCK_CORNER_ff_cold := ff       1.32   -40
+BLOCK_CORNER_sf_cold := sf       1.08   -40
+
+# ----------------------------------------------------------------------------
+# One run folder per bench and corner
+# ----------------------------------------------------------------------------
+
+# block_run BENCH, CORNER, INPUTS: the deck and its inputs are copied into
+# build/blocks/BENCH/CORNER, and the figures it prints go to figures.txt. A
+# failed measure leaves no figure and prints 'failed', so such a run fails.
+define block_run
+$(BUILD)/blocks/$(1)/$(2)/figures.txt: benches/blocks/$(1).sp $(3) mk/blocks.mk
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@cp $(BLOCK_SPICEINIT) $$(@D)/.spiceinit
+	@echo 'set num_threads=1' >> $$(@D)/.spiceinit
+	@cp benches/blocks/$(1).sp $(3) $$(@D)/
+	@printf '%s\n' '* corner $(2)' \
+	  '.lib cornerMOSlv.lib mos_$(word 1,$(BLOCK_CORNER_$(2)))' \
+	  '.param vdd=$(word 2,$(BLOCK_CORNER_$(2)))' \
+	  '.temp $(word 3,$(BLOCK_CORNER_$(2)))' \
+	  '.options method=gear reltol=1e-4' > $$(@D)/corner.spice
+	@echo "ngspice $(1) $(2)"
+	@cd $$(@D) && PDK=ihp-sg13g2 ngspice -b $(1).sp > run.log 2>&1 || { echo "ngspice failed, see $$(@D)/run.log"; exit 1; }
+	@! grep -qiE 'error|failed' $$(@D)/run.log || { grep -iE 'error|failed' $$(@D)/run.log; exit 1; }
+	@grep -E '^[a-z0-9_]+ += ' $$(@D)/run.log > $$@.tmp
+	@test -s $$@.tmp || { echo "no figures in $$(@D)/run.log"; exit 1; }
+	@mv $$@.tmp $$@
+endef
+
+BLOCK_FIGURES = $(foreach corner,$(2),$(BUILD)/blocks/$(1)/$(corner)/figures.txt)
