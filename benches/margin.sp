@@ -26,9 +26,9 @@ vbench vbench 0 {vdd}
 .param code=1 phase=0
 
 .param se_1f={phase == 2 ? 12.0n : 5.5n}
-.param se_2r={phase == 2 ? 13.0n : 8.0n}
-.param se_2f={phase == 2 ? 22.0n : 10.5n}
-.param key_at={phase == 2 ? 12.5n : 7.0n}
+.param se_2r={phase == 2 ? 14.5n : 8.0n}
+.param se_2f={phase == 2 ? 23.5n : 10.5n}
+.param key_at={phase == 2 ? 13.0n : 7.0n}
 .param se_on={phase > 0 ? 1 : 0}
 
 vsrc_clk   src_clk   0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
@@ -190,7 +190,7 @@ wrdata margin_search.dat xmacro.en xmacro.laen xmacro.repf_b xmacro.xrow0.ml xma
 alterparam code = 1
 alterparam phase = 2
 reset
-tran 20p 23n 0 100p uic
+tran 20p 24.5n 0 100p uic
 wrdata margin_ramp.dat xmacro.en xmacro.laen xmacro.repf_b xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1 
 .endc
 

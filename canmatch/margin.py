@@ -14,7 +14,7 @@ CASE_FILE = "tests/cases/margin.txt"
 
 # search windows of each run, s; the key changes at the boundary
 SEARCH_WINDOWS = [(2.0e-9, 7.0e-9), (7.0e-9, 12.0e-9)]
-RAMP_WINDOWS = [(2.0e-9, 12.5e-9), (12.5e-9, 23.0e-9)]
+RAMP_WINDOWS = [(2.0e-9, 13.0e-9), (13.0e-9, 24.5e-9)]
 
 # the threshold is read where c1 has fallen to this share of vdd
 TRIP_SHARE = 0.9
@@ -54,23 +54,26 @@ def thresholds(ramp, layout, vdd):
 def search_margins(search, layout, vdd):
     """Latch-enable margin of each matching row and peak level of each missing row.
 
-    A matching row must fire before the earlier of the cut (repf_b falling) and
-    latch enable (laen rising), because the cut stops a row that has not fired.
+    Each search is read from its own rise of en, since the previous search's
+    lines are still being restored near the window's start. A matching row must
+    fire before the earlier of the cut (repf_b falling) and latch enable (laen
+    rising), because the cut stops a row that has not fired.
     """
     time = search["time"]
     enable, levels = {}, {}
     for (start, end), (matching, missing) in zip(SEARCH_WINDOWS, layout):
-        cut = waves.first_crossing(time, waves.vector(search, "xmacro.repf_b"), vdd / 2, start, end, "fall")
+        begin = waves.first_crossing(time, waves.vector(search, "xmacro.en"), vdd / 2, start, end, "rise")
+        cut = waves.first_crossing(time, waves.vector(search, "xmacro.repf_b"), vdd / 2, begin, end, "fall")
         laen = waves.vector(search, "xmacro.laen")
-        opened = waves.first_crossing(time, laen, vdd / 2, start, end, "rise")
+        opened = waves.first_crossing(time, laen, vdd / 2, begin, end, "rise")
         closed = waves.first_crossing(time, laen, vdd / 2, opened, end, "fall")
         deadline = min(cut, opened)
         for row in matching:
-            fired = waves.crossings(time, waves.vector(search, c1_name(row)), vdd / 2, start, end, "fall")
+            fired = waves.crossings(time, waves.vector(search, c1_name(row)), vdd / 2, begin, end, "fall")
             # a row that never fired is charged the whole window as its lateness
             fire = fired[0] if fired.size else end
             enable[(row, start)] = deadline - fire
-        inside = (time >= start) & (time <= closed)
+        inside = (time >= begin) & (time <= closed)
         for row in missing:
             levels[(row, start)] = float(np.max(waves.vector(search, ml_name(row))[inside]))
     return enable, levels

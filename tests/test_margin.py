@@ -24,6 +24,7 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
     data = {"time": time}
     repf_b = np.full(time.size, VDD)
     laen = np.zeros(time.size)
+    en = np.zeros(time.size)
     c1 = {row: np.full(time.size, VDD) for row in range(16)}
     ml = {row: np.zeros(time.size) for row in range(16)}
     for search, (start, _) in enumerate(margin.SEARCH_WINDOWS):
@@ -32,6 +33,8 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
         repf_b += ramp_between(time, (s + 3.5) * NS, (s + 3.52) * NS, 0, VDD)
         laen += ramp_between(time, (s + laen_delay - 0.01) * NS, (s + laen_delay + 0.01) * NS, 0, VDD)
         laen -= ramp_between(time, (s + 2.6) * NS, (s + 2.62) * NS, 0, VDD)
+        en += ramp_between(time, (s + 0.9) * NS, (s + 0.92) * NS, 0, VDD)
+        en -= ramp_between(time, (s + 3.3) * NS, (s + 3.32) * NS, 0, VDD)
         matching, missing = LAYOUT[search]
         for row in matching:
             t = s + fire.get((row, search), 1.8)
@@ -42,6 +45,9 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
             ml[row] += np.interp(time, [(s + 1) * NS, (s + 1.5) * NS, (s + 3.6) * NS], [0, peak, 0], left=0, right=0)
             # a rise after the latch has closed must not count
             ml[row] += np.interp(time, [(s + 3.0) * NS, (s + 3.1) * NS, (s + 3.2) * NS], [0, 0.8, 0], left=0, right=0)
+            # nor does the previous search's line, still high before en rises
+            ml[row] += np.interp(time, [s * NS, (s + 0.5) * NS], [0.7, 0], left=0, right=0)
+    data["xmacro.en"] = en
     data["xmacro.repf_b"] = repf_b
     data["xmacro.laen"] = laen
     for row in range(16):
@@ -53,7 +59,7 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
 def make_ramp(trip=None):
     """Each row's c1 passes 90% of vdd when its ml reaches trip[row], 0.40 V by default."""
     trip = trip or {}
-    time = np.arange(0, 23.0 + 1e-4, 1e-3) * NS
+    time = np.arange(0, 24.5 + 1e-4, 1e-3) * NS
     data = {"time": time}
     for row in range(16):
         data[margin.c1_name(row)] = np.full(time.size, VDD)
