@@ -92,4 +92,59 @@ Parameter                                            Min       Max     Note
 
 The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Runs at those limits at every corner are not built yet.
 
-RESULTS_SECTION
+5 Results
+=========
+
+5.1 Rows of the specification
+-----------------------------
+
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The CI run is the sign-off run of ``bash .ci/run`` on a fresh clone (commit CI_COMMIT).
+
+PATTERN_TABLE
+
+5.2 Block benches
+-----------------
+
+The one-row energy bench (``make block-row_energy``) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Its figures are listed below.
+
+====== ==== ============= ============= ============= ============ ========= ========== ============== =============
+Corner Code en to match  en to replica Replica lag   Peak of the  Miss      Missing    Baseline row   Ratio
+            fire (ns)     fire (ns)     (ps)          matching     level (V) row (fJ)   (fJ)
+                                                      line (V)
+====== ==== ============= ============= ============= ============ ========= ========== ============== =============
+tt     3    1.087         1.161         74            0.624        0.117     40.1       42.6           0.94
+ss     6    1.213         1.295         82            0.788        0.192     39.5       32.1           1.23
+ff     2    0.890         0.954         64            0.497        0.107     38.8       53.7           0.72
+sf     4    1.114         1.187         73            0.605        0.170     34.2       34.9           0.98
+fs     4    1.188         1.270         82            0.522        0.118     31.1       35.0           0.89
+====== ==== ============= ============= ============= ============ ========= ========== ============== =============
+
+The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
+
+6 Area
+======
+
+The core is not drawn yet, so no area is given. The area will be taken from the drawn ``ml_core`` and the cell pitch once the layout exists.
+
+7 Verification
+==============
+
+Each row of the specification has a bench, run by ``signoff run`` in CI at the corners that the row names. The benches are listed below.
+
+=========== ==================================================================== ======================================
+Bench       Circuit and stimulus                                                 Figures
+=========== ==================================================================== ======================================
+``pattern`` whole macro with the calibration logic in Verilator, supply ramp,    ``errors``, ``t_search_ns``,
+            reset, calibration, 16 writes and 8 searches at 200 MHz from the     ``p_search_mw``, ``code``
+            case file, ``se`` held high across the rise of ``cal_done``
+``array``   whole macro without the logic, words set by ``.ic``, code found by    ``ml_peak_v``, ``code``
+            bisection through the transistor window, one search
+``margin``  as ``array``, two searches at the found code and the same two as a    ``le_margin_ps``, ``miss_margin_mv``,
+            ramp at code 1 for each row's threshold                              ``code``
+``energy``  16 rows and the replica on one supply, 16 precharge-high rows on      ``ml_ratio``, ``code``
+            another, each with its own search control and line drivers
+``leakage`` whole macro without the logic, idle at code 7, clock stopped, current   ``i_standby_ua``
+            averaged over the last 10 ns of a transient
+=========== ==================================================================== ======================================
+
+The measurement code is in ``canmatch/`` and is tested by ``make test``. The model, the logic's self-checking bench, its reset test and its flow, the drawn core and the planted faults are not built yet, and are listed with the unmet rows in ``signoff/pending``.

@@ -105,13 +105,12 @@ while k le 7
   reset
   tran 20p 4n 0 100p uic
   let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-  let fired = v(fire_rep)[length(v(fire_rep)) - 1]
-  meas tran t_trial trig v(en) val=half rise=1 targ v(fire_rep) val=half rise=1 td=1.3n
-  if fired gt half
-    if t_trial le 1.55e-9
-      let code = k + 1
-      break
-    end
+  meas tran t_en when v(en)=half rise=1
+  let t_due = t_en + 1.55e-9
+  meas tran fire_due find v(fire_rep) at=$&t_due
+  if fire_due gt half
+    let code = k + 1
+    break
   end
   let k = k + 1
 end

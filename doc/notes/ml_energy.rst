@@ -5,7 +5,7 @@ Match-line energy over the limit of 0.65
 What failed
 -----------
 
-The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array. The one-row bench (``make block-row_energy``, tt, code 3 by the calibration rule) gives 40.1 fJ for a missing canmatch row against 42.6 fJ for a baseline row, a ratio of 0.94.
+The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array. The one-row bench (``make block-row_energy``, tt, code 3 by the calibration rule) gives 40.1 fJ for a missing canmatch row against 42.6 fJ for a baseline row, a ratio of 0.94. The ``energy`` bench of the whole array, in the CI run of the sign-off (tt, code 3 found through the transistor window), gives 786 fJ for 16 rows and the replica against 642 fJ for the baseline, a ratio of 1.22. Both are from the schematic.
 
 Cause
 -----
