@@ -53,8 +53,10 @@ def count_errors(data, plan, expected, vdd):
 def calibration_errors(data, plan, vdd):
     """One error where calibration never ended, one where no trial fired.
 
-    The window flip-flops power up in either state, so cal_fired is read only
-    after reset is released.
+    The search stops at the first code that fires and the window holds its
+    sample, so cal_fired is high when cal_done rises unless no code fired.
+    The window flip-flops power up in either state, so only a cal_done rise
+    after reset release counts.
     """
     time = data["time"]
     start = schedule.RESET_RELEASE * 1e-9
@@ -62,8 +64,8 @@ def calibration_errors(data, plan, vdd):
     done = waves.crossings(time, waves.vector(data, "cal_done"), vdd / 2, start, end, "rise")
     if done.size == 0:
         return 1
-    fired = waves.crossings(time, waves.vector(data, "cal_fired"), vdd / 2, start, done[0], "rise")
-    return int(fired.size == 0)
+    fired = waves.level_at(time, waves.vector(data, "cal_fired"), done[0])
+    return int(fired < vdd / 2)
 
 
 def search_delay(data, plan, vdd):

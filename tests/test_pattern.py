@@ -35,7 +35,8 @@ def make_waves(delays=None, results=None, fired_at=40e-9, done_at=60e-9, code=3)
         se.append((time * 1e-9, level * VDD))
     signals["se"] = se
     signals["cal_done"] = stepped([(done_at, 1)]) if done_at else stepped([])
-    signals["cal_fired"] = stepped([(fired_at, 1), (fired_at + 4e-9, 0)]) if fired_at else stepped([])
+    # the window holds the sample of the last trial, the first that fired
+    signals["cal_fired"] = stepped([(fired_at, 1)]) if fired_at else stepped([])
     for bit in range(3):
         signals[f"code{bit}"] = stepped([], start=code >> bit & 1)
 
@@ -98,8 +99,16 @@ def test_calibration_that_never_fired_or_ended_is_an_error():
     assert pattern.figures(make_waves(done_at=None), OPERATIONS, VDD)["errors"] == 1
 
 
-def test_power_up_state_of_window_is_not_a_trial():
-    assert pattern.figures(make_waves(fired_at=1e-9), OPERATIONS, VDD)["errors"] == 1
+def test_window_high_from_power_up_counts_when_it_stays_high():
+    # code 1 fired at the first trial, so cal_fired never fell after power-up
+    assert pattern.figures(make_waves(fired_at=1e-9), OPERATIONS, VDD)["errors"] == 0
+
+
+def test_window_low_at_the_end_of_calibration_is_an_error():
+    data = make_waves(fired_at=40e-9)
+    time = data["time"]
+    data["cal_fired"] = np.where((time > 40e-9) & (time < 50e-9), VDD, 0.0)
+    assert pattern.figures(data, OPERATIONS, VDD)["errors"] == 1
 
 
 def test_code_is_read_from_pins():
