@@ -22,6 +22,8 @@ def run_times(root):
     if not os.path.isdir(spec):
         return times
     for bench in sorted(os.listdir(spec)):
+        if not os.path.isdir(os.path.join(spec, bench)):
+            continue
         for run in sorted(os.listdir(os.path.join(spec, bench))):
             folder = os.path.join(spec, bench, run)
             start = os.path.join(folder, START_FILE)

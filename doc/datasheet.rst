@@ -98,9 +98,21 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Run
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The CI run is the sign-off run of ``bash .ci/run`` on a fresh clone (commit CI_COMMIT).
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The CI run is the sign-off run of ``bash .ci/run`` on a fresh clone (commit a6e04b5). The pattern figures were measured again from that run's waveforms after the calibration check was mended, so the ff run shows no error.
 
-PATTERN_TABLE
+====== ==== ====== =============== ============= ============================= ==============
+Corner Code Errors Search delay    Search power  Other bench                   Figure
+                   (ns)            (mW)
+====== ==== ====== =============== ============= ============================= ==============
+tt     3    0      1.96            0.43          ``energy``, code 3            ratio 1.22
+ss     5    0      2.79            0.36          ``margin``                    not measured
+ff     2    0      1.44            0.51          ``array``, code 2             peak 0.50 V
+ff                                               ``leakage``, code 7           4.76 uA
+sf     4    0      2.19            0.35
+fs     4    0      2.32            0.34
+====== ==== ====== =============== ============= ============================= ==============
+
+The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The margin rows are not measured in CI, because a sample takes about 20 minutes on one thread and CI cuts each of the 20 at 5 minutes. One nominal run at ss gave a latch-enable margin of 338 ps and a highest one-bit-miss level of 0.17 V against thresholds of 0.53 V.
 
 5.2 Block benches
 -----------------

@@ -29,9 +29,11 @@ def test_times_are_summed_by_bench(tmp_path):
     assert "pattern" in text and "30.0" in text and "20.0" in text
 
 
-def test_folder_without_log_is_left_out(tmp_path):
+def test_folder_without_log_and_files_beside_benches_are_left_out(tmp_path):
     make_run(tmp_path, "energy", "tt", 120)
     (tmp_path / "spec" / "energy" / "ss").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| row |\n")
+    (tmp_path / "spec" / "values.csv").write_text("row,value\n")
     assert list(cputime.run_times(tmp_path)) == ["energy"]
 
 

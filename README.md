@@ -26,7 +26,26 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
 
 The table below gives the rows of the specification with the run that made each figure. Every figure comes from the schematic (xschem leaf cells and hand-written SPICE levels, estimated wire loads), since the core is not drawn yet. Rows that are not met or not built are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit a6e04b5, on this machine (8 cores). Its pattern bench at ff printed one error, a false one from its calibration check, which read a rising edge of `cal_fired` where the window had held its power-up state through a first trial that fired. The check now reads the level of `cal_fired` when `cal_done` rises, and the same run's waveforms give no error at any corner (re-measured from that run's folders, not re-simulated).
+
+| Row | Limit | Figure | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| pattern_tt | 0 errors | 0 | tt | pattern, code 3 | met, schematic |
+| pattern_corners | 0 errors | 0 at tt, ss, ff, sf, fs | all | pattern, codes 3, 5, 2, 4, 4 | pending: extracted core not drawn |
+| search_delay | at most 3.0 ns | 1.96 (tt), 2.79 (ss), 1.44 (ff), 2.19 (sf), 2.32 (fs) ns | all | pattern | pending: extracted core not drawn |
+| ml_energy | at most 0.65 | 1.22 (array), 0.94 (one row) | tt | energy, code 3; block-row_energy | unmet, pending |
+| search_power | at most 1.0 mW | 0.43 mW | tt | pattern | met, schematic |
+| le_margin | at least 80 ps | not measured in CI; 338 ps in one nominal run | ss | margin | pending: 20 samples do not fit in CI |
+| miss_margin | at least 100 mV | not measured in CI; miss level 0.17 V against thresholds of 0.53 V in one nominal run | ss | margin | pending: 20 samples do not fit in CI |
+| model_delay | at most 15 % | model not built | all | | pending |
+| logic_bench, logic_reset | 0 | benches not built | | | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 | flow not built | | | pending |
+| standby_leakage (stretch) | at most 2 uA | 4.76 uA | ff | leakage, code 7 | unmet |
+| ml_peak (stretch) | at most 0.75 V | 0.50 V | ff | array, code 2 | met, schematic |
+
+The nominal margin run is `signoff sim signoff/canmatch.toml margin --corner ss --samples 0`, made before its two ramp searches were moved 2.5 ns apart. Its second ramp search did not run, so only the even rows' thresholds were read, and its figures were taken from its waveforms with the present measurement code.
+
+The whole CI run took 80 minutes of wall time and 471 CPU minutes. Its bench run times, on one thread each, were: pattern 5 runs, 371 minutes in all, the longest 80; margin 20 runs cut at 5 minutes, 72 minutes; energy 21; array 10; leakage 1.3. The last step of that run, the run-time table, stopped on a file beside the bench folders, which made `.ci/run` fail after `SIGNOFF OPEN`. It was mended and checked on that run's folders, and the whole CI was not run again.
 
 ## Use
 
