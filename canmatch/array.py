@@ -36,5 +36,6 @@ def main(argv=None):
         [DATA_FILE], argv, case_file=CASE_FILE,
     )
 
+
 if __name__ == "__main__":
     sys.exit(main())

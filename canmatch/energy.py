@@ -15,9 +15,7 @@ WINDOW = (2.5e-9, 8.0e-9)
 def supply_energy(data, supply, window=WINDOW):
     """Energy a supply source delivers over the window, in J."""
     time = data["time"]
-    current = data.get(f"i({supply})", data.get(f"{supply}#branch"))
-    if current is None:
-        raise waves.WaveError(f"current of {supply} is missing")
+    current = waves.supply_current(data, supply)
     start, end = window
     return waves.mean_power(time, waves.vector(data, supply), current, start, end) * (end - start)
 
@@ -32,6 +30,7 @@ def figures(data):
 
 def main(argv=None):
     return bench_main.run("energy", lambda data: figures(data[0]), [DATA_FILE], argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())

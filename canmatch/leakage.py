@@ -14,9 +14,7 @@ WINDOW = (10e-9, 20e-9)
 
 def standby_current(data, window=WINDOW):
     """Mean current the supply delivers over the window, in A."""
-    current = data.get("i(vsup)", data.get("vsup#branch"))
-    if current is None:
-        raise waves.WaveError("supply current i(vsup) is missing")
+    current = waves.supply_current(data, "vsup")
     voltage = waves.vector(data, "vdd")
     start, end = window
     power = waves.mean_power(data["time"], voltage, current, start, end)
@@ -27,6 +25,7 @@ def main(argv=None):
     return bench_main.run(
         "leakage", lambda data: {"i_standby_ua": standby_current(data[0]) * 1e6}, [DATA_FILE], argv
     )
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -100,5 +100,6 @@ def main(argv=None):
         [SEARCH_FILE, RAMP_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
     )
 
+
 if __name__ == "__main__":
     sys.exit(main())

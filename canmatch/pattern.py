@@ -92,9 +92,7 @@ def search_delay(data, plan, vdd):
 def search_power(data, plan):
     """Macro supply power over the searches, in mW."""
     start, end = (t * 1e-9 for t in plan.power_window())
-    current = data.get("i(vsup)", data.get("vsup#branch"))
-    if current is None:
-        raise waves.WaveError("supply current i(vsup) is missing")
+    current = waves.supply_current(data, "vsup")
     return waves.mean_power(data["time"], waves.vector(data, "vdd"), current, start, end) * 1e3
 
 
@@ -121,6 +119,7 @@ def main(argv=None):
         "pattern", lambda data, operations, vdd: figures(data[0], operations, vdd),
         [DATA_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
     )
+
 
 if __name__ == "__main__":
     sys.exit(main())

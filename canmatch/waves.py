@@ -66,6 +66,14 @@ def first_crossing(time, values, threshold, start=None, end=None, edge="both"):
     return float(found[0])
 
 
+def supply_current(data, source):
+    """Branch current of a voltage source, written as i(NAME) or NAME#branch."""
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in data:
+            return data[name]
+    raise WaveError(f"current of {source} is missing")
+
+
 def mean_power(time, voltage, current, start, end):
     """Average of -v*i over [start, end], the power a source delivers."""
     if not time[0] <= start < end <= time[-1]:
