@@ -22,12 +22,17 @@ vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
 * phase 0 is a calibration trial at code, phase 1 the measured search
-.param code=1 phase=0
+.param code=4 phase=0
 
-vsrc_clk   src_clk   0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-vsrc_go    src_go    0 pwl(0 0 2.3n 0 2.35n {vdd*(1-phase)})
-vsrc_se    src_se    0 pwl(0 0 3.0n 0 3.05n {vdd*phase} 5.5n {vdd*phase} 5.55n 0)
-vsrc_done  src_done  0 {vdd*phase}
+* The clamp bias starts near its operating point and settles in its boost
+* mode for t0 before the trial or the search, as it would during reset.
+.param t0=10n
+.ic v(xmacro.vb)=0.79 v(xmacro.xbias.xcd.1)=0.79
+
+vsrc_clk   src_clk   0 pulse(0 {vdd} {t0+0.975n} 50p 50p 0.95n 2n)
+vsrc_go    src_go    0 pwl(0 0 {t0+2.3n} 0 {t0+2.35n} {vdd*(1-phase)})
+vsrc_se    src_se    0 pwl(0 0 {t0+3.0n} 0 {t0+3.05n} {vdd*phase} {t0+5.5n} {vdd*phase} {t0+5.55n} 0)
+vsrc_done  src_done  0 pwl(0 0 {t0} 0 {t0+0.05n} {vdd*phase})
 vsrc_code2 src_code2 0 {vdd*(floor(code/4)%2)}
 vsrc_code1 src_code1 0 {vdd*(floor(code/2)%2)}
 vsrc_code0 src_code0 0 {vdd*(code%2)}
@@ -132,21 +137,37 @@ cload_cal_fired cal_fired 0 10f
 * Run
 * ----------------------------------------------------------------------------
 
+.options klu
+
 .control
 * The smallest code whose replica fires in the window is found by bisection,
 * which gives the same code as trying 1 to 7 in turn because a stronger code
 * never fires later. The code kept is one step above it, as in calibration.
+* The deck starts at code 4, the first trial, and the later trials set the
+* code sources with alter, because a reset would load the circuit again.
+save vdd cal_fired xmacro.en
++ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1
++ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1
++ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1
++ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
 let lo = 1
 let hi = 7
 let fired = 0
+let supply = 0
 while lo lt hi
   let mid = floor((lo + hi) / 2)
-  alterparam code = $&mid
-  alterparam phase = 0
-  reset
-  tran 20p 6.6n 0 100p uic
-  meas tran trial_fired find v(cal_fired) at=6.5n
-  if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
+  if supply gt 0
+    let bit2 = supply * floor(mid / 4)
+    let bit1 = supply * (floor(mid / 2) - 2 * floor(mid / 4))
+    let bit0 = supply * (mid - 2 * floor(mid / 2))
+    alter vsrc_code2 dc = $&bit2
+    alter vsrc_code1 dc = $&bit1
+    alter vsrc_code0 dc = $&bit0
+  end
+  tran 20p 16.6n 0 100p uic
+  let supply = v(vdd)[length(v(vdd)) - 1]
+  meas tran trial_fired find v(cal_fired) at=16.5n
+  if trial_fired gt 0.5 * supply
     let hi = mid
     let fired = 1
   else
@@ -154,12 +175,18 @@ while lo lt hi
   end
 end
 if fired eq 0
-  alterparam code = 7
-  alterparam phase = 0
-  reset
-  tran 20p 6.6n 0 100p uic
-  meas tran trial_fired find v(cal_fired) at=6.5n
-  if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
+  let mid = 7
+  if supply gt 0
+    let bit2 = supply * floor(mid / 4)
+    let bit1 = supply * (floor(mid / 2) - 2 * floor(mid / 4))
+    let bit0 = supply * (mid - 2 * floor(mid / 2))
+    alter vsrc_code2 dc = $&bit2
+    alter vsrc_code1 dc = $&bit1
+    alter vsrc_code0 dc = $&bit0
+  end
+  tran 20p 16.6n 0 100p uic
+  meas tran trial_fired find v(cal_fired) at=16.5n
+  if trial_fired gt 0.5 * supply
     let fired = 1
   end
 end
@@ -173,10 +200,11 @@ echo "trim_fired = $&fired"
 alterparam code = $&code
 alterparam phase = 1
 reset
-tran 20p 7n 0 100p uic
+tran 20p 17n 0 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata array.dat xmacro.xrow0.ml xmacro.xrow1.ml xmacro.xrow2.ml xmacro.xrow3.ml xmacro.xrow4.ml xmacro.xrow5.ml xmacro.xrow6.ml xmacro.xrow7.ml xmacro.xrow8.ml xmacro.xrow9.ml xmacro.xrow10.ml xmacro.xrow11.ml xmacro.xrow12.ml xmacro.xrow13.ml xmacro.xrow14.ml xmacro.xrow15.ml 
+wrdata array.dat vdd xmacro.en xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
+shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 
 .end

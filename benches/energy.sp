@@ -11,7 +11,11 @@
 .include $ROOT/build/cases/energy_data.spice
 
 * phase 0 is a calibration trial at code, phase 1 the measured search
-.param code=1 phase=0
+.param code=4 phase=0
+
+* The clamp bias starts near its operating point and settles in its boost
+* mode for t0 before the trial or the search, as it would during reset.
+.param t0=10n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -23,16 +27,18 @@
 * Rows of each array have their own supply, so their energy is read alone.
 vdd    vdd   0 {vdd}
 vrows  vrows 0 {vdd}
+vrep   vrep  0 {vdd}
+vbias  vbias 0 {vdd}
 vbase  vbase 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 
-vsrc_clk   src_clk   0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-vsrc_go    src_go    0 pwl(0 0 2.3n 0 2.35n {vdd*(1-phase)})
-vsrc_se    src_se    0 pwl(0 0 3.0n 0 3.05n {vdd*phase} 5.5n {vdd*phase} 5.55n 0)
-vsrc_done  src_done  0 {vdd*phase}
+vsrc_clk   src_clk   0 pulse(0 {vdd} {t0+0.975n} 50p 50p 0.95n 2n)
+vsrc_go    src_go    0 pwl(0 0 {t0+2.3n} 0 {t0+2.35n} {vdd*(1-phase)})
+vsrc_se    src_se    0 pwl(0 0 {t0+3.0n} 0 {t0+3.05n} {vdd*phase} {t0+5.5n} {vdd*phase} {t0+5.55n} 0)
+vsrc_done  src_done  0 pwl(0 0 {t0} 0 {t0+0.05n} {vdd*phase})
 vsrc_code2 src_code2 0 {vdd*(floor(code/4)%2)}
 vsrc_code1 src_code1 0 {vdd*(floor(code/2)%2)}
 vsrc_code0 src_code0 0 {vdd*(code%2)}
@@ -84,6 +90,8 @@ xctrl se 0 cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 + code_b2 code_b1 code_b0 vdd 0 search_ctrl
 xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
 xwin  clk cal_go fire_rep cal_se cal_fired vdd 0 cal_window
+xbias vb cal_done vbias 0 ml_bias
+.ic v(vb)=0.77 v(xbias.xcd.1)=0.77 v(xrep.xcore.xsense.x)={vdd}
 cwire_se_i     se_i     0 10f
 cwire_en       en       0 8f
 cwire_en_b     en_b     0 8f
@@ -94,6 +102,7 @@ cwire_code_b1  code_b1  0 8f
 cwire_code_b0  code_b0  0 8f
 cwire_fire_rep fire_rep 0 2f
 cwire_cal_se   cal_se   0 10f
+cwire_vb       vb       0 8f
 xdum0 dsl 0 0 vdd 0 replica_cell
 xdum1 dsl 0 0 vdd 0 replica_cell
 xdum2 dsl 0 0 vdd 0 replica_cell
@@ -165,101 +174,101 @@ xrow0 0
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire0 match0 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire0 match0 vrows 0 cam_row
 xrow1 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire1 match1 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire1 match1 vrows 0 cam_row
 xrow2 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire2 match2 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire2 match2 vrows 0 cam_row
 xrow3 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire3 match3 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire3 match3 vrows 0 cam_row
 xrow4 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire4 match4 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire4 match4 vrows 0 cam_row
 xrow5 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire5 match5 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire5 match5 vrows 0 cam_row
 xrow6 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire6 match6 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire6 match6 vrows 0 cam_row
 xrow7 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire7 match7 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire7 match7 vrows 0 cam_row
 xrow8 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire8 match8 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire8 match8 vrows 0 cam_row
 xrow9 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire9 match9 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire9 match9 vrows 0 cam_row
 xrow10 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire10 match10 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire10 match10 vrows 0 cam_row
 xrow11 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire11 match11 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire11 match11 vrows 0 cam_row
 xrow12 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire12 match12 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire12 match12 vrows 0 cam_row
 xrow13 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire13 match13 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire13 match13 vrows 0 cam_row
 xrow14 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire14 match14 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire14 match14 vrows 0 cam_row
 xrow15 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire15 match15 vrows 0 cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire15 match15 vrows 0 cam_row
 xrep
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire_rep match_rep vrows 0 replica_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire_rep match_rep vrep 0 replica_row
 vbl0 bl0 0 0
 vblb0 blb0 0 0
 vbl1 bl1 0 0
@@ -505,21 +514,33 @@ cload_bout15 bout15 0 2f
 * Run
 * ----------------------------------------------------------------------------
 
+* reltol is loosened from the sign-off setting to halve the time points.
+.options klu reltol=1e-3
+
 .control
 * The smallest code whose replica fires in the window is found by bisection,
 * which gives the same code as trying 1 to 7 in turn because a stronger code
 * never fires later. The code kept is one step above it, as in calibration.
+* The deck starts at code 4, the first trial, and the later trials set the
+* code sources with alter, because a reset would load the circuit again.
 let lo = 1
 let hi = 7
 let fired = 0
+let supply = 0
 while lo lt hi
   let mid = floor((lo + hi) / 2)
-  alterparam code = $&mid
-  alterparam phase = 0
-  reset
-  tran 20p 6.6n 0 100p uic
-  meas tran trial_fired find v(cal_fired) at=6.5n
-  if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
+  if supply gt 0
+    let bit2 = supply * floor(mid / 4)
+    let bit1 = supply * (floor(mid / 2) - 2 * floor(mid / 4))
+    let bit0 = supply * (mid - 2 * floor(mid / 2))
+    alter vsrc_code2 dc = $&bit2
+    alter vsrc_code1 dc = $&bit1
+    alter vsrc_code0 dc = $&bit0
+  end
+  tran 20p 16.6n 0 100p uic
+  let supply = v(vdd)[length(v(vdd)) - 1]
+  meas tran trial_fired find v(cal_fired) at=16.5n
+  if trial_fired gt 0.5 * supply
     let hi = mid
     let fired = 1
   else
@@ -527,12 +548,18 @@ while lo lt hi
   end
 end
 if fired eq 0
-  alterparam code = 7
-  alterparam phase = 0
-  reset
-  tran 20p 6.6n 0 100p uic
-  meas tran trial_fired find v(cal_fired) at=6.5n
-  if trial_fired gt 0.5 * v(vdd)[length(v(vdd)) - 1]
+  let mid = 7
+  if supply gt 0
+    let bit2 = supply * floor(mid / 4)
+    let bit1 = supply * (floor(mid / 2) - 2 * floor(mid / 4))
+    let bit0 = supply * (mid - 2 * floor(mid / 2))
+    alter vsrc_code2 dc = $&bit2
+    alter vsrc_code1 dc = $&bit1
+    alter vsrc_code0 dc = $&bit0
+  end
+  tran 20p 16.6n 0 100p uic
+  meas tran trial_fired find v(cal_fired) at=16.5n
+  if trial_fired gt 0.5 * supply
     let fired = 1
   end
 end
@@ -546,10 +573,12 @@ echo "trim_fired = $&fired"
 alterparam code = $&code
 alterparam phase = 1
 reset
-tran 20p 8n 0 100p uic
+tran 20p 18n 0 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata energy.dat vrows i(vrows) vbase i(vbase)
+let gp0 = v(xrow0.xcore.xsense.gp)
+wrdata energy.dat vrows i(vrows) i(vrep) i(vbias) i(vbase) se fire_rep gp0
+shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 
 .end

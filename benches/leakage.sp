@@ -23,13 +23,15 @@ vbench vbench 0 {vdd}
 
 * Code 7 is the worst case: every segment node sits at vdd behind its cut
 * gated PMOS. The calibration logic is not in this bench, and its five kit
-* output buffers are left out of the figure.
+* output buffers are left out of the figure. The clamp bias starts near its
+* level and settles in its boost mode for the first 5 ns, as during reset.
 .param code=7
+.ic v(xmacro.vb)=0.79 v(xmacro.xbias.xcd.1)=0.79
 
 vsrc_clk   src_clk   0 0
 vsrc_go    src_go    0 0
 vsrc_se    src_se    0 0
-vsrc_done  src_done  0 {vdd}
+vsrc_done  src_done  0 pwl(0 0 5n 0 5.05n {vdd})
 vsrc_code2 src_code2 0 {vdd*(floor(code/4)%2)}
 vsrc_code1 src_code1 0 {vdd*(floor(code/2)%2)}
 vsrc_code0 src_code0 0 {vdd*(code%2)}
@@ -130,17 +132,99 @@ cload_addr2     addr2     0 10f
 cload_addr3     addr3     0 10f
 cload_cal_fired cal_fired 0 10f
 
+
+* ----------------------------------------------------------------------------
+* One copy of each block, idle, on a supply of its own
+* ----------------------------------------------------------------------------
+
+* The same idle levels as in the macro. Rows, search-line drivers and
+* bit-line drivers are copied once and counted sixteen times.
+vl_row   vl_row   0 {vdd}
+vl_rep   vl_rep   0 {vdd}
+vl_bias  vl_bias  0 {vdd}
+vl_ctrl  vl_ctrl  0 {vdd}
+vl_laen  vl_laen  0 {vdd}
+vl_win   vl_win   0 {vdd}
+vl_sl    vl_sl    0 {vdd}
+vl_dec   vl_dec   0 {vdd}
+vl_bl    vl_bl    0 {vdd}
+vl_prio  vl_prio  0 {vdd}
+vl_high  l_high   0 {vdd}
+vl_done  l_done   0 pwl(0 0 5n 0 5.05n {vdd})
+
+xl_bias vl_vb l_done vl_bias 0 ml_bias
+.ic v(vl_vb)=0.79 v(xl_bias.xcd.1)=0.79
+xl_row 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ l_high l_high l_high l_high l_high l_high l_high l_high
++ l_high l_high l_high l_high l_high l_high l_high l_high
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 l_high l_high 0 0 0 0 vl_vb l_fire l_match vl_row 0 cam_row
+xl_rep
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 l_high l_high 0 0 0 0 vl_vb l_fire_rep l_match_rep vl_rep 0 replica_row
+xl_ctrl 0 0 0 l_high l_se_i l_dsl l_dsl l_en l_en_b l_high l_high l_high
++ l_cb2 l_cb1 l_cb0 vl_ctrl 0 search_ctrl
+xl_laen 0 0 l_repf_b l_laen vl_laen 0 laen_buffer
+xl_win  0 0 0 l_cal_se l_cal_fired vl_win 0 cal_window
+xl_sl   0 0 l_sl l_slb vl_sl 0 sl_driver
+xl_dec  0 0 0 0 0 l_wl15 l_wl14 l_wl13 l_wl12 l_wl11 l_wl10 l_wl9 l_wl8
++ l_wl7 l_wl6 l_wl5 l_wl4 l_wl3 l_wl2 l_wl1 l_wl0 vl_dec 0 wl_decoder
+xl_bl   0 l_bl l_blb vl_bl 0 bl_driver
+xl_prio 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 l_hit l_a3 l_a2 l_a1 l_a0 vl_prio 0 prio_enc
+
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
+.options klu
+
 * The operating point is not trusted for idle current, so the current is
 * averaged over the end of a transient.
 .control
-tran 100p 20n 0 100p uic
+save vdd vsup#branch vl_row#branch vl_rep#branch vl_bias#branch vl_ctrl#branch
++ vl_laen#branch vl_win#branch vl_sl#branch vl_dec#branch vl_bl#branch vl_prio#branch
+tran 100p 40n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata leakage.dat vdd i(vsup)
+
+* block by block, over the same window as the macro figure
+meas tran l_row  avg i(vl_row)  from=30n to=40n
+meas tran l_rep  avg i(vl_rep)  from=30n to=40n
+meas tran l_bias avg i(vl_bias) from=30n to=40n
+meas tran l_ctrl avg i(vl_ctrl) from=30n to=40n
+meas tran l_laen avg i(vl_laen) from=30n to=40n
+meas tran l_win  avg i(vl_win)  from=30n to=40n
+meas tran l_sl   avg i(vl_sl)   from=30n to=40n
+meas tran l_dec  avg i(vl_dec)  from=30n to=40n
+meas tran l_bl   avg i(vl_bl)   from=30n to=40n
+meas tran l_prio avg i(vl_prio) from=30n to=40n
+let i_rows_ua = -16 * l_row * 1e6
+let i_replica_ua = -l_rep * 1e6
+let i_bias_ua = -l_bias * 1e6
+let i_search_ctrl_ua = -l_ctrl * 1e6
+let i_laen_buffer_ua = -l_laen * 1e6
+let i_cal_window_ua = -l_win * 1e6
+let i_sl_drivers_ua = -16 * l_sl * 1e6
+let i_wl_decoder_ua = -l_dec * 1e6
+let i_bl_drivers_ua = -16 * l_bl * 1e6
+let i_prio_enc_ua = -l_prio * 1e6
+let i_blocks_ua = i_rows_ua + i_replica_ua + i_bias_ua + i_search_ctrl_ua + i_laen_buffer_ua + i_cal_window_ua + i_sl_drivers_ua + i_wl_decoder_ua + i_bl_drivers_ua + i_prio_enc_ua
+echo "i_rows_ua = $&i_rows_ua"
+echo "i_replica_ua = $&i_replica_ua"
+echo "i_bias_ua = $&i_bias_ua"
+echo "i_search_ctrl_ua = $&i_search_ctrl_ua"
+echo "i_laen_buffer_ua = $&i_laen_buffer_ua"
+echo "i_cal_window_ua = $&i_cal_window_ua"
+echo "i_sl_drivers_ua = $&i_sl_drivers_ua"
+echo "i_wl_decoder_ua = $&i_wl_decoder_ua"
+echo "i_bl_drivers_ua = $&i_bl_drivers_ua"
+echo "i_prio_enc_ua = $&i_prio_enc_ua"
+echo "i_blocks_ua = $&i_blocks_ua"
+shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 
 .end

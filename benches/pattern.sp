@@ -1,4 +1,4 @@
-* pattern bench: supply ramp, reset, calibration, 16 writes, 8 searches
+* pattern bench: supply ramp, reset, calibration during 16 writes, 8 searches
 * ----------------------------------------------------------------------------
 * pattern.sp : whole macro writing and searching the case file
 * ----------------------------------------------------------------------------
@@ -113,13 +113,19 @@ cload_cal_done cal_done 0 10f
 * Run
 * ----------------------------------------------------------------------------
 
+* The XSPICE devices would drop trtol to 1 for the whole circuit, and xtrtol
+* keeps it at 7. The clock edges then move by a few picoseconds. reltol is
+* loosened from the sign-off setting to halve the time points.
+.options klu xtrtol=7 reltol=1e-3
+
 .control
 tran 50p $&t_stop 0 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat vdd i(vsup) se we cal_done cal_fired hit addr0 addr1 addr2 addr3
+wrdata pattern.dat vdd i(vsup) se we cal_go cal_done cal_fired hit addr0 addr1 addr2 addr3
 + match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15 code0 code1 code2
+shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 
 .end

@@ -1,52 +1,133 @@
 # ----------------------------------------------------------------------------
-# cputime.py : run time of each bench from a sign-off run's folders
+# cputime.py : CPU time of each bench run of a sign-off run
 # ----------------------------------------------------------------------------
 
 import argparse
 import os
+import re
 import sys
-from collections import defaultdict
+import tomllib
 
-START_FILE = "run.log.cmd"
-END_FILE = "run.log"
+LOG_FILE = "run.log"
+MARK = "ngspice CPU seconds:"
+LINE = re.compile(r"^ngspice CPU seconds: ([0-9]+(?:\.[0-9]*)?)\s*$")
 
 
-def run_times(root):
-    """Seconds of every run folder under root/spec, by bench name.
+class TimeError(ValueError):
+    pass
 
-    signoff runs each ngspice run on one thread with a core of its own, so the
-    time from the command file to the last write of the log is its CPU time.
+
+# ----------------------------------------------------------------------------
+# Inside a run
+# ----------------------------------------------------------------------------
+
+def process_seconds(pid):
+    """User and system time of a process from /proc, in seconds."""
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    # fields[0] is the state, the third field of the whole line
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def process_name(pid):
+    with open(f"/proc/{pid}/comm") as handle:
+        return handle.read().strip()
+
+
+def parent_of(pid):
+    with open(f"/proc/{pid}/stat") as handle:
+        return int(handle.read().rsplit(")", 1)[1].split()[1])
+
+
+def find_ancestor(name):
+    """Nearest ancestor process called name, started by ngspice's shell."""
+    pid = os.getppid()
+    while pid > 1:
+        if process_name(pid) == name:
+            return pid
+        pid = parent_of(pid)
+    raise TimeError(f"no {name} process above this one")
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+def read_seconds(log):
+    """CPU seconds printed by the deck, the last such line of its log."""
+    try:
+        with open(log, errors="replace") as handle:
+            lines = [line.strip() for line in handle if line.startswith(MARK)]
+    except OSError as error:
+        raise TimeError(f"cannot read {log}: {error}") from None
+    if not lines:
+        raise TimeError(f"{log} has no '{MARK}' line")
+    found = LINE.match(lines[-1])
+    if not found:
+        raise TimeError(f"{log}: cannot read '{lines[-1]}'")
+    return float(found.group(1))
+
+
+def run_times(root, benches=None):
+    """CPU seconds of every run folder under root/spec, by bench name.
+
+    Every folder under a bench is a run and must hold its time. With benches
+    given, each of them must have at least one run.
     """
     spec = os.path.join(root, "spec")
-    times = defaultdict(list)
     if not os.path.isdir(spec):
-        return times
+        raise TimeError(f"{spec} is not a folder")
+    times = {}
     for bench in sorted(os.listdir(spec)):
         if not os.path.isdir(os.path.join(spec, bench)):
             continue
-        for run in sorted(os.listdir(os.path.join(spec, bench))):
-            folder = os.path.join(spec, bench, run)
-            start = os.path.join(folder, START_FILE)
-            end = os.path.join(folder, END_FILE)
-            if os.path.isfile(start) and os.path.isfile(end):
-                times[bench].append(os.path.getmtime(end) - os.path.getmtime(start))
+        runs = sorted(os.listdir(os.path.join(spec, bench)))
+        folders = [os.path.join(spec, bench, run) for run in runs]
+        times[bench] = [read_seconds(os.path.join(folder, LOG_FILE))
+                        for folder in folders if os.path.isdir(folder)]
+    for bench in benches or []:
+        if not times.get(bench):
+            raise TimeError(f"no run of bench {bench} under {spec}")
     return times
+
+
+def config_benches(path):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TimeError(f"cannot read {path}: {error}") from None
+    return [bench["name"] for bench in config.get("bench", [])]
 
 
 def report(times):
     lines = [f"{'bench':<10} {'runs':>5} {'total min':>10} {'longest min':>12}"]
     for bench, seconds in sorted(times.items()):
-        lines.append(f"{bench:<10} {len(seconds):>5} {sum(seconds) / 60:>10.1f} {max(seconds) / 60:>12.1f}")
+        longest = max(seconds) if seconds else 0.0
+        lines.append(f"{bench:<10} {len(seconds):>5} {sum(seconds) / 60:>10.1f} {longest / 60:>12.1f}")
     total = sum(sum(seconds) for seconds in times.values())
     lines.append(f"{'all':<10} {sum(len(s) for s in times.values()):>5} {total / 60:>10.1f}")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run time of each bench")
-    parser.add_argument("root", help="out folder of a sign-off run, such as build/signoff/canmatch")
+    parser = argparse.ArgumentParser(description="CPU time of each bench run")
+    parser.add_argument("root", nargs="?", help="out folder of a sign-off run, such as build/signoff/canmatch")
+    parser.add_argument("--config", help="sign-off configuration whose every bench must have run")
+    parser.add_argument("--process", metavar="NAME", help="print the CPU time of the ancestor process NAME")
     args = parser.parse_args(argv)
-    times = run_times(args.root)
+    try:
+        if args.process:
+            # a leading newline ends any progress line ngspice left open
+            print(f"\n{MARK} {process_seconds(find_ancestor(args.process)):.2f}")
+            return 0
+        if not args.root:
+            parser.error("a run folder or --process is needed")
+        benches = config_benches(args.config) if args.config else None
+        times = run_times(args.root, benches)
+    except (OSError, TimeError) as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
     if not times:
         print(f"cputime: no bench run found under {args.root}", file=sys.stderr)
         return 1

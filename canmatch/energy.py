@@ -1,31 +1,94 @@
 # ----------------------------------------------------------------------------
-# energy.py : match-line energy ratio of the energy bench
+# energy.py : match-line energy ratio and its charge split
 # ----------------------------------------------------------------------------
 
 import sys
 
+import numpy as np
+
 from . import bench_main, waves
 
 DATA_FILE = "energy.dat"
+ROWS = 16
 
-# the search runs from 3.0 ns to 5.5 ns, and every line is restored by 8 ns
-WINDOW = (2.5e-9, 8.0e-9)
+# One search cycle at 200 MHz, from 0.5 ns before se rises. The clamp bias
+# draws a static current, so its share of a search is one such cycle.
+CYCLE = 5.0e-9
+LEAD = 0.5e-9
+
+# Supplies that make up the match-line energy: the sixteen word rows, the
+# replica row and the clamp bias. The baseline array has one supply.
+CANMATCH_SUPPLIES = ("vrows", "vrep", "vbias")
+BASELINE_SUPPLY = "vbase"
 
 
-def supply_energy(data, supply, window=WINDOW):
-    """Energy a supply source delivers over the window, in J."""
-    time = data["time"]
-    current = waves.supply_current(data, supply)
-    start, end = window
-    return waves.mean_power(time, waves.vector(data, supply), current, start, end) * (end - start)
+def supply_charge(data, supply, start, end):
+    """Charge a supply source delivers between start and end, in C."""
+    time = waves.vector(data, "time")
+    current = -waves.supply_current(data, supply)
+    if not time[0] <= start < end <= time[-1]:
+        raise waves.WaveError(f"window {start}..{end} of {supply} is outside the run")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(grid, time, current)
+    return float(np.trapezoid(values, grid))
+
+
+def first_edge(data, name, edge, after, level):
+    time = waves.vector(data, "time")
+    found = waves.crossings(time, waves.vector(data, name), level, start=after, edge=edge)
+    if found.size == 0:
+        raise waves.WaveError(f"{name} has no {edge} edge after {after * 1e9:.2f} ns")
+    return float(found[0])
+
+
+def events(data):
+    """Search start, replica fire, cut of row 0 and close, in s."""
+    vdd = waves.vector(data, "vrows")
+    half = 0.5 * float(np.median(vdd))
+    t_se = first_edge(data, "se", "rise", 0.0, half)
+    t_fire = first_edge(data, "fire_rep", "rise", t_se, half)
+    t_cut = first_edge(data, "gp0", "rise", t_fire, half)
+    t_close = first_edge(data, "se", "fall", t_cut, half)
+    return {"se": t_se, "fire": t_fire, "cut": t_cut, "close": t_close}
 
 
 def figures(data):
-    rows = supply_energy(data, "vrows")
-    base = supply_energy(data, "vbase")
+    times = events(data)
+    start = times["se"] - LEAD
+    end = start + CYCLE
+    if times["close"] >= end:
+        raise waves.WaveError("the search does not close within one cycle")
+    vdd = float(np.median(waves.vector(data, "vrows")))
+
+    charge = {supply: supply_charge(data, supply, start, end) for supply in CANMATCH_SUPPLIES}
+    base = supply_charge(data, BASELINE_SUPPLY, start, end)
     if base <= 0:
         raise waves.WaveError("the baseline drew no energy")
-    return {"e_rows_fj": rows * 1e15, "e_base_fj": base * 1e15, "ml_ratio": rows / base}
+
+    # rows by phase
+    marks = [start, times["fire"], times["cut"], times["close"], end]
+    phases = ("fire", "cut", "off", "close")
+    split = {
+        phase: supply_charge(data, "vrows", marks[index], marks[index + 1]) / ROWS
+        for index, phase in enumerate(phases)
+    }
+
+    canmatch = sum(charge.values())
+    results = {
+        "ml_ratio": canmatch / base,
+        "e_ml_fj": canmatch * vdd * 1e15,
+        "e_base_fj": base * vdd * 1e15,
+        "q_row_fc": charge["vrows"] / ROWS * 1e15,
+        "q_base_row_fc": base / ROWS * 1e15,
+        "q_replica_fc": charge["vrep"] * 1e15,
+        "q_bias_fc": charge["vbias"] * 1e15,
+    }
+    for phase in phases:
+        results[f"q_row_{phase}_fc"] = split[phase] * 1e15
+    results["fire_ns"] = (times["fire"] - times["se"]) * 1e9
+    results["cut_ps"] = (times["cut"] - times["fire"]) * 1e12
+    return results
 
 
 def main(argv=None):

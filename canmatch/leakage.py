@@ -8,8 +8,9 @@ from . import bench_main, waves
 
 DATA_FILE = "leakage.dat"
 
-# averaged over the second half of a 20 ns idle transient
-WINDOW = (10e-9, 20e-9)
+# averaged over the last quarter of a 40 ns idle transient, once the clamp
+# bias has left its boost mode and settled
+WINDOW = (30e-9, 40e-9)
 
 
 def standby_current(data, window=WINDOW):

@@ -6,18 +6,22 @@ import sys
 
 import numpy as np
 
-from . import bench_main, cases, waves
+from . import bench_main, cases, pattern, waves
 
-SEARCH_FILE = "margin_search.dat"
-RAMP_FILE = "margin_ramp.dat"
+DATA_FILE = "margin.dat"
 CASE_FILE = "tests/cases/margin.txt"
 
-# search windows of each run, s; the key changes at the boundary
-SEARCH_WINDOWS = [(2.0e-9, 7.0e-9), (7.0e-9, 12.0e-9)]
-RAMP_WINDOWS = [(2.0e-9, 13.0e-9), (13.0e-9, 24.5e-9)]
+# windows of the searches at the calibrated code and of the ramps at code 1,
+# s, each ending where the key changes
+SEARCH_WINDOWS = [(39.5e-9, 43.5e-9), (43.5e-9, 48.0e-9)]
+CALIBRATION_END = 40.0e-9
+RAMP_WINDOWS = [(48.0e-9, 56.0e-9), (56.0e-9, 64.0e-9)]
 
 # the threshold is read where c1 has fallen to this share of vdd
 TRIP_SHARE = 0.9
+
+# the match-line slope at a trip point is taken over the last SLOPE_SPAN
+SLOPE_SPAN = 100e-12
 
 
 def c1_name(row):
@@ -38,17 +42,43 @@ def split_rows(operations):
     return layout
 
 
+def trip_points(data, windows, layout, vdd, required=True):
+    """Match-line level and slope where each matching row's c1 falls to 90%
+    of vdd, by row. A row that never trips is left out unless required."""
+    time = data["time"]
+    found = {}
+    for (start, end), (matching, _) in zip(windows, layout):
+        begin = waves.first_crossing(time, waves.vector(data, "xmacro.en"), vdd / 2, start, end, "rise")
+        for row in matching:
+            trips = waves.crossings(time, waves.vector(data, c1_name(row)), TRIP_SHARE * vdd, begin, end, "fall")
+            if trips.size == 0:
+                if required:
+                    raise waves.WaveError(f"c1 of row {row} never fell to {TRIP_SHARE:g} of vdd")
+                continue
+            at = float(trips[0])
+            ml = waves.vector(data, ml_name(row))
+            level = waves.level_at(time, ml, at)
+            found[row] = (level, (level - waves.level_at(time, ml, at - SLOPE_SPAN)) / SLOPE_SPAN)
+    return found
+
+
 def thresholds(ramp, layout, vdd):
     """Match-line voltage of each row where its own c1 falls to 90% of vdd."""
-    time = ramp["time"]
-    found = {}
-    for (start, end), (matching, _) in zip(RAMP_WINDOWS, layout):
-        for row in matching:
-            at = waves.first_crossing(
-                time, waves.vector(ramp, c1_name(row)), TRIP_SHARE * vdd, start, end, "fall"
-            )
-            found[row] = waves.level_at(time, waves.vector(ramp, ml_name(row)), at)
-    return found
+    return {row: level for row, (level, _) in trip_points(ramp, RAMP_WINDOWS, layout, vdd).items()}
+
+
+def ramp_comparison(search, ramp, layout, vdd):
+    """Least ratio over the rows of the match-line slope at the row's own trip
+    point in the search to that in the ramp, and the largest amount by which
+    the faster search reads a row's threshold higher, in V."""
+    fast = trip_points(search, SEARCH_WINDOWS, layout, vdd, required=False)
+    slow = trip_points(ramp, RAMP_WINDOWS, layout, vdd)
+    rows = [row for row in slow if row in fast]
+    if not rows:
+        raise waves.WaveError("no matching row tripped in the searches")
+    slowdown = min(fast[row][1] / slow[row][1] for row in rows)
+    shift = max(fast[row][0] - slow[row][0] for row in rows)
+    return slowdown, shift
 
 
 def search_margins(search, layout, vdd):
@@ -79,25 +109,43 @@ def search_margins(search, layout, vdd):
     return enable, levels
 
 
-def figures(search, ramp, operations, vdd):
+def calibration(data, vdd):
+    """Final code and whether any trial fired, from the calibration ahead of
+    the searches."""
+    found = pattern.calibration_trials(data, vdd, 0.0, CALIBRATION_END)
+    if found is None:
+        raise waves.WaveError("cal_done never rose before the searches")
+    trials, final = found
+    if final is None:
+        raise waves.WaveError("code pins are not at logic levels after calibration")
+    return final, int(any(result for _, result in trials))
+
+
+def figures(search, ramp, operations, vdd, data=None):
     layout = split_rows(operations)
     if len(layout) != len(SEARCH_WINDOWS):
         raise cases.CaseError("the margin case needs exactly two searches")
+    slowdown, shift = ramp_comparison(search, ramp, layout, vdd)
     trip = thresholds(ramp, layout, vdd)
     enable, levels = search_margins(search, layout, vdd)
     misses = [trip[row] - level for (row, _), level in levels.items()]
-    return {
+    results = {
         "le_margin_ps": min(enable.values()) * 1e12,
         "miss_margin_mv": min(misses) * 1e3,
         "threshold_min_v": min(trip.values()),
         "miss_level_max_v": max(levels.values()),
+        "ramp_slowdown": slowdown,
+        "threshold_shift_mv": shift * 1e3,
     }
+    if data is not None:
+        results["code"], results["trim_fired"] = calibration(data, vdd)
+    return results
 
 
 def main(argv=None):
     return bench_main.run(
-        "margin", lambda data, operations, vdd: figures(data[0], data[1], operations, vdd),
-        [SEARCH_FILE, RAMP_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
+        "margin", lambda data, operations, vdd: figures(data[0], data[0], operations, vdd, data[0]),
+        [DATA_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
     )
 
 

@@ -13,6 +13,12 @@ CASE_FILE = "tests/cases/pattern.txt"
 LOW_BAND = 0.3
 HIGH_BAND = 0.7
 
+# the final code is read this long after cal_done rises, s
+CODE_HOLD = 0.5e-9
+
+# trials of a successive-approximation search over codes 1 to 7
+TRIALS = 3
+
 
 def logic_level(value, vdd):
     if value <= LOW_BAND * vdd:
@@ -50,22 +56,59 @@ def count_errors(data, plan, expected, vdd):
     return errors
 
 
-def calibration_errors(data, plan, vdd):
-    """One error where calibration never ended, one where no trial fired.
+def calibration_trials(data, vdd, start, end):
+    """Code and result of each calibration trial, and the final code.
 
-    The search stops at the first code that fires and the window holds its
-    sample, so cal_fired is high when cal_done rises unless no code fired.
-    The window flip-flops power up in either state, so only a cal_done rise
-    after reset release counts.
+    A trial's code is read when cal_go falls, halfway through the code's hold.
+    The window keeps its sample until the next trial samples, so the result
+    is read at the next rise of cal_go, or at the rise of cal_done for the
+    last trial. The window flip-flops power up in either state, so nothing is
+    read before the first trial has sampled. Returns None where cal_done
+    never rose.
     """
     time = data["time"]
-    start = schedule.RESET_RELEASE * 1e-9
-    end = plan.search_time(0) * 1e-9
     done = waves.crossings(time, waves.vector(data, "cal_done"), vdd / 2, start, end, "rise")
     if done.size == 0:
+        return None
+    go = waves.vector(data, "cal_go")
+    rises = waves.crossings(time, go, vdd / 2, start, done[0], "rise")
+    falls = waves.crossings(time, go, vdd / 2, start, done[0], "fall")
+    # cal_go may settle from the bridge's unknown level before the first trial
+    if rises.size:
+        falls = falls[falls > rises[0]]
+    if rises.size == 0 or rises.size != falls.size:
+        raise waves.WaveError(f"{rises.size} rises and {falls.size} falls of cal_go before cal_done")
+    fired = waves.vector(data, "cal_fired")
+    trials = []
+    for index, fall in enumerate(falls):
+        at = rises[index + 1] if index + 1 < rises.size else done[0]
+        code = read_bus(data, "code", 3, fall, vdd)
+        result = logic_level(waves.level_at(time, fired, at), vdd)
+        if code is None or result is None:
+            raise waves.WaveError(f"calibration trial {index + 1} is not at logic levels")
+        trials.append((code, result))
+    final = read_bus(data, "code", 3, min(done[0] + CODE_HOLD, end), vdd)
+    return trials, final
+
+
+def kept_code(trials):
+    """Code that the trial results call for: the smallest fired, one step up."""
+    fired = [code for code, result in trials if result]
+    return min(min(fired) + 1, 7) if fired else 7
+
+
+def calibration_errors(data, plan, vdd):
+    """One error each where calibration never ended, where no trial fired,
+    where it took other than three trials, and where the final code is not
+    the one that the trials call for."""
+    found = calibration_trials(data, vdd, schedule.RESET_RELEASE * 1e-9, plan.search_time(0) * 1e-9)
+    if found is None:
         return 1
-    fired = waves.level_at(time, waves.vector(data, "cal_fired"), done[0])
-    return int(fired < vdd / 2)
+    trials, final = found
+    errors = int(not any(result for _, result in trials))
+    errors += len(trials) != TRIALS
+    errors += final != kept_code(trials)
+    return errors
 
 
 def search_delay(data, plan, vdd):

@@ -14,22 +14,29 @@ from . import cases
 EDGE = 0.05
 RAMP_START = 0.2
 RAMP_END = 2.2
-RESET_RELEASE = 5.0
 CLOCK_PERIOD = 2.0
 
-WRITE_START = 8.0
+# Reset is held for the 40 ns that the clamp bias needs to settle after the
+# supply ramp, the least that the datasheet allows, and released on a falling
+# clock edge. Calibration then takes the same 19 rising edges whatever the
+# trials give (two of reset synchroniser, one start, three trials of five, one
+# for cal_done), so cal_done rises just after the edge at 81 ns.
+RESET_RELEASE = 44.0
+
+# The writes fill the array while calibration runs. A write drives only the
+# bit lines and one word line, and a trial reads only the replica row.
+WRITE_START = 42.5
 WRITE_PERIOD = 2.5
 WE_RISE = 0.5
 WE_FALL = 1.7
 
-# se is raised before the earliest and dropped after the end of a calibration
-# of five trials, which covers codes up to 5 fired and kept as 6, so the
-# interlock is exercised wherever the calibration is that short.
-HOLD_RISE = 50.0
-HOLD_FALL = 100.0
-CLOCK_STOP = 100.0
+# se is held high across the rise of cal_done, which must start nothing, and
+# the bench clock stops once the logic has gated its own.
+HOLD_RISE = 79.0
+HOLD_FALL = 83.5
+CLOCK_STOP = 84.0
 
-SEARCH_START = 102.0
+SEARCH_START = 84.0
 SEARCH_PERIOD = 5.0
 SE_RISE = 0.5
 SE_FALL = 3.0
@@ -43,7 +50,7 @@ class Schedule:
         self.operations = operations
         self.writes = [op for op in operations if isinstance(op, cases.Write)]
         self.searches = [op for op in operations if isinstance(op, cases.Search)]
-        if len(self.writes) * WRITE_PERIOD + WRITE_START > HOLD_RISE:
+        if len(self.writes) * WRITE_PERIOD + WRITE_START > SEARCH_START:
             raise cases.CaseError("too many writes for the write phase")
         if operations.index(self.searches[0]) < len(self.writes):
             raise cases.CaseError("every write must come before the first search")

@@ -7,7 +7,7 @@ canmatch datasheet
 
 canmatch is a 16-word by 16-bit binary content-addressable memory for IHP SG13G2. It returns 16 latched match bits, a hit flag and the lowest matching word address within 3.0 ns of the rising edge of ``se``, and it runs on one supply of 1.08 to 1.32 V from -40 to 105 C.
 
-Each word is a row of 10T NOR cells (6T storage and two compare stacks) on a match line that rests at ground. A search raises one search line of each column pair, and every match line is then charged through a gated PMOS fed by three binary-weighted segments (1, 2 and 4 units of 0.3/1 um). A row that matches has no pull-down, so its line rises until the row's sense device trips, and the row then switches off its own gated PMOS. A row that misses by one bit or more is held near ground by its cell pull-downs. A replica row that always matches carries about 8 % more line load than a word row and fires last. Its output cuts the gated PMOS of every row that has not fired and opens the match latches. A static encoder turns the 16 match bits into ``hit`` and ``addr``.
+Each word is a row of 10T NOR cells (6T storage and two compare stacks) on a match line that rests at ground. A search raises one search line of each column pair, and every match line is then charged through a gated PMOS fed by three binary-weighted segments (1, 2 and 4 units of 0.3/1 um). The gated PMOS drives a small sense node, which reaches the match line through a clamp NMOS whose gate sits at a bias shared by all rows. A row that matches has no pull-down, so its line rises until the clamp turns off near 0.3 V. The sense node, now alone, then rises to the supply within about 100 ps, the row's sense device trips, and the row switches off its own gated PMOS. A row that misses by one bit or more is held near ground by its cell pull-downs, and its sense node stays low. A replica row that always matches carries about 8 % more line load than a word row and fires last. Its output cuts the gated PMOS of every row that has not fired and opens the match latches. A static encoder turns the 16 match bits into ``hit`` and ``addr``.
 
 The segment code is chosen after every reset by a calibration search through a transistor window, so the charge current, the search delay and the match-line energy track process, supply and temperature.
 
@@ -16,24 +16,69 @@ The segment code is chosen after every reset by a calibration search through a t
 
 The pins are listed in the table below. Inputs other than ``clk`` are asynchronous levels.
 
-============ ========= ===== ======================================================================
-Pin          Direction Width Function
-============ ========= ===== ======================================================================
-``key``      in        16    search key, held from ``se`` rising until ``se`` falls
-``wa``       in        4     write address
-``wd``       in        16    write data
-``we``       in        1     write enable, active high
-``se``       in        1     search enable, a rising edge starts a self-timed search
-``clk``      in        1     calibration clock, 500 MHz, from reset until ``cal_done``
-``rst_n``    in        1     reset, active low, asserted asynchronously, starts calibration on release
-``match``    out       16    latched match bits, held from one search to the next
-``hit``      out       1     high when any word matched
-``addr``     out       4     lowest matching word index, 0 when no word matched
-``code``     out       3     segment code in use, 1 to 7
-``cal_done`` out       1     calibration finished
-``vdd``      supply          1.08 to 1.32 V
-``vss``      supply          ground
-============ ========= ===== ======================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - ``key``
+     - in
+     - 16
+     - search key, held from ``se`` rising until ``se`` falls
+   * - ``wa``
+     - in
+     - 4
+     - write address
+   * - ``wd``
+     - in
+     - 16
+     - write data
+   * - ``we``
+     - in
+     - 1
+     - write enable, active high
+   * - ``se``
+     - in
+     - 1
+     - search enable, a rising edge starts a self-timed search
+   * - ``clk``
+     - in
+     - 1
+     - calibration clock, 500 MHz, from reset until ``cal_done``
+   * - ``rst_n``
+     - in
+     - 1
+     - reset, active low, asserted asynchronously, starts calibration on release
+   * - ``match``
+     - out
+     - 16
+     - latched match bits, held from one search to the next
+   * - ``hit``
+     - out
+     - 1
+     - high when any word matched
+   * - ``addr``
+     - out
+     - 4
+     - lowest matching word index, 0 when no word matched
+   * - ``code``
+     - out
+     - 3
+     - segment code in use, 1 to 7
+   * - ``cal_done``
+     - out
+     - 1
+     - calibration finished
+   * - ``vdd``
+     - supply
+     - 
+     - 1.08 to 1.32 V
+   * - ``vss``
+     - supply
+     - 
+     - ground
 
 3 Operation
 ===========
@@ -51,46 +96,136 @@ A write drives ``wd`` onto every bit-line pair and raises the word line selected
 3.3 Calibration and trim procedure
 ----------------------------------
 
-After ``rst_n`` is released through a two-stage synchroniser, the calibration logic tries codes 1 to 7 in turn. For each code it raises ``cal_go``, and the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The logic stops at the first code that fired and keeps that code plus one step (7 stays 7). The final code is written one cycle before ``cal_done`` rises, and the logic then stops its own clock. A trial takes eight clock periods, so calibration ends within 16 ns per code tried and at most 120 ns after reset release.
+After ``rst_n`` is released through a two-stage synchroniser, the calibration logic searches the codes by successive approximation: code 4 first, then 2 or 6, then the code left between the bounds, three trials in all. Because a stronger code never fires later, this finds the same code as trying 1 to 7 in turn. For each trial the logic sets the code and raises ``cal_go`` for two periods, the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The result passes two synchroniser stages, and the next trial starts five periods after the last. The smallest code that fired is kept plus one step (7 stays 7, and 7 is kept when no code fired). The final code is written one cycle before ``cal_done`` rises, 19 clock edges (38 ns at 500 MHz) after the release, and the logic then stops its own clock.
 
-The code is fixed between resets. A chip must be reset again after a change of supply or temperature that slows the replica by more than the guard step, for example after the supply falls from 1.32 V to 1.08 V. The largest drift that a given code tolerates is not characterised yet.
+The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with eight times its operating current, while ``cal_done`` is low, and settles within 38 ns of the supply reaching 1.08 V at every corner (``make block-ml_bias``). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, and ``vb`` moves by up to 13 mV over the next 20 ns before it settles.
+
+The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
+
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). At ss a code found at 1.32 V and -40 C (code 3) gave a search delay of 3.06 ns at 1.08 V and -40 C and 3.12 ns at 1.08 V and 105 C, against 3.0 ns, while a rise of the temperature alone to 105 C gave 1.94 ns and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. Every search gave the right result. The figures are from the schematic and are listed in the design note "Supply and temperature drift after calibration".
 
 3.4 Special input cases
 -----------------------
 
 The macro's answer to each input sequence outside normal use is listed below. None of them changes a stored word.
 
-========================================== ===================================================================================
-Case                                       Result
-========================================== ===================================================================================
-``se`` raised before ``cal_done``          ignored; the search enable follows the calibration trials until ``cal_done``
-``se`` held high across the rise of        no search starts; ``se`` must be seen low with ``cal_done`` high before a rising
-``cal_done``                               edge starts a search
-``se`` raised while ``we`` is high         no search starts while ``we`` is high, and the latches keep the last result
-``se`` high for less than 2.5 ns           not allowed; the replica may not have fired, and the latches then keep the last
-                                           result
-``match``, ``hit``, ``addr`` before the    the result of the last calibration trial, which searched the stored words for the
-first search                               key on the pins
-========================================== ===================================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``se`` raised before ``cal_done``
+     - ignored; the search enable follows the calibration trials until ``cal_done``
+   * - ``se`` held high across the rise of
+     - no search starts; ``se`` must be seen low with ``cal_done`` high before a rising
+   * - ``cal_done``
+     - edge starts a search
+   * - ``se`` raised while ``we`` is high
+     - no search starts while ``we`` is high, and the latches keep the last result
+   * - ``se`` high for less than 2.5 ns
+     - not allowed; the replica may not have fired, and the latches then keep the last result
+   * - ``match``, ``hit``, ``addr`` before the
+     - the result of the last calibration trial, which searched the stored words for the
+   * - first search
+     - key on the pins
+
+3.5 Mode changes
+----------------
+
+A write or a reset may arrive while a search is under way. Neither changes a stored word other than the one written, and the first search after the macro is ready again gives the correct result. The outputs in between are listed below.
+
+``we`` raised during a search ends it. ``se_i`` falls 0.3 ns (ff) to 0.9 ns (ss) after ``we`` rises, the write proceeds as usual and ``se_i`` stays low after ``we`` falls, even while ``se`` is still high. ``match``, ``hit`` and ``addr`` then hold the previous result if the latches had not opened before ``se_i`` fell, and the result of the cut search for the words held before the write if they had. Which of the two is seen depends on where ``we`` rises in the search, so the outputs after such a search must be treated as undefined. The next search needs ``se`` to be seen low after ``we`` has fallen, and may start 0.5 ns after ``we`` falls. This interlock was added to ``search_ctrl`` because a search cut by ``we`` used to restart when ``we`` fell, as a search too short to complete.
+
+``rst_n`` asserted during a search clears ``cal_done`` within 0.25 ns, and ``se_i`` follows the calibration side and falls within 1.2 ns. A search whose latches opened before that completes, otherwise the latches keep the previous result. After ``rst_n`` is released the calibration runs again, and every trial is a search of the stored words for the key on the pins. When ``cal_done`` rises, ``match``, ``hit`` and ``addr`` show the result of the last trial for the key held on the pins at that time, and ``code`` holds the new code. ``se`` must then be seen low with ``cal_done`` high before a search starts.
+
+The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro as of commit 920bb6b (the sense amplifier before its redesign) with the change to ``search_ctrl`` above, with the words set by ``.ic``. The ``we`` runs hold ``cal_done`` high and use the code found at the same corner by the calibration rule (5 at ss, 2 at ff). The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode change
+     - Outputs after the cut search
+     - Next search errors
+     - Stored words changed
+     - ``cal_done`` after release
+   * - ss
+     - ``we``
+     - previous result (words 3 and 9)
+     - 0
+     - word 9 only
+     - 
+   * - ff
+     - ``we``
+     - cut search, words before the write (word 6)
+     - 0
+     - word 9 only
+     - 
+   * - ss
+     - ``rst_n``
+     - last trial, key of the next search (word 5)
+     - 0
+     - none
+     - 36.4 ns
+   * - ff
+     - ``rst_n``
+     - last trial, key of the next search (word 5)
+     - 0
+     - none
+     - 38.2 ns
+
+In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (5 at ss, 2 at ff).
 
 4 Timing
 ========
 
 The timing requirements and characteristics are listed below. Write figures come from the block benches of the periphery.
 
-==================================================== ========= ======= ===========================================
-Parameter                                            Min       Max     Note
-==================================================== ========= ======= ===========================================
-``se`` high time                                     2.5 ns            replica fire, latch enable and latch delay
-``se`` low time                                      2.5 ns            match lines and sense nodes restored
-``se`` rising to ``addr`` and ``hit`` valid                    3.0 ns  the specification's limit
-``we`` pulse width                                   0.5 ns
-``wd`` setup to ``we`` rising                        0.35 ns
-``wd`` and ``wa`` hold after ``we`` falling          0.45 ns
-``clk`` frequency during calibration                           500 MHz
-==================================================== ========= ======= ===========================================
+.. list-table::
+   :header-rows: 1
 
-The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Runs at those limits at every corner are not built yet.
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - ``se`` high time
+     - 2.5 ns
+     - 
+     - replica fire, latch enable and latch delay
+   * - ``se`` low time
+     - 2.5 ns
+     - 
+     - match lines and sense nodes restored
+   * - ``se`` rising to ``addr`` and ``hit`` valid
+     - 
+     - 3.0 ns
+     - the specification's limit
+   * - ``we`` pulse width
+     - 0.5 ns
+     - 
+     - 
+   * - ``wd`` setup to ``we`` rising
+     - 0.35 ns
+     - 
+     - 
+   * - ``wd`` and ``wa`` hold after ``we`` falling
+     - 0.45 ns
+     - 
+     - 
+   * - ``we`` falling to ``se`` rising
+     - 0.5 ns
+     - 
+     - the search interlock re-arms
+   * - ``clk`` frequency during calibration
+     - 
+     - 500 MHz
+     - 
+   * - ``rst_n`` low at power-up
+     - 40 ns
+     - 
+     - from ``vdd`` at 1.08 V, for the clamp bias
+
+The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Back-to-back searches at exactly those limits were run at every corner (section 5.3).
 
 5 Results
 =========
@@ -100,17 +235,58 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Run
 
 The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The CI run is the sign-off run of ``bash .ci/run`` on a fresh clone (commit a6e04b5). The pattern figures were measured again from that run's waveforms after the calibration check was mended, so the ff run shows no error.
 
-====== ==== ====== =============== ============= ============================= ==============
-Corner Code Errors Search delay    Search power  Other bench                   Figure
-                   (ns)            (mW)
-====== ==== ====== =============== ============= ============================= ==============
-tt     3    0      1.96            0.43          ``energy``, code 3            ratio 1.22
-ss     5    0      2.79            0.36          ``margin``                    not measured
-ff     2    0      1.44            0.51          ``array``, code 2             peak 0.50 V
-ff                                               ``leakage``, code 7           4.76 uA
-sf     4    0      2.19            0.35
-fs     4    0      2.32            0.34
-====== ==== ====== =============== ============= ============================= ==============
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Errors
+     - Search delay (ns)
+     - Search power (mW)
+     - Other bench
+     - Figure
+   * - tt
+     - 3
+     - 0
+     - 1.96
+     - 0.43
+     - ``energy``, code 3
+     - ratio 1.22
+   * - ss
+     - 5
+     - 0
+     - 2.79
+     - 0.36
+     - ``margin``
+     - not measured
+   * - ff
+     - 2
+     - 0
+     - 1.44
+     - 0.51
+     - ``array``, code 2
+     - peak 0.50 V
+   * - ff
+     - 
+     - 
+     - 
+     - 
+     - ``leakage``, code 7
+     - 4.76 uA
+   * - sf
+     - 4
+     - 0
+     - 2.19
+     - 0.35
+     - 
+     - 
+   * - fs
+     - 4
+     - 0
+     - 2.32
+     - 0.34
+     - 
+     - 
 
 The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The margin rows are not measured in CI, because a sample takes about 20 minutes on one thread and CI cuts each of the 20 at 5 minutes. One nominal run at ss gave a latch-enable margin of 338 ps and a highest one-bit-miss level of 0.17 V against thresholds of 0.53 V.
 
@@ -119,19 +295,130 @@ The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a peak of 
 
 The one-row energy bench (``make block-row_energy``) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Its figures are listed below.
 
-====== ==== ============= ============= ============= ============ ========= ========== ============== =============
-Corner Code en to match  en to replica Replica lag   Peak of the  Miss      Missing    Baseline row   Ratio
-            fire (ns)     fire (ns)     (ps)          matching     level (V) row (fJ)   (fJ)
-                                                      line (V)
-====== ==== ============= ============= ============= ============ ========= ========== ============== =============
-tt     3    1.087         1.161         74            0.624        0.117     40.1       42.6           0.94
-ss     6    1.213         1.295         82            0.788        0.192     39.5       32.1           1.23
-ff     2    0.890         0.954         64            0.497        0.107     38.8       53.7           0.72
-sf     4    1.114         1.187         73            0.605        0.170     34.2       34.9           0.98
-fs     4    1.188         1.270         82            0.522        0.118     31.1       35.0           0.89
-====== ==== ============= ============= ============= ============ ========= ========== ============== =============
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - en to match  e fire (ns)
+     - n to replica R fire (ns)
+     - eplica lag   P (ps)
+     - eak of the  M matching line (V)
+     - iss      M level (V)
+     - issing    B row (fJ)
+     - aseline row   R (fJ)
+     - atio
+   * - tt
+     - 3
+     - 1.087
+     - 1.161
+     - 74
+     - 0.624
+     - 0.117
+     - 40.1
+     - 42.6
+     - 0.94
+   * - ss
+     - 6
+     - 1.213
+     - 1.295
+     - 82
+     - 0.788
+     - 0.192
+     - 39.5
+     - 32.1
+     - 1.23
+   * - ff
+     - 2
+     - 0.890
+     - 0.954
+     - 64
+     - 0.497
+     - 0.107
+     - 38.8
+     - 53.7
+     - 0.72
+   * - sf
+     - 4
+     - 1.114
+     - 1.187
+     - 73
+     - 0.605
+     - 0.170
+     - 34.2
+     - 34.9
+     - 0.98
+   * - fs
+     - 4
+     - 1.188
+     - 1.270
+     - 82
+     - 0.522
+     - 0.118
+     - 31.1
+     - 35.0
+     - 0.89
 
 The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
+
+5.3 ``se`` pulse limits
+-----------------------
+
+``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` is held high and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic as of commit 920bb6b with the ``search_ctrl`` change of section 3.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Errors
+     - Search delay (ns)
+     - ``se`` high (ns)
+     - ``se`` low (ns)
+     - Restore slack (ns)
+     - Miss level (V)
+   * - tt
+     - 3
+     - 0
+     - 1.98
+     - 2.505
+     - 2.494
+     - 1.06
+     - 0.118
+   * - ss
+     - 5
+     - 0
+     - 2.81
+     - 2.509
+     - 2.490
+     - 0.09
+     - 0.169
+   * - ff
+     - 2
+     - 0
+     - 1.44
+     - 2.503
+     - 2.496
+     - 1.57
+     - 0.107
+   * - sf
+     - 4
+     - 0
+     - 2.20
+     - 2.507
+     - 2.491
+     - 0.90
+     - 0.172
+   * - fs
+     - 4
+     - 0
+     - 2.33
+     - 2.503
+     - 2.495
+     - 0.62
+     - 0.119
+
+The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has little margin at ss, where ``repf_b`` rises only 0.09 ns before ``en``. ``repf_b`` returns 2.8 ns after ``se`` falls there, because the replica's sense node is restored only after ``en`` has fallen. With the low time cut to 2.3 ns at ss (``make se-probe SE_LOW=2.3``) every result was still right, but ``repf_b`` rose 0.11 ns after ``en`` and the search took 2.99 ns, so the 3.0 ns limit sets the low time there. At ss and 105 C the restore slack was 0.22 ns in the drift runs (``make drift``, 2.5 ns low), so -40 C is the worse of the two. The high time has about 0.5 ns in hand at ss, where ``laen`` opens 1.96 ns after ``se`` rises.
 
 6 Area
 ======
@@ -143,20 +430,26 @@ The core is not drawn yet, so no area is given. The area will be taken from the 
 
 Each row of the specification has a bench, run by ``signoff run`` in CI at the corners that the row names. The benches are listed below.
 
-=========== ==================================================================== ======================================
-Bench       Circuit and stimulus                                                 Figures
-=========== ==================================================================== ======================================
-``pattern`` whole macro with the calibration logic in Verilator, supply ramp,    ``errors``, ``t_search_ns``,
-            reset, calibration, 16 writes and 8 searches at 200 MHz from the     ``p_search_mw``, ``code``
-            case file, ``se`` held high across the rise of ``cal_done``
-``array``   whole macro without the logic, words set by ``.ic``, code found by    ``ml_peak_v``, ``code``
-            bisection through the transistor window, one search
-``margin``  as ``array``, two searches at the found code and the same two as a    ``le_margin_ps``, ``miss_margin_mv``,
-            ramp at code 1 for each row's threshold                              ``code``
-``energy``  16 rows and the replica on one supply, 16 precharge-high rows on      ``ml_ratio``, ``code``
-            another, each with its own search control and line drivers
-``leakage`` whole macro without the logic, idle at code 7, clock stopped, current   ``i_standby_ua``
-            averaged over the last 10 ns of a transient
-=========== ==================================================================== ======================================
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit and stimulus
+     - Figures
+   * - ``pattern``
+     - whole macro with the calibration logic in Verilator, supply ramp, reset held 40 ns for the clamp bias, calibration during the 16 writes, 8 searches at 200 MHz from the case file, ``se`` held high across the rise of ``cal_done``
+     - ``errors``, ``t_search_ns``, ``p_search_mw``, ``code``
+   * - ``array``
+     - whole macro without the logic, words set by ``.ic``, code found by bisection through the transistor window, one search with the even words matching
+     - ``ml_peak_v``, ``early_miss_v`` (highest line of a missing row in the first 0.5 ns after ``en``), ``threshold_min_v``, ``early_margin_mv``, ``miss_c1_min_share``, ``code``
+   * - ``margin``
+     - whole macro with the calibration logic, one transient per mismatch sample: calibration through the window, two searches at the code found, and the same two searches at code 1 as ramps for each row's threshold
+     - ``le_margin_ps``, ``miss_margin_mv``, ``threshold_min_v``, ``miss_level_max_v``, ``ramp_slowdown``, ``threshold_shift_mv``, ``code``
+   * - ``energy``
+     - 16 rows, the replica and the clamp bias on supplies of their own, 16 precharge-high rows on another, each array with its own search control and line drivers, one search cycle of 5 ns
+     - ``ml_ratio``, the charge of a row by phase, of the replica and of the bias, ``code``
+   * - ``leakage``
+     - whole macro without the logic, idle at code 7, clock stopped, current averaged over the last 10 ns of a 40 ns transient, with one idle copy of each block on a supply of its own
+     - ``i_standby_ua`` and the current of each block
 
 The measurement code is in ``canmatch/`` and is tested by ``make test``. The model, the logic's self-checking bench, its reset test and its flow, the drawn core and the planted faults are not built yet, and are listed with the unmet rows in ``signoff/pending``.

@@ -1,47 +1,239 @@
-=====================
+======================
 canmatch design review
-=====================
+======================
 
 1 Findings
 ==========
 
 The plan was reviewed before design work began, by hand calculation and from the kit's model cards, with no simulation. Each finding below is given with its failing case, its severity, the fix taken into the design and the test or run that covers it. The last column says whether that test or run exists in the project today.
 
-================ ========= ====================================================== ====================================================== ==================================================== ================================
-Finding          Severity  Failing case                                           Fix                                                    Covered by                                           Status
-================ ========= ====================================================== ====================================================== ==================================================== ================================
-DR1              serious   Replica with a schematic sense amplifier while word    The replica row uses the same ``ml_core`` as every     ``margin`` bench, 20 samples at ss on the            bench runs on the schematic;
-                           rows use the extracted core, so extraction slows only  word row, with its two cells masked, plus 16            extracted core                                       core not drawn yet
-                           the word rows and eats about 60 ps of lag              ``replica_cell``
-DR2              serious   Match-line energy counted as C·V_trip·VDD, while a     Static segment gates, one gated PMOS at ``ml``,        ``energy`` bench at tt, with ``search_ctrl``,        bench exists
-                           missing row really draws until the cut                 ``repf_b`` straight from the replica, replica counted  ``laen_buffer`` and ``cal_window``
-DR3              serious   A code typed into a deck goes stale when sizes or      Every bench that needs a code finds it by the          ``array``, ``margin`` and ``energy`` print ``code``  benches exist
-                           extraction move a fire time                            calibration rule through the transistor window
-DR4              serious   A window in Verilator is 0.4 to 0.6 ns longer than in  ``cal_window`` in transistors (kit flip-flops, a       ``cal_window`` block bench at five corners, and      both exist
-                           silicon                                                sampling clock delayed by a copy of the launch path)   ``pattern`` printing ``code``
-DR5              serious   Kit gates at fs and 105 C take 2.0 ns outside the      Custom periphery gates sized for their loads, budgets  block benches at ss and fs, ``pattern`` delay        both exist
-                           match line, so no code fires and the search takes      at ss and fs
-                           3.1 to 3.3 ns
-DR6              serious   Slow NMOS at 105 C leaves about 140 mV of nominal      ``sf`` corner at 1.08 V and 105 C, one-bit-miss stack  ``pattern`` and ``array`` at sf, ``margin`` at the   pattern and array exist;
-                           miss margin, and the CI corners never reach it         sized there for 200 mV                                 ss and 105 C crossing                                crossing run not made yet
-DR7              serious   Fault reruns were left out of the CI time              Circuit faults aim at single-corner rows or block      CPU time of each bench printed by CI                 printed; faults not built yet
-                                                                                  benches
-DR8              minor     ``se`` held high while ``cal_done`` rises starts a     ``se_i`` is armed only after ``se`` is seen low with   ``pattern`` bench holds ``se`` high across the rise  exists
-                           search that no edge timed                              ``cal_done`` high, code written one cycle earlier      of ``cal_done``
-DR9              minor     Reset released in a flip-flop's recovery window lets   Reset synchroniser, clock required until ``cal_done``  ``logic`` and ``reset`` benches, flow slack          RTL exists; benches and flow
-                           the first trial run at code 0                                                                                                                                                   not built yet
-DR10             minor     Latch enable taken at the farthest latch overstates    Each row's margin uses its own latch enable, worst of  ``margin`` bench                                     exists
-                           near rows' margin                                      16
-DR11             minor     Threshold taken on a fast ramp overstates the miss     Threshold taken on a ramp at code 1 in the same        ``margin`` bench                                     exists
-                           margin by 20 to 50 mV                                  sample
-C1               serious   A chip reset at 1.32 V keeps its code when the supply A recalibration rule in the datasheet: reset after a    run calibrating at one end of supply and             not built yet, listed
-                           falls to 1.08 V, and the search then takes about       supply or temperature change beyond the stated         temperature and searching at the other
-                           3.5 ns                                                 drift
-C2               serious   ``repf_b`` cuts a matching row that has not fired      ``le_margin_ps`` is taken to the earlier of the cut    ``margin`` bench and its tests                       fixed
-                           before ``laen`` rises, so a margin measured to         (``repf_b`` falling) and ``laen`` rising at each row
-                           ``laen`` overstates the real one
-C3               serious   A short ``se`` pulse ends before the replica fires, so Minimum ``se`` high and low times in the datasheet     ``pattern`` at both limits at every corner           rule stated; runs not built yet,
-                           ``laen`` never rises and the previous result stays                                                                                                                              listed
-================ ========= ====================================================== ====================================================== ==================================================== ================================
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - serious
+     - Replica with a schematic sense amplifier while word rows use the extracted core, so extraction slows only the word rows and eats about 60 ps of lag
+     - The replica row uses the same ``ml_core`` as every word row, with its two cells masked, plus 16 ``replica_cell``
+     - ``margin`` bench, 20 samples at ss on the extracted core
+     - bench runs on the schematic; core not drawn yet
+   * - DR2
+     - serious
+     - Match-line energy counted as C·V_trip·VDD, while a missing row really draws until the cut
+     - Static segment gates, one gated PMOS at ``ml``, ``repf_b`` straight from the replica, replica counted
+     - ``energy`` bench at tt, with ``search_ctrl``, ``laen_buffer`` and ``cal_window``
+     - bench exists
+   * - DR3
+     - serious
+     - A code typed into a deck goes stale when sizes or extraction move a fire time
+     - Every bench that needs a code finds it by the calibration rule through the transistor window
+     - ``array``, ``margin`` and ``energy`` print ``code``
+     - benches exist
+   * - DR4
+     - serious
+     - A window in Verilator is 0.4 to 0.6 ns longer than in silicon
+     - ``cal_window`` in transistors (kit flip-flops, a sampling clock delayed by a copy of the launch path)
+     - ``cal_window`` block bench at five corners, and ``pattern`` printing ``code``
+     - both exist
+   * - DR5
+     - serious
+     - Kit gates at fs and 105 C take 2.0 ns outside the match line, so no code fires and the search takes 3.1 to 3.3 ns
+     - Custom periphery gates sized for their loads, budgets at ss and fs
+     - block benches at ss and fs, ``pattern`` delay
+     - both exist
+   * - DR6
+     - serious
+     - Slow NMOS at 105 C leaves about 140 mV of nominal miss margin, and the CI corners never reach it
+     - ``sf`` corner at 1.08 V and 105 C, one-bit-miss stack sized there for 200 mV
+     - ``pattern`` and ``array`` at sf, ``margin`` at the ss and 105 C crossing
+     - pattern and array exist; crossing run not made yet
+   * - DR7
+     - serious
+     - Fault reruns were left out of the CI time
+     - Circuit faults aim at single-corner rows or block benches
+     - CPU time of each bench printed by CI
+     - printed; faults not built yet
+   * - DR8
+     - minor
+     - ``se`` held high while ``cal_done`` rises starts a search that no edge timed
+     - ``se_i`` is armed only after ``se`` is seen low with ``cal_done`` high, code written one cycle earlier
+     - ``pattern`` bench holds ``se`` high across the rise of ``cal_done``
+     - exists
+   * - DR9
+     - minor
+     - Reset released in a flip-flop's recovery window lets the first trial run at code 0
+     - Reset synchroniser, clock required until ``cal_done``
+     - ``logic`` and ``reset`` benches, flow slack
+     - RTL exists; benches and flow not built yet
+   * - DR10
+     - minor
+     - Latch enable taken at the farthest latch overstates near rows' margin
+     - Each row's margin uses its own latch enable, worst of 16
+     - ``margin`` bench
+     - exists
+   * - DR11
+     - minor
+     - Threshold taken on a fast ramp overstates the miss margin by 20 to 50 mV
+     - Threshold taken on a ramp at code 1 in the same sample
+     - ``margin`` bench
+     - exists
+   * - C1
+     - serious
+     - A chip reset at 1.32 V keeps its code when the supply A falls to 1.08 V, and the search then takes about 3.5 ns
+     - recalibration rule in the datasheet: reset after a supply or temperature change beyond the stated drift
+     - run calibrating at one end of supply and temperature and searching at the other
+     - not built yet, listed
+   * - C2
+     - serious
+     - ``repf_b`` cuts a matching row that has not fired before ``laen`` rises, so a margin measured to ``laen`` overstates the real one
+     - ``le_margin_ps`` is taken to the earlier of the cut (``repf_b`` falling) and ``laen`` rising at each row
+     - ``margin`` bench and its tests
+     - fixed
+   * - C3
+     - serious
+     - A short ``se`` pulse ends before the replica fires, so ``laen`` never rises and the previous result stays
+     - Minimum ``se`` high and low times in the datasheet
+     - ``pattern`` at both limits at every corner
+     - rule stated; runs not built yet, listed
 
 The findings C1 to C3 came from a second reading of the plan and the specification, again with no simulation.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan, made after the first cut with its measured figures, again by hand and from the kit's model cards. The table below keeps its five findings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR12
+     - serious
+     - The energy budget was set on one row, but the limit binds the array, which drew 120 fC more than 16 rows
+     - The ``energy`` bench prints the array's charge by phase with the replica and the bias apart, and the one-row bench carries the array's control loads
+     - ``energy`` at tt, and ``make block-row_energy``
+     - both exist
+   * - DR13
+     - serious
+     - A lower trip point lets the segment node's charge trip a missing row at fs and 105 C
+     - Trip point set where it is lowest, the one-bit miss checked two codes above calibration
+     - ``array`` at ff (highest ``ml`` of each missing row in its first 0.5 ns), ``pattern`` at ff and fs, row bench at every corner and crossing
+     - array print exists, see the results
+   * - DR14
+     - serious
+     - A lower trip point with a lighter replica fails the latch-enable margin under mismatch
+     - The clamp device is 3/0.13 um, the replica keeps its two masked cells, the margin decides any extra load
+     - ``margin`` at ss, 20 samples
+     - bench exists, see the results
+   * - DR15
+     - serious
+     - The first calibration trial may run before a biased sense stage has settled
+     - The bias has a boost chain while ``cal_done`` is low, and the first trial waits a settle count taken from its start-up bench
+     - ``make block-ml_bias`` at five corners and five     b crossings, ``pattern`` from power-up
+     - oth exist
+   * - DR16
+     - serious
+     - The speed plan leaned on reltol=1e-3, which had stopped a run
+     - Every bench was run at both tolerances, and 1e-4 kept where a run stops or a margin figure moves
+     - ``doc/notes/tolerance.rst``, the CPU table that CI prints
+     - both exist
+
+3 Findings on the first cut
+===========================
+
+The first cut was read against its own runs. Each finding below came from a measured figure of that cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - RV1
+     - serious
+     - ``ml_ratio`` 1.22 on the array (785.6 fJ against 641.7 fJ, code 3) and 0.94 on one row
+     - Sense node isolated from the match line by a clamp device, so the line stops near 0.3 V
+     - ``energy`` at tt
+     - unmet after three attempts, listed
+   * - RV2
+     - serious
+     - A missing row drew 33.4 fC against 35.5 fC for its baseline row, 23.6 fC of it before the replica fired
+     - The row bench prints the charge in the same four phases, with the array's control loads
+     - ``make block-row_energy``
+     - exists
+   * - RV3
+     - serious
+     - Sizing trials on the old sense stage left the ratio at 0.94 to 1.05
+     - The sense path was redesigned instead of resized
+     - the attempts in the design note on match-line energy
+     - recorded
+   * - RV4
+     - serious
+     - CI took 471 CPU minutes, the margin samples were cut at 5 minutes, and the CPU table counted waiting time
+     - KLU, xtrtol=7, successive-approximation calibration, writes during calibration, one transient a margin sample, run times read from each run's own log
+     - the CPU table that CI prints
+     - exists
+   * - RV5
+     - minor
+     - The pending reasons of ``pattern_corners`` and ``search_delay`` blamed the tool
+     - The reasons now say that the drawn core is missing and give the schematic figures
+     - ``signoff/pending``
+     - fixed
+
+4 Review of the clamped sense path
+==================================
+
+The change of the sense amplifier (sense node behind a clamp device, shared clamp bias) was reviewed before it was built, from the requirements and the changed plan alone, by hand and with small simulations of the reviewer's own. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - SR1
+     - serious
+     - Seventeen clamp gates kick the shared bias from 0.74 to 1.04 V when every row matches, and it drifts over back-to-back searches
+     - 1 pF MIM decoupling on ``vb``, and a boost chain of eight copies while ``cal_done`` is low, so start-up stays within the calibration's settle count
+     - ``make block-ml_bias`` (kick and drift of three match and miss pairs at 200 MHz)
+     - exists
+   * - SR2
+     - serious
+     - With a 1/0.13 um clamp device a one-bit miss at ss and sf falsely matches one or two codes above the calibrated code
+     - Clamp device 3/0.13 um and sense NMOS 0.5 um, so a miss two codes above calibration keeps ``c1`` above 82% of vdd at ss and sf
+     - ``make block-row_energy`` at every corner and crossing, which prints the lowest ``c1`` of the missing row
+     - one run at two codes above, see the design note
+   * - SR3
+     - serious
+     - The clamp device's offset (10.8 mV for 1/0.13 um) spreads fire times by about 30 ps a row
+     - Clamp device area tripled (6.2 mV), margin run on the new path before any load is taken off the replica
+     - ``margin`` at ss, 20 samples
+     - see the results
+   * - SR4
+     - serious
+     - The plan's own figures give an array ratio of 0.70 against 0.65
+     - Recorded as the third attempt; the array bench gives the figure in the results
+     - ``energy`` at tt
+     - unmet, listed
+   * - SR5
+     - minor
+     - The bias adds 3.4 uA at ff and 105 C to the standby current
+     - None: the bias must stay settled for the next search; the stretch row is printed as unmet
+     - ``leakage`` at ff
+     - stretch row unmet, printed

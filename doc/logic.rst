@@ -5,7 +5,7 @@ Calibration logic
 1 Design
 ========
 
-The calibration logic (``cal_search``) chooses the 3-bit segment code after every reset. It tries codes 1 to 7 in turn through the transistor window ``cal_window``, stops at the first code whose replica fires inside the window, and keeps that code plus one step of guard. It then raises ``cal_done`` and stops its own clock, so no flip-flop of the block switches while the macro searches.
+The calibration logic (``cal_search``) chooses the 3-bit segment code after every reset. It runs a successive-approximation search over codes 1 to 7 through the transistor window ``cal_window``. Code 4 is tried first, then code 2 or 6, then the code left between the bounds, so every search takes exactly three trials. The logic keeps the smallest code that fired plus one step of guard, and code 7 when none fired. A stronger code never fires later than a weaker one, so this is the code that trying 1 to 7 in turn would give. The logic then raises ``cal_done`` and stops its own clock, so no flip-flop of the block switches while the macro searches.
 
 The block is synthesisable SystemVerilog (``rtl/cal_search.sv``) and runs from ``clk`` at 500 MHz. Reset is asserted asynchronously and released through two flip-flops. ``cal_fired`` is treated as asynchronous to ``clk`` and is read through a two-flop synchroniser. Every other flip-flop is reset by the synchronised reset, and every output comes straight from a flip-flop.
 
@@ -30,39 +30,52 @@ Port          Direction Width Function
 3 Sequence
 ==========
 
-The search is a state machine with the five states below. Counts are rising edges of ``clk``.
+The search is a state machine with the three states below. Counts are rising edges of ``clk``.
 
-============ ======= =====================================================================
-State        Edges   Action
-============ ======= =====================================================================
-PREPARE      1       code holds the trial value, ``cal_go`` is raised on leaving
-TRIAL        5       ``cal_go`` high, the synchronised result is stored on the last edge
-RECOVER      2       ``cal_go`` low, the next code is set on leaving unless the search ends
-COMMIT       1       the final code is written on leaving
-FINISHED     1       ``cal_done`` rises, then the clock gate closes
-============ ======= =====================================================================
+============ =========== ==================================================================
+State        Edges       Action
+============ =========== ==================================================================
+START        1           ``cal_go`` is raised with code 4, the reset code
+TRIAL        5 per trial ``cal_go`` falls on the second edge, the result is used on the fifth
+FINISHED     1           ``cal_done`` rises, then the clock gate closes
+============ =========== ==================================================================
 
-A trial therefore takes 8 edges, with ``cal_go`` high for 5 periods and low for 3. The window launches ``cal_se`` on the first edge after ``cal_go`` rises and samples the replica on the next edge, delayed by its launch path. The trial code is set one period before ``cal_go`` rises and is never changed while ``cal_se`` is high.
+The search keeps the largest code known not to fire (``below``, 0 at reset) and a step bit (4, 2, then 1). A trial drives ``below`` plus the step. On the fifth edge of a trial the synchronised result is read, ``below`` takes the trial code if it did not fire, and the next trial code is set together with the next rise of ``cal_go``. After the third trial the final code is ``below`` + 2, or 7 where that would pass 7.
 
-Counting the first ``clk`` edge after ``rst_n`` rises as edge 1, ``cal_go`` of trial n rises on edge 8n - 5 and falls on edge 8n, where its result is taken. When trial n is the last, the final code is written on edge 8n + 3 and ``cal_done`` rises on edge 8n + 4. The slowest calibration (no code fires) ends on edge 60, at most 120 ns after reset release.
+The counts follow from the window, as listed below, with edge 0 the edge that raises ``cal_go``.
+
+==== ======================================================================================
+Edge Event
+==== ======================================================================================
+0    trial code set, ``cal_go`` rises
+1    the window's launch flip-flop raises ``cal_se``
+2    the window samples the replica (``cal_fired``), ``cal_go`` falls after the launch flip-flop has seen it high
+3    ``cal_se`` falls, the first synchroniser stage samples ``cal_fired``
+4    the second synchroniser stage samples
+5    the result is used, the next trial code is set and ``cal_go`` rises again
+==== ======================================================================================
+
+``cal_go`` is therefore high for two periods, which is the least that keeps ``cal_se`` high through the sampling edge. The five edges of a trial are set by the launch, the sample and the two synchroniser stages. They leave ``cal_se`` low for three periods between trials, more than the 2 ns that a search of the array needs to restore, so no count is spent on recovery alone. The trial code is set with the rise of ``cal_go``, one period before ``cal_se`` rises, and is never changed while ``cal_se`` is high.
+
+Counting the first ``clk`` edge after ``rst_n`` rises as edge 1, the reset synchroniser releases the state machine on edge 2 and ``cal_go`` of trial n rises on edge 5n - 2. The result of trial n is used on edge 5n + 3. The final code is written on edge 18 and ``cal_done`` rises on edge 19, at most 38 ns after reset release with a 2 ns clock, whatever the trials give.
 
 The final code is written exactly one period before ``cal_done`` rises, so ``search_ctrl`` never sees ``cal_done`` with a code still moving.
 
 4 Reset and special cases
 =========================
 
-Reset sets the code to 1, which is also the first trial code. Code 0 switches every segment off and is never driven, in reset or after it. ``cal_go`` and ``cal_done`` are low in reset.
+Reset sets the code to 4, which is also the first trial code. Every trial code is ``below`` plus a step bit, and the final code is at least 2, so code 0, which switches every segment off, is never driven in reset or after it. ``cal_go`` and ``cal_done`` are low in reset.
 
 Note that in co-simulation every output reads 0 until the first clock edge. Verilator starts every register at zero and sees no falling edge on ``rst_n`` when it is low from the start, so the reset values are loaded on that edge instead.
 
-When no code fires, the search runs all seven trials and keeps code 7. When code 7 is the first to fire, the guard step is dropped and the code is 7. No port tells the two cases apart. The pattern bench counts a calibration in which no code fired as an error.
+When no code fires, the trials are 4, 6 and 7 and the code is 7. When code 6 or 7 is the first to fire, the guard step is cut at 7 and the code is also 7. No port tells these cases apart. The pattern bench reads every trial from ``cal_go``, ``code`` and ``cal_fired``, and counts as an error a calibration in which no code fired, one of other than three trials, and a final code other than the one that its trials call for.
 
 The clock gate is a latch, transparent while ``clk`` is low, followed by an AND gate. Its enable is the inverse of ``cal_done``. A new reset clears ``cal_done`` asynchronously and reopens the gate, so calibration restarts on the next release. ``clk`` must run from reset until ``cal_done``. A reset applied while the clock is stopped leaves ``cal_done`` low until the clock returns.
 
 5 Window interface
 ==================
 
-The window samples ``fire_rep`` on every delayed clock edge. The logic stores ``cal_fired`` from its synchroniser on edge 8n, the fifth edge after ``cal_go`` rises, when the synchroniser holds the sample taken on the first delayed edge after launch. Later samples, which would see a replica that fired after the window, never reach the result. ``cal_fired`` must therefore settle within one period of the delayed sampling edge.
+The window samples ``fire_rep`` once per trial, on the delayed clock edge one period after launch, and holds ``cal_fired`` until the next trial samples. The logic reads ``cal_fired`` through its synchroniser on the fifth edge of the trial, when both stages hold that sample. ``cal_fired`` must therefore settle within one period of the delayed sampling edge. The result of the last trial is still on ``cal_fired`` when ``cal_done`` rises, but it is not the calibration result, because the last trial may miss after an earlier one fired.
 
 6 Co-simulation
 ===============
@@ -85,30 +98,26 @@ The model card names the library as ``$ROOT/build/cosim/cal_search_cosim.so``. s
 7 Block bench
 =============
 
-``benches/blocks/cal_logic_tb.sp`` runs ``cal_logic`` alone. The clock comes from a pulse source with 60 ps edges through ``sg13g2_buf_2``, and reset from a PWL source through ``sg13g2_buf_1``, released at 9.3 ns, off the clock edges. A stand-in for the window answers fired for codes 3 to 7 only. It decodes the code with ``sg13g2_a21o_1`` and gates it with ``cal_go`` delayed by two ``sg13g2_buf_1``. The code outputs and ``cal_done`` carry 10 fF each. The expected code is 4, reached after three trials, with ``cal_done`` on edge 31.
+``benches/blocks/cal_logic_tb.sp`` runs ``cal_logic`` with the transistor ``cal_window``. The clock comes from a pulse source with 60 ps edges through ``sg13g2_buf_2``, and reset from a PWL source through ``sg13g2_buf_1``, released at 9.3 ns, off the clock edges. A stand-in for the replica answers fired for codes 3 to 7 only. It decodes the code with ``sg13g2_a21o_1`` and gates ``cal_se`` with it in an ``sg13g2_and2_1``, so the window samples a fire edge one gate after launch. ``cal_se``, the code outputs and ``cal_done`` carry 10 fF each. The expected trials are code 4 (fired), code 2 (missed) and code 3 (fired), which give code 4 with ``cal_done`` on edge 19.
 
 The bench prints the figures below.
 
 ================= =================================================================
 Figure            Meaning
 ================= =================================================================
-``code``          code read from the three output levels at 99 ns
+``code``          code read from the three output levels at 59 ns
 ``cal_done_ns``   ``rst_n`` rising to ``cal_done`` rising, at vdd/2
 ``code_lead_ns``  last code transition to ``cal_done`` rising
 ``code_settled``  1 when ``code_lead_ns`` is one period within 0.2 ns
 ``go_idle``       1 when the last fall of ``cal_go`` comes before ``cal_done``
 ================= =================================================================
 
-The results are listed below, all from the schematic with the kit cells as transistors. The tt row was made by ``make block-cal_logic`` (``build/blocks/cal_logic/tt/run.log``), and every row was also run by ``signoff sim`` on the same deck at its corner.
+The table below gives the result, from the schematic with the kit cells as transistors, made by ``make block-cal_logic`` at tt (``build/blocks/cal_logic/tt/run.log``). The other corners were not run with this version of the logic.
 
 ====== ======== =============== ================ ================ ===========
 Corner ``code`` ``cal_done_ns`` ``code_lead_ns`` ``code_settled`` ``go_idle``
 ====== ======== =============== ================ ================ ===========
-tt     4        61.86           1.99             1                1
-ss     4        61.93           1.99             1                1
-ff     4        61.83           2.00             1                1
-sf     4        61.89           1.99             1                1
-fs     4        61.89           1.99             1                1
+tt     4        37.88           1.99             1                1
 ====== ======== =============== ================ ================ ===========
 
-The run of 100 ns takes about 15 s on one thread.
+The run of 60 ns took 28 s of CPU time on one thread.

@@ -216,6 +216,8 @@ Testbench           ss_hot                                  ff_cold
 
 At sf, 1.08 V and -40 C the write completes in 402 ps (flip at 365 ps) and the neighbour keeps 1.08 V.
 
+``make crossings`` runs the same benches at three more crossings as well: ff at 1.08 V and 105 C (``ff_hot_low``), and sf and fs at 1.08 V and -40 C (``sf_cold``, ``fs_cold``). Every cell works there and meets its budget, and the encoder's slowest crossing stays ss at 105 C. The figures are in the design note "Block benches at the crossings of the ranges".
+
 7 Open items
 ============
 

@@ -11,6 +11,7 @@ Three blocks time every search. ``search_ctrl`` turns ``se`` (or, during calibra
 
 * An armed latch (OAI21 with an inverter in feedback). It is cleared while ``cal_done`` is low and set once ``se`` is seen low with ``cal_done`` high, so ``se`` held high across the rise of ``cal_done`` starts nothing.
 * Two static enables and an AOI22 that selects ``se`` or ``cal_se`` with them. ``ena_se`` is high while armed and not writing, so a write holds off a user search and the latches keep the last result. ``ena_cal`` is the inverse of ``cal_done`` alone, so a calibration trial is never blocked by a write.
+* A write clears the armed latch as well, through an inverter on ``we``, one NMOS in the arming stack and one PMOS on ``armed_b``. A search cut short by ``we`` therefore stays off when ``we`` falls, and the next search needs ``se`` to be seen low first.
 * The ``se_i`` driver for the 16 search-line drivers and ``laen_buffer``.
 * A dummy search-line driver, a copy of ``sl_driver`` with its key tied high. The dummy line itself is hung on ``dsl`` at the level above and returns as ``dsl_far``.
 * The ``en`` driver (two stages from ``dsl_far``) and the ``en_b`` driver (three stages), so ``en_b`` falls after ``en`` rises and rises after ``en`` falls.
@@ -91,19 +92,22 @@ While ``cal_done`` is low, ``se_i`` follows ``cal_se`` through the same AOI22 an
 
 ``se`` has no effect until it has been low with ``cal_done`` high. A write holds ``se_i`` low whatever ``se`` does once calibration has finished. Both cases are run in the ``search_ctrl`` testbench and are given as the peak of ``se_i`` over the blocked interval.
 
+A write also disarms the latch. When ``we`` rises during a search, ``se_i`` falls and stays low after ``we`` falls until ``se`` has been low with ``we`` low. With ``se`` low, the latch re-arms when ``we`` falls, so a search may start 0.5 ns after the end of a write. The ``search_ctrl_modes`` testbench runs both cases.
+
 4 Testbenches
 =============
 
 The testbenches are plain ngspice decks in ``benches/blocks``. Each run has its own folder ``build/blocks/BENCH/CORNER`` holding the deck, the netlists, the kit's ``.spiceinit`` and a ``corner.spice`` with the process, supply and temperature. Every run uses one thread, ``method=gear`` and ``reltol=1e-4``. The make targets are listed below.
 
-====================== ================================== ==========================
-Target                 Testbench                          Corners
-====================== ================================== ==========================
-``block-search_ctrl``  ``benches/blocks/search_ctrl.sp``  tt, ss, fs
-``block-laen_buffer``  ``benches/blocks/laen_buffer.sp``  tt, ss, fs
-``block-cal_window``   ``benches/blocks/cal_window.sp``   tt, ss, ff, sf, fs
-``crossings-timing``   all three                          ss at 105 C, ff at -40 C
-====================== ================================== ==========================
+============================== ========================================= ==========================
+Target                         Testbench                                 Corners
+============================== ========================================= ==========================
+``block-search_ctrl``          ``benches/blocks/search_ctrl.sp``         tt, ss, fs
+``block-search_ctrl_modes``    ``benches/blocks/search_ctrl_modes.sp``   tt, ss, ff, sf, fs
+``block-laen_buffer``          ``benches/blocks/laen_buffer.sp``         tt, ss, fs
+``block-cal_window``           ``benches/blocks/cal_window.sp``          tt, ss, ff, sf, fs
+``crossings-timing``           the first, third and fourth               ss at 105 C, ff at -40 C
+============================== ========================================= ==========================
 
 Inputs are driven by kit inverters and buffers from PWL sources with 50 ps edges. Outputs carry the loads in section 2. The ``search_ctrl`` testbench loads ``se_i`` with a ``laen_buffer`` as well, and builds the 25 fF dummy line from four RC sections of 30 ohm.
 
@@ -113,25 +117,29 @@ The ``cal_window`` testbench runs two trials. The first has no ``fire_rep`` edge
 
 The figures are defined below. Times are taken at half supply unless stated.
 
-==================== ==============================================================
-Figure               Definition
-==================== ==============================================================
-``se_to_se_i_ps``    ``se`` rise to ``se_i`` rise
-``se_to_en_ps``      ``se`` rise to ``en`` rise, dummy line included
-``cal_to_en_ps``     ``cal_se`` rise to ``en`` rise during calibration
-``line_settle_ps``   ``dsl_far`` at 90 % to ``en`` rise, must be positive
-``en_to_en_b_ps``    ``en`` rise to ``en_b`` fall
-``close_margin_ps``  ``laen`` fall to ``en`` at 90 % falling, at least 50 ps
-``reopen_order_ps``  ``en`` fall to ``en_b`` rise, must be positive
-``held_se_i_v``      peak of ``se_i`` while ``se`` is held high across ``cal_done``
-``write_se_i_v``     peak of ``se_i`` while ``se`` pulses during a write
-``code_settle_ns``   ``code0`` rise to ``code_b0`` at 10 % with 300 fF
-``fire_to_laen_ps``  ``fire_rep`` rise to ``laen`` rise, at most 150 ps
-``fire_to_cut_ps``   ``fire_rep`` rise to ``repf_b`` fall
-``se_to_close_ps``   ``se_i`` fall to ``laen`` fall
-``fire_slew_ps``     ``fire_rep`` rise from 20 % to 80 %
-``window_ns``        calibration window, 2.0 ns within 0.15 ns
-==================== ==============================================================
+======================== ==============================================================
+Figure                   Definition
+======================== ==============================================================
+``se_to_se_i_ps``        ``se`` rise to ``se_i`` rise
+``se_to_en_ps``          ``se`` rise to ``en`` rise, dummy line included
+``cal_to_en_ps``         ``cal_se`` rise to ``en`` rise during calibration
+``line_settle_ps``       ``dsl_far`` at 90 % to ``en`` rise, must be positive
+``en_to_en_b_ps``        ``en`` rise to ``en_b`` fall
+``close_margin_ps``      ``laen`` fall to ``en`` at 90 % falling, at least 50 ps
+``reopen_order_ps``      ``en`` fall to ``en_b`` rise, must be positive
+``held_se_i_v``          peak of ``se_i`` while ``se`` is held high across ``cal_done``
+``write_se_i_v``         peak of ``se_i`` while ``se`` pulses during a write
+``code_settle_ns``       ``code0`` rise to ``code_b0`` at 10 % with 300 fF
+``fire_to_laen_ps``      ``fire_rep`` rise to ``laen`` rise, at most 150 ps
+``fire_to_cut_ps``       ``fire_rep`` rise to ``repf_b`` fall
+``se_to_close_ps``       ``se_i`` fall to ``laen`` fall
+``fire_slew_ps``         ``fire_rep`` rise from 20 % to 80 %
+``window_ns``            calibration window, 2.0 ns within 0.15 ns
+``we_to_cut_ps``         ``we`` rise to ``se_i`` fall, ``we`` raised during a search
+``after_write_se_i_v``   peak of ``se_i`` from the fall of ``we`` to the fall of ``se``
+``rearm_ps``             ``we`` fall to ``ena_se`` rise, ``se`` low
+``rearmed_se_i_ps``      ``se`` rise to ``se_i`` rise, ``se`` raised 0.5 ns after ``we`` falls
+======================== ==============================================================
 
 5 Results
 =========
@@ -159,6 +167,22 @@ Figure               tt       ss       fs
 ==================== ======== ======== ========
 
 ``cal_to_en_ps`` is slower than ``se_to_en_ps`` only because the testbench drives ``cal_se`` from an ``sg13g2_buf_1`` and ``se`` from an ``sg13g2_buf_4``. The calibration window includes this path, so it needs no budget of its own.
+
+These figures were made again by ``make block-search_ctrl`` after a write was made to clear the armed latch, and every one is unchanged at tt, ss and fs.
+
+The results of ``make block-search_ctrl_modes`` (runs ``build/blocks/search_ctrl_modes/CORNER``) are listed below. In each run ``we`` rises 1.0 ns into a search and falls 0.7 ns before ``se`` falls, and a later write with ``se`` low is followed by a search 0.5 ns after ``we`` falls.
+
+======================== ======== ======== ======== ======== ========
+Figure                   tt       ss       ff       sf       fs
+======================== ======== ======== ======== ======== ========
+``we_to_cut_ps``         423      659      308      518      541
+``after_write_se_i_v``   0.000    0.007    0.000    0.000    0.001
+``rearm_ps``             240      376      180      291      323
+``se_to_se_i_ps``        77       119      58       98       101
+``rearmed_se_i_ps``      78       129      58       99       104
+======================== ======== ======== ======== ======== ========
+
+Before the change the same testbench at ss gave ``after_write_se_i_v`` of 1.080 V, a second search started by the fall of ``we`` (see the design note "Write raised during a search restarted it").
 
 5.2 laen_buffer
 ---------------
@@ -209,10 +233,12 @@ Figure               ss, 105 C  ff, -40 C
 
 Nothing stops working at either crossing. ``fire_to_laen_ps`` misses 150 ps at ss and 105 C as it does at ss, and every other figure stays inside its limit.
 
+``make crossings`` runs the three testbenches at ff with 1.08 V and 105 C and at sf and fs with 1.08 V and -40 C as well, after the change to the armed latch. ``fire_to_laen_ps`` is 160 ps at fs and -40 C, slower than at fs and 105 C, because the replica ``fire`` node is pulled up by a PMOS. Every other figure stays inside its limit. The figures are in the design note "Block benches at the crossings of the ranges".
+
 6 Open items
 ============
 
-``fire_to_laen_ps`` is 196 ps at ss and 152 ps at fs against 150 ps. The replica ``fire`` node is driven by a 0.6 um PMOS and reaches the buffer with a 140 ps edge at ss. With a 1.2 um PMOS and 0.6 um NMOS on that node the same buffer gives 156 ps at ss and 128 ps at fs. The limit therefore needs a stronger ``fire`` driver in the shared core as well as this buffer, and is listed as unmet until then.
+``fire_to_laen_ps`` is 196 ps at ss, 152 ps at fs and 160 ps at fs and -40 C against 150 ps. The replica ``fire`` node is driven by a 0.6 um PMOS and reaches the buffer with a 140 ps edge at ss. With a 1.2 um PMOS and 0.6 um NMOS on that node the same buffer gives 156 ps at ss and 128 ps at fs. The limit therefore needs a stronger ``fire`` driver in the shared core as well as this buffer, and is listed as unmet until then.
 
 The dummy search-line driver copies the devices of ``sl_driver``. A change to ``sl_driver`` must be made to the copy in ``search_ctrl`` too, or ``en`` no longer tracks the real search lines.
 

@@ -4,15 +4,28 @@
 
 BLOCK_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-# corner                process  vdd    temp
-BLOCK_CORNER_tt      := tt       1.20   27
-BLOCK_CORNER_ss      := ss       1.08   -40
-BLOCK_CORNER_ff      := ff       1.32   105
-BLOCK_CORNER_sf      := sf       1.08   105
-BLOCK_CORNER_fs      := fs       1.08   105
-BLOCK_CORNER_ss_hot  := ss       1.08   105
-BLOCK_CORNER_ff_cold := ff       1.32   -40
-BLOCK_CORNER_sf_cold := sf       1.08   -40
+# corner                    process  vdd    temp   passives
+BLOCK_CORNER_tt          := tt       1.20   27
+BLOCK_CORNER_ss          := ss       1.08   -40    wcs
+BLOCK_CORNER_ff          := ff       1.32   105    bcs
+BLOCK_CORNER_sf          := sf       1.08   105
+BLOCK_CORNER_fs          := fs       1.08   105
+
+# crossings of the supply and temperature ranges, run outside CI
+BLOCK_CORNER_ss_hot      := ss       1.08   105
+BLOCK_CORNER_ff_cold     := ff       1.32   -40
+BLOCK_CORNER_ff_hot_low  := ff       1.08   105
+BLOCK_CORNER_sf_cold     := sf       1.08   -40
+BLOCK_CORNER_fs_cold     := fs       1.08   -40
+
+# ends of the ranges for the drift runs, the two corners between them and
+# the middle of both ranges
+$(foreach process,tt ss ff sf fs,\
+  $(eval BLOCK_CORNER_$(process)_cold_high := $(process) 1.32 -40)\
+  $(eval BLOCK_CORNER_$(process)_hot_low   := $(process) 1.08 105)\
+  $(eval BLOCK_CORNER_$(process)_cold_low  := $(process) 1.08 -40)\
+  $(eval BLOCK_CORNER_$(process)_hot_high  := $(process) 1.32 105)\
+  $(eval BLOCK_CORNER_$(process)_mid       := $(process) 1.20 32.5))
 
 # ----------------------------------------------------------------------------
 # One run folder per bench and corner
@@ -29,6 +42,8 @@ $(BUILD)/blocks/$(1)/$(2)/figures.txt: benches/blocks/$(1).sp $(3) mk/blocks.mk
 	@cp benches/blocks/$(1).sp $(3) $$(@D)/
 	@printf '%s\n' '* corner $(2)' \
 	  '.lib cornerMOSlv.lib mos_$(word 1,$(BLOCK_CORNER_$(2)))' \
+	  '.lib cornerRES.lib res_$(or $(word 4,$(BLOCK_CORNER_$(2))),typ)' \
+	  '.lib cornerCAP.lib cap_$(or $(word 4,$(BLOCK_CORNER_$(2))),typ)' \
 	  '.param vdd=$(word 2,$(BLOCK_CORNER_$(2)))' \
 	  '.temp $(word 3,$(BLOCK_CORNER_$(2)))' \
 	  '.options method=gear reltol=1e-4' > $$(@D)/corner.spice

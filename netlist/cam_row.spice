@@ -7,10 +7,10 @@
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire match vdd vss
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire match vdd vss
 
 * core, columns 0 and 1
-xcore ml en en_b repf_b laen code_b2 code_b1 code_b0 fire match
+xcore ml en en_b repf_b laen code_b2 code_b1 code_b0 vb fire match
 + wl bl0 blb0 sl0 slb0 bl1 blb1 sl1 slb1 vdd vss ml_core
 
 * columns 2 to 15

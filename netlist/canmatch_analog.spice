@@ -18,6 +18,7 @@ xctrl se we cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 + code_b2 code_b1 code_b0 vdd vss search_ctrl
 xlaen fire_rep se_i repf_b laen vdd vss laen_buffer
 xwin clk cal_go fire_rep cal_se cal_fired vdd vss cal_window
+xbias vb cal_done vdd vss ml_bias
 
 * estimated wire loads: control nets along 17 rows of 2.8 um at 0.17 fF/um,
 * se_i across 16 columns, cal_se as copied into the window's timing path
@@ -31,6 +32,7 @@ cwire_code_b1  code_b1  vss 8f
 cwire_code_b0  code_b0  vss 8f
 cwire_fire_rep fire_rep vss 2f
 cwire_cal_se   cal_se   vss 10f
+cwire_vb       vb       vss 8f
 
 * dummy search line
 * Loaded like a real search line: one compare gate in each of 17 rows.
@@ -173,102 +175,102 @@ xrow0 wl0
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire0 match0 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire0 match0 vdd vss cam_row
 xrow1 wl1
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire1 match1 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire1 match1 vdd vss cam_row
 xrow2 wl2
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire2 match2 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire2 match2 vdd vss cam_row
 xrow3 wl3
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire3 match3 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire3 match3 vdd vss cam_row
 xrow4 wl4
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire4 match4 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire4 match4 vdd vss cam_row
 xrow5 wl5
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire5 match5 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire5 match5 vdd vss cam_row
 xrow6 wl6
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire6 match6 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire6 match6 vdd vss cam_row
 xrow7 wl7
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire7 match7 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire7 match7 vdd vss cam_row
 xrow8 wl8
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire8 match8 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire8 match8 vdd vss cam_row
 xrow9 wl9
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire9 match9 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire9 match9 vdd vss cam_row
 xrow10 wl10
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire10 match10 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire10 match10 vdd vss cam_row
 xrow11 wl11
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire11 match11 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire11 match11 vdd vss cam_row
 xrow12 wl12
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire12 match12 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire12 match12 vdd vss cam_row
 xrow13 wl13
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire13 match13 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire13 match13 vdd vss cam_row
 xrow14 wl14
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire14 match14 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire14 match14 vdd vss cam_row
 xrow15 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire15 match15 vdd vss cam_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire15 match15 vdd vss cam_row
 
 xrep
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire_rep match_rep vdd vss replica_row
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire_rep match_rep vdd vss replica_row
 
 * ----------------------------------------------------------------------------
 * Priority encoder

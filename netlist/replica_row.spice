@@ -5,12 +5,12 @@
 .subckt replica_row
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ en en_b repf_b laen code_b2 code_b1 code_b0 fire match vdd vss
++ en en_b repf_b laen code_b2 code_b1 code_b0 vb fire match vdd vss
 
 * core with masked cells
 * The two core cells have their search lines at vss, so they never pull down
 * and add their ml load as the margin over a word row.
-xcore ml en en_b repf_b laen code_b2 code_b1 code_b0 fire match
+xcore ml en en_b repf_b laen code_b2 code_b1 code_b0 vb fire match
 + vss vss vdd vss vss vss vdd vss vss vdd vss ml_core
 
 * sixteen replica cells on the real search lines

@@ -11,27 +11,31 @@ module cal_search (
     output logic       cal_done
 );
 
-    // The window launches on the first edge after cal_go rises and samples the
-    // replica on the second, delayed by a copy of its launch path. Its sampling
-    // flop keeps sampling every period, so the result is read on the fifth edge,
-    // when the synchroniser holds exactly that first sample.
-    localparam int unsigned TRIAL_CYCLES   = 5;
-    localparam int unsigned RECOVER_CYCLES = 2;
+    // Edges are counted from the edge that raises cal_go. The window launches
+    // cal_se on the next edge and samples the replica on the one after, so
+    // cal_go must still be high when that second edge reaches the launch flop.
+    localparam int unsigned GO_CYCLES    = 2;
 
-    localparam logic [2:0] FIRST_CODE = 3'd1;
+    // The window's result appears after the sampling edge (edge 2) and passes
+    // two synchroniser stages (edges 3 and 4), so edge 5 is the first that can
+    // use it. cal_se has then been low for three periods, more than the two
+    // nanoseconds that a search of the array needs to restore.
+    localparam int unsigned TRIAL_CYCLES = 5;
+
+    localparam logic [2:0] FIRST_CODE = 3'd4;
     localparam logic [2:0] LAST_CODE  = 3'd7;
 
-    typedef enum logic [2:0] {
-        PREPARE,
+    typedef enum logic [1:0] {
+        START,
         TRIAL,
-        RECOVER,
-        COMMIT,
         FINISHED
     } state_t;
 
     state_t     state;
     logic [2:0] count;
-    logic       found;
+    logic [2:0] step;
+    logic [2:0] below;
+    logic [2:0] kept;
     logic       gated_clk;
     logic       rst_sync_n;
     logic       fired_sync;
@@ -75,56 +79,49 @@ module cal_search (
     assign fired_sync = fired_stages[1];
 
     // ------------------------------------------------------------------------
-    // Search sequence
+    // Successive approximation
     // ------------------------------------------------------------------------
 
-    // The reset code is the first trial code, so code 0 is never driven.
+    // below holds the largest code known not to fire, 0 while none is known.
+    // A trial tries below plus the step bit, so code 0 is never driven, and a
+    // code that does not fire moves below up to it. The smallest code that
+    // fires is below + 1 after the last step, and one step of guard is added.
+    assign kept = fired_sync ? below : below | step;
+
     always_ff @(posedge gated_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state    <= PREPARE;
+            state    <= START;
             count    <= '0;
-            found    <= 1'b0;
+            step     <= FIRST_CODE;
+            below    <= '0;
             code     <= FIRST_CODE;
             cal_go   <= 1'b0;
             cal_done <= 1'b0;
         end else begin
             case (state)
-                PREPARE: begin
+                START: begin
                     state  <= TRIAL;
                     count  <= '0;
                     cal_go <= 1'b1;
                 end
 
                 TRIAL: begin
+                    count <= count + 3'd1;
+                    if (count == 3'(GO_CYCLES - 1)) cal_go <= 1'b0;
+
+                    // the final code is written one period before cal_done
                     if (count == 3'(TRIAL_CYCLES - 1)) begin
-                        state  <= RECOVER;
-                        count  <= '0;
-                        found  <= fired_sync;
-                        cal_go <= 1'b0;
-                    end else begin
-                        count <= count + 3'd1;
-                    end
-                end
-
-                RECOVER: begin
-                    if (count == 3'(RECOVER_CYCLES - 1)) begin
                         count <= '0;
-                        if (found || code == LAST_CODE) begin
-                            state <= COMMIT;
+                        below <= kept;
+                        step  <= step >> 1;
+                        if (step == 3'd1) begin
+                            state <= FINISHED;
+                            code  <= (kept >= LAST_CODE - 3'd1) ? LAST_CODE : kept + 3'd2;
                         end else begin
-                            state <= PREPARE;
-                            code  <= code + 3'd1;
+                            code   <= kept | (step >> 1);
+                            cal_go <= 1'b1;
                         end
-                    end else begin
-                        count <= count + 3'd1;
                     end
-                end
-
-                // guard step on the first code that fired, 7 when none did
-                COMMIT: begin
-                    state <= FINISHED;
-                    if (found && code != LAST_CODE) code <= code + 3'd1;
-                    else                            code <= LAST_CODE;
                 end
 
                 FINISHED: begin
@@ -132,7 +129,7 @@ module cal_search (
                 end
 
                 default: begin
-                    state <= PREPARE;
+                    state <= START;
                 end
             endcase
         end

@@ -20,18 +20,21 @@ def printed(capsys):
 
 
 def test_energy_main_prints_ratio(tmp_path, capsys):
-    time = np.linspace(0, 8.5e-9, 851)
+    time = np.linspace(0, 9e-9, 901)
     pulse = ((time > 3e-9) & (time < 5e-9)).astype(float)
+    step = lambda at: 1.2 * (time >= at)
     write_table(tmp_path / energy.DATA_FILE, {
         "time": time, "vrows": np.full(time.size, 1.2), "i(vrows)": -10e-6 * pulse,
-        "vbase": np.full(time.size, 1.2), "i(vbase)": -20e-6 * pulse,
+        "i(vrep)": np.zeros(time.size), "i(vbias)": np.zeros(time.size),
+        "i(vbase)": -20e-6 * pulse, "se": step(3e-9) - step(5.5e-9),
+        "fire_rep": step(4e-9), "gp0": step(4.2e-9),
     })
     assert energy.main(["--dir", str(tmp_path)]) == 0
     assert abs(printed(capsys)["ml_ratio"] - 0.5) < 0.01
 
 
 def test_leakage_main_prints_microamperes(tmp_path, capsys):
-    time = np.linspace(0, 20e-9, 201)
+    time = np.linspace(0, 40e-9, 401)
     write_table(tmp_path / leakage.DATA_FILE, {
         "time": time, "vdd": np.full(time.size, 1.32), "i(vsup)": np.full(time.size, -1.5e-6),
     })

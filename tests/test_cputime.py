@@ -1,24 +1,35 @@
 # ----------------------------------------------------------------------------
-# test_cputime.py : bench run times from made-up run folders
+# test_cputime.py : bench CPU times from made-up run folders
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
+import sys
 
 import pytest
 
 from canmatch import cputime
 
+CONFIG = """
+[[bench]]
+name = "pattern"
+deck = "benches/pattern.sp"
 
-def make_run(root, bench, run, seconds):
+[[bench]]
+name = "leakage"
+deck = "benches/leakage.sp"
+"""
+
+
+def make_run(root, bench, run, seconds, text=None):
     folder = root / "spec" / bench / run
     folder.mkdir(parents=True)
-    (folder / cputime.START_FILE).write_text("ngspice -b run.sp\n")
-    (folder / cputime.END_FILE).write_text("done\n")
-    os.utime(folder / cputime.START_FILE, (1000, 1000))
-    os.utime(folder / cputime.END_FILE, (1000 + seconds, 1000 + seconds))
+    if text is None:
+        text = f"Using KLU as Direct Linear Solver\n\n{cputime.MARK} {seconds}\nTotal elapsed time (seconds) = 9999\n"
+    (folder / cputime.LOG_FILE).write_text(text)
 
 
-def test_times_are_summed_by_bench(tmp_path):
+def test_times_are_read_from_each_log_and_summed_by_bench(tmp_path):
     make_run(tmp_path, "pattern", "tt", 600)
     make_run(tmp_path, "pattern", "ss", 1200)
     make_run(tmp_path, "leakage", "ff", 60)
@@ -26,16 +37,57 @@ def test_times_are_summed_by_bench(tmp_path):
     assert sorted(times["pattern"]) == pytest.approx([600, 1200])
     assert times["leakage"] == pytest.approx([60])
     text = cputime.report(times)
-    assert "pattern" in text and "30.0" in text and "20.0" in text
+    assert "30.0" in text and "20.0" in text and "31.0" in text
 
 
-def test_folder_without_log_and_files_beside_benches_are_left_out(tmp_path):
+def test_last_line_of_a_log_counts(tmp_path):
+    make_run(tmp_path, "margin", "ss_1", 0, f"{cputime.MARK} 12.5\nmore\n{cputime.MARK} 140.25\n")
+    assert cputime.run_times(tmp_path)["margin"] == pytest.approx([140.25])
+
+
+def test_files_beside_the_benches_are_left_out(tmp_path):
     make_run(tmp_path, "energy", "tt", 120)
-    (tmp_path / "spec" / "energy" / "ss").mkdir()
     (tmp_path / "spec" / "table.md").write_text("| row |\n")
     (tmp_path / "spec" / "values.csv").write_text("row,value\n")
     assert list(cputime.run_times(tmp_path)) == ["energy"]
 
 
+@pytest.mark.parametrize("text", [None, "no time here\n", f"{cputime.MARK} soon\n"])
+def test_run_without_a_readable_time_fails(tmp_path, text):
+    make_run(tmp_path, "energy", "tt", 120)
+    if text is None:
+        (tmp_path / "spec" / "energy" / "ss").mkdir()
+    else:
+        make_run(tmp_path, "energy", "ss", 0, text)
+    with pytest.raises(cputime.TimeError):
+        cputime.run_times(tmp_path)
+    assert cputime.main([str(tmp_path)]) == 1
+
+
+def test_every_bench_of_the_configuration_must_have_run(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    make_run(tmp_path, "pattern", "tt", 600)
+    assert cputime.main([str(tmp_path), "--config", str(config)]) == 1
+    make_run(tmp_path, "leakage", "tt", 60)
+    assert cputime.main([str(tmp_path), "--config", str(config)]) == 0
+
+
 def test_no_run_fails(tmp_path):
     assert cputime.main([str(tmp_path)]) == 1
+    (tmp_path / "spec").mkdir()
+    assert cputime.main([str(tmp_path)]) == 1
+
+
+def test_process_time_of_a_parent_is_printed(tmp_path):
+    # the child reads the time of the python process that started it
+    script = os.path.join(os.path.dirname(cputime.__file__), "cputime.py")
+    name = cputime.process_name(os.getpid())
+    busy = sum(range(3_000_000))
+    result = subprocess.run([sys.executable, script, "--process", name], capture_output=True, text=True)
+    assert result.returncode == 0 and busy
+    line = result.stdout.strip().splitlines()[-1]
+    seconds = float(cputime.LINE.match(line).group(1))
+    assert 0.05 < seconds < cputime.process_seconds(os.getpid()) + 1.0
+    missing = subprocess.run([sys.executable, script, "--process", "nosuchprocess"], capture_output=True, text=True)
+    assert missing.returncode == 1

@@ -26,7 +26,33 @@ def se_crossing(index):
     return (PLAN.se_rise(index) + schedule.EDGE / 2) * 1e-9
 
 
-def make_waves(delays=None, results=None, fired_at=40e-9, done_at=60e-9, code=3):
+# calibration times below are given for a reset release at 4 ns
+SHIFT = (schedule.RESET_RELEASE - 4.0) * 1e-9
+
+
+def calibration(first_fired, power_up=0):
+    """cal_go, code, cal_fired and cal_done of a search in which codes from
+    first_fired up fire, with trials every 10 ns from 5 ns after the reset
+    release, as the logic runs them."""
+    go, fired, code_moves = [], [], []
+    below, step, code, level = 0, 4, 4, power_up
+    for trial in range(3):
+        start = (9 + 10 * trial) * 1e-9 + SHIFT
+        if code_moves or code != 4:
+            code_moves.append((start, code))
+        go += [(start + 0.3e-9, 1), (start + 4.3e-9, 0)]
+        result = int(code >= first_fired)
+        if result != level:
+            fired.append((start + 4.8e-9, result))
+            level = result
+        below = below if result else below | step
+        step >>= 1
+        code = below | step if step else min(below + 2, 7)
+    code_moves.append((39e-9 + SHIFT, code))
+    return go, fired, code_moves
+
+
+def make_waves(delays=None, results=None, first_fired=3, power_up=0, done=True, final=None):
     delays = delays or [1.5e-9] * len(EXPECTED)
     results = results or EXPECTED
     signals = {}
@@ -34,11 +60,19 @@ def make_waves(delays=None, results=None, fired_at=40e-9, done_at=60e-9, code=3)
     for time, level in schedule.pwl_points(PLAN.waves()["se"])[1:]:
         se.append((time * 1e-9, level * VDD))
     signals["se"] = se
-    signals["cal_done"] = stepped([(done_at, 1)]) if done_at else stepped([])
-    # the window holds the sample of the last trial, the first that fired
-    signals["cal_fired"] = stepped([(fired_at, 1)]) if fired_at else stepped([])
+    go, fired, code_moves = calibration(first_fired, power_up)
+    if final is not None:
+        code_moves[-1] = (code_moves[-1][0], final)
+    signals["cal_go"] = stepped(go)
+    signals["cal_done"] = stepped([(41.3e-9 + SHIFT, 1)]) if done else stepped([])
+    signals["cal_fired"] = stepped(fired, start=power_up)
     for bit in range(3):
-        signals[f"code{bit}"] = stepped([], start=code >> bit & 1)
+        moves, level = [], 1 if bit == 2 else 0
+        for time, code in code_moves:
+            if code >> bit & 1 != level:
+                level = code >> bit & 1
+                moves.append((time, level))
+        signals[f"code{bit}"] = stepped(moves, start=1 if bit == 2 else 0)
 
     def output(name, values):
         level, moves = 0, []
@@ -69,7 +103,7 @@ def test_correct_run_has_no_error_and_known_figures():
     assert figures["errors"] == 0
     assert figures["t_search_ns"] == pytest.approx(1.5, abs=1e-3)
     assert figures["p_search_mw"] == pytest.approx(0.6, rel=1e-6)
-    assert figures["code"] == 3
+    assert figures["code"] == 4
 
 
 @pytest.mark.parametrize("slow", [0, 4])
@@ -94,25 +128,60 @@ def test_output_too_late_for_sample_is_an_error():
     assert pattern.figures(make_waves(delays), OPERATIONS, VDD)["errors"] > 0
 
 
+def test_trials_are_read_in_search_order():
+    data = make_waves(first_fired=3)
+    trials, final = pattern.calibration_trials(data, VDD, 4e-9 + SHIFT, 44e-9 + SHIFT)
+    assert trials == [(4, 1), (2, 0), (3, 1)]
+    assert final == 4
+    trials, final = pattern.calibration_trials(make_waves(first_fired=6), VDD, 4e-9 + SHIFT, 44e-9 + SHIFT)
+    assert trials == [(4, 0), (6, 1), (5, 0)]
+    assert final == 7
+
+
+@pytest.mark.parametrize("first_fired, code", [(1, 2), (2, 3), (4, 5), (5, 6), (6, 7), (7, 7)])
+def test_every_search_that_fired_is_correct(first_fired, code):
+    figures = pattern.figures(make_waves(first_fired=first_fired), OPERATIONS, VDD)
+    assert figures["errors"] == 0
+    assert figures["code"] == code
+
+
 def test_calibration_that_never_fired_or_ended_is_an_error():
-    assert pattern.figures(make_waves(fired_at=None), OPERATIONS, VDD)["errors"] == 1
-    assert pattern.figures(make_waves(done_at=None), OPERATIONS, VDD)["errors"] == 1
+    figures = pattern.figures(make_waves(first_fired=8), OPERATIONS, VDD)
+    assert figures["errors"] == 1
+    assert figures["code"] == 7
+    assert pattern.figures(make_waves(done=False), OPERATIONS, VDD)["errors"] == 1
 
 
-def test_window_high_from_power_up_counts_when_it_stays_high():
-    # code 1 fired at the first trial, so cal_fired never fell after power-up
-    assert pattern.figures(make_waves(fired_at=1e-9), OPERATIONS, VDD)["errors"] == 0
+def test_window_high_from_power_up_is_not_read_as_a_result():
+    # codes 4 to 7 miss, so a window that powered up high must fall
+    assert pattern.figures(make_waves(first_fired=8, power_up=1), OPERATIONS, VDD)["errors"] == 1
+    assert pattern.figures(make_waves(first_fired=3, power_up=1), OPERATIONS, VDD)["errors"] == 0
 
 
-def test_window_low_at_the_end_of_calibration_is_an_error():
-    data = make_waves(fired_at=40e-9)
-    time = data["time"]
-    data["cal_fired"] = np.where((time > 40e-9) & (time < 50e-9), VDD, 0.0)
+def test_window_low_after_the_last_trial_is_not_an_error():
+    # code 1 misses after codes 4 and 2 fired, so the search keeps code 3
+    data = make_waves(first_fired=2)
+    assert pattern.figures(data, OPERATIONS, VDD)["errors"] == 0
+    assert pattern.calibration_trials(data, VDD, 4e-9 + SHIFT, 44e-9 + SHIFT)[0][-1] == (1, 0)
+
+
+def test_a_fourth_trial_is_an_error():
+    data = make_waves(first_fired=3)
+    edges = np.array([34.99e-9, 35.01e-9, 36.99e-9, 37.01e-9]) + SHIFT
+    grid = np.union1d(data["time"], edges)
+    data = {name: np.interp(grid, data["time"], values) for name, values in data.items()}
+    pulse = (grid > 35e-9 + SHIFT) & (grid < 37e-9 + SHIFT)
+    data["cal_go"] = np.where(pulse, VDD, data["cal_go"])
     assert pattern.figures(data, OPERATIONS, VDD)["errors"] == 1
 
 
+@pytest.mark.parametrize("final", [3, 5])
+def test_final_code_against_the_trials_is_an_error(final):
+    assert pattern.figures(make_waves(first_fired=3, final=final), OPERATIONS, VDD)["errors"] == 1
+
+
 def test_code_is_read_from_pins():
-    assert pattern.figures(make_waves(code=6), OPERATIONS, VDD)["code"] == 6
+    assert pattern.figures(make_waves(first_fired=5), OPERATIONS, VDD)["code"] == 6
 
 
 def test_missing_vector_fails():

@@ -15,6 +15,7 @@ C {ipin.sym} -400 -440 0 0 {name=p5 lab=laen}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=code_b2}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=code_b1}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=code_b0}
+C {ipin.sym} -400 -300 0 0 {name=p13 lab=vb}
 C {opin.sym} -400 -280 0 0 {name=p9 lab=fire}
 C {opin.sym} -400 -240 0 0 {name=p10 lab=match}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
@@ -67,21 +68,21 @@ T {gate, initialise and sense} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MG l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l29 lab=gp}
 C {lab_pin.sym} 20 -180 0 0 {name=l30 lab=seg}
-C {lab_pin.sym} 20 -120 0 0 {name=l31 lab=ml}
+C {lab_pin.sym} 20 -120 0 0 {name=l31 lab=sn}
 C {lab_pin.sym} 20 -150 0 0 {name=l32 lab=vdd}
-T {small drain on ml and a light segment node} 60 -170 0 0 0.2 0.2 {}
+T {small drain on sn and a light segment node} 60 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l33 lab=en_b}
 C {lab_pin.sym} 20 120 0 0 {name=l34 lab=ml}
 C {lab_pin.sym} 20 180 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=l36 lab=vss}
 T {clears the match line while idle} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 150 0 0 {name=l37 lab=ml}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 150 0 0 {name=l37 lab=sn}
 C {lab_pin.sym} 620 120 0 0 {name=l38 lab=c1}
 C {lab_pin.sym} 620 180 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 150 0 0 {name=l40 lab=vss}
-T {wide, for a low trip point against the keeper} 660 130 0 0 0.2 0.2 {}
+T {narrow, so a missing row's sn near 0.4 V at ss leaves c1 high} 660 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 0 {name=l41 lab=en}
 C {lab_pin.sym} 620 -180 0 0 {name=l42 lab=vdd}
@@ -89,31 +90,31 @@ C {lab_pin.sym} 620 -120 0 0 {name=l43 lab=c1}
 C {lab_pin.sym} 620 -150 0 0 {name=l44 lab=vdd}
 T {restores c1 while idle} 660 -170 0 0 0.2 0.2 {}
 T {keeper, holds c1 in both states} 1200 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKP l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKP l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l45 lab=fire}
 C {lab_pin.sym} 1220 -180 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 1220 -120 0 0 {name=l47 lab=c1}
 C {lab_pin.sym} 1220 -150 0 0 {name=l48 lab=vdd}
-T {weak, sets the trip point with MSN} 1260 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MKN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short gate, light load on fire} 1260 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MKN l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 150 0 0 {name=l49 lab=fire}
 C {lab_pin.sym} 1220 120 0 0 {name=l50 lab=c1}
-C {lab_pin.sym} 1220 180 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 180 0 0 {name=l51 lab=nk}
 C {lab_pin.sym} 1220 150 0 0 {name=l52 lab=vss}
-T {holds c1 low while ml floats after the cut} 1260 130 0 0 0.2 0.2 {}
+T {holds c1 low after the cut, released with en} 1260 130 0 0 0.2 0.2 {}
 T {delay loop} 1800 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MD1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MD1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -150 0 0 {name=l53 lab=c1}
 C {lab_pin.sym} 1820 -180 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 0 {name=l55 lab=fire}
 C {lab_pin.sym} 1820 -150 0 0 {name=l56 lab=vdd}
-T {skewed high, fires early on a slow c1, drives fire_rep} 1860 -170 0 0 0.2 0.2 {}
+T {2:1, c1 falls fast once sn rises} 1860 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=MD1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 150 0 0 {name=l57 lab=c1}
 C {lab_pin.sym} 1820 120 0 0 {name=l58 lab=fire}
 C {lab_pin.sym} 1820 180 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1820 150 0 0 {name=l60 lab=vss}
-T {4:1 skew, restore edge is not critical} 1860 130 0 0 0.2 0.2 {}
+T {restore edge is not critical} 1860 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -150 0 0 {name=MD2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -150 0 0 {name=l61 lab=fire}
 C {lab_pin.sym} 2420 -180 0 0 {name=l62 lab=vdd}
@@ -236,3 +237,23 @@ C {lab_pin.sym} 2420 920 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 2420 980 0 0 {name=l139 lab=match}
 C {lab_pin.sym} 2420 950 0 0 {name=l140 lab=vdd}
 T {drives the encoder input and 10 fF} 2460 930 0 0 0.2 0.2 {}
+T {clamp and sense node} 0 1220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MX l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1350 0 0 {name=l141 lab=vb}
+C {lab_pin.sym} 20 1320 0 0 {name=l142 lab=sn}
+C {lab_pin.sym} 20 1380 0 0 {name=l143 lab=ml}
+C {lab_pin.sym} 20 1350 0 0 {name=l144 lab=vss}
+T {stops ml near vb - Vt, then only sn charges} 60 1330 0 0 0.2 0.2 {}
+T {wide, so a one-bit miss two codes above calibration keeps c1 above 80% of vdd at ss and sf} 60 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=MSI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1350 0 0 {name=l145 lab=en_b}
+C {lab_pin.sym} 620 1320 0 0 {name=l146 lab=sn}
+C {lab_pin.sym} 620 1380 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 620 1350 0 0 {name=l148 lab=vss}
+T {clears sn while idle} 660 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=MKE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1350 0 0 {name=l149 lab=en}
+C {lab_pin.sym} 1220 1320 0 0 {name=l150 lab=nk}
+C {lab_pin.sym} 1220 1380 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1220 1350 0 0 {name=l152 lab=vss}
+T {keeper off while idle, so MIP restores c1 without a fight} 1260 1330 0 0 0.2 0.2 {}

@@ -74,7 +74,7 @@ C {lab_pin.sym} 4820 -630 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 4820 -600 0 0 {name=l36 lab=vdd}
 T {inverter} 4860 -620 0 0 0.2 0.2 {}
 T {armed latch, OAI21 with inverter feedback} 0 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MAN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MAN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l41 lab=se_b}
 C {lab_pin.sym} 20 -330 0 0 {name=l42 lab=armed_b}
 C {lab_pin.sym} 20 -270 0 0 {name=l43 lab=arm}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 620 -330 0 0 {name=l46 lab=armed_b}
 C {lab_pin.sym} 620 -270 0 0 {name=l47 lab=arm}
 C {lab_pin.sym} 620 -300 0 0 {name=l48 lab=vss}
 T {holds armed while se is high} 660 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MAN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MAN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l49 lab=cal_done}
 C {lab_pin.sym} 1220 -330 0 0 {name=l50 lab=arm}
-C {lab_pin.sym} 1220 -270 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 -270 0 0 {name=l51 lab=arm_low}
 C {lab_pin.sym} 1220 -300 0 0 {name=l52 lab=vss}
 T {only after calibration} 1260 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MAP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -122,6 +122,30 @@ C {lab_pin.sym} 4220 -270 0 0 {name=l70 lab=armed}
 C {lab_pin.sym} 4220 -330 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 4220 -300 0 0 {name=l72 lab=vdd}
 T {feedback only} 4260 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MAN4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 -300 0 0 {name=l201 lab=we_b}
+C {lab_pin.sym} 4820 -330 0 0 {name=l202 lab=arm_low}
+C {lab_pin.sym} 4820 -270 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 4820 -300 0 0 {name=l204 lab=vss}
+T {arms only with we low} 4860 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -300 0 0 {name=MAP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5380 -300 0 0 {name=l205 lab=we_b}
+C {lab_pin.sym} 5420 -270 0 0 {name=l206 lab=armed_b}
+C {lab_pin.sym} 5420 -330 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 5420 -300 0 0 {name=l208 lab=vdd}
+T {a write clears armed, as MAP3} 5460 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -600 0 0 {name=MWEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5380 -600 0 0 {name=l209 lab=we}
+C {lab_pin.sym} 5420 -630 0 0 {name=l210 lab=we_b}
+C {lab_pin.sym} 5420 -570 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 5420 -600 0 0 {name=l212 lab=vss}
+T {inverter, arming only} 5460 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -600 0 0 {name=MWEP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5980 -600 0 0 {name=l213 lab=we}
+C {lab_pin.sym} 6020 -570 0 0 {name=l214 lab=we_b}
+C {lab_pin.sym} 6020 -630 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 6020 -600 0 0 {name=l216 lab=vdd}
+T {inverter, arming only} 6060 -620 0 0 0.2 0.2 {}
 T {search select, AOI22} 0 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSN1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l73 lab=se}

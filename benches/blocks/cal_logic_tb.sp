@@ -1,10 +1,11 @@
-cal_logic block testbench, replica answering from code 3 up
+cal_logic block testbench, window with a replica answering from code 3 up
 
 * ----------------------------------------------------------------------------
 * cal_logic_tb.sp : calibration logic alone at 500 MHz
 * ----------------------------------------------------------------------------
 
 .include ../../netlist/cal_logic.spice
+.include ../../netlist/cal_window.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
 
@@ -25,11 +26,12 @@ xclock   clk        clk_source vdd 0 sg13g2_buf_2
 vreset   rst_source 0 pwl(0 0 {release} 0 {release+60p} {vdd})
 xreset   rst_n      rst_source vdd 0 sg13g2_buf_1
 
-* The replica stand-in fires for codes 3 to 7, a short delay after cal_go.
-xgo_delay1 go_late1 cal_go   vdd 0 sg13g2_buf_1
-xgo_delay2 go_late2 go_late1 vdd 0 sg13g2_buf_1
+* The window is the transistor one. The replica stand-in fires for codes 3
+* to 7, one gate after cal_se, so every trial is decided by the code alone.
+xwindow    clk cal_go fire_rep cal_se cal_fired vdd 0 cal_window
+ccal_se    cal_se 0 10f
 xcode_test fast_code code1 code0 code2 vdd 0 sg13g2_a21o_1
-xfire      cal_fired go_late2 fast_code vdd 0 sg13g2_and2_1
+xfire      fire_rep cal_se fast_code vdd 0 sg13g2_and2_1
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -47,13 +49,13 @@ cload_done  cal_done 0 10f
 * Measurements
 * ----------------------------------------------------------------------------
 
-.tran 10p 100n
+.tran 10p 60n
 
 .meas tran release_time  when v(rst_n)='vdd/2'    rise=1
 .meas tran done_time     when v(cal_done)='vdd/2' rise=1
-.meas tran code2_level   find v(code2) at=99n
-.meas tran code1_level   find v(code1) at=99n
-.meas tran code0_level   find v(code0) at=99n
+.meas tran code2_level   find v(code2) at=59n
+.meas tran code1_level   find v(code1) at=59n
+.meas tran code0_level   find v(code0) at=59n
 .meas tran code2_last    when v(code2)='vdd/2'    cross=last
 .meas tran code1_last    when v(code1)='vdd/2'    cross=last
 .meas tran code0_last    when v(code0)='vdd/2'    cross=last

@@ -1,6 +1,6 @@
 * row energy bench: one canmatch row against one precharge-high row
 * ----------------------------------------------------------------------------
-* row_energy.sp : match-line energy of a missing row at one code
+* row_energy.sp : match-line charge of a missing row, phase by phase
 * ----------------------------------------------------------------------------
 
 .include corner.spice
@@ -8,6 +8,7 @@
 .include cam_cell.spice
 .include replica_cell.spice
 .include ml_sense.spice
+.include ml_bias.spice
 .include baseline_sense.spice
 .include laen_buffer.spice
 .include ml_core.spice
@@ -15,38 +16,47 @@
 .include replica_row.spice
 .include baseline_row.spice
 
-.param code=1
+.param code=4
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
-* The missing canmatch row and the baseline row have supplies of their own.
+* The missing row, the replica, the clamp bias, the baseline row and the
+* fourteen load rows each have a supply of their own.
 vdd   vdd   0 {vdd}
 vmiss vmiss 0 {vdd}
+vrep  vrep  0 {vdd}
+vbias vbias 0 {vdd}
 vbase vbase 0 {vdd}
+vload vload 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Inputs through kit buffers
 * ----------------------------------------------------------------------------
 
-* All words hold ones except bit 0 of the missing rows, written at the start.
-* The key is all ones, so sl is the search enable and slb stays low.
+* The clamp bias starts in its boost mode, as after reset, and the search
+* begins once it has settled. All words hold ones except bit 0 of the missing
+* rows, written at the start. The key is all ones, so sl is the search enable
+* and slb stays low.
+.param t0=32n
 vsrc_wl   src_wl   0 pwl(0 0 0.1n 0 0.15n {vdd} 0.5n {vdd} 0.55n 0)
-vsrc_sl   src_sl   0 pwl(0 0 1.0n 0 1.05n {vdd} 5.6n {vdd} 5.65n 0)
-vsrc_en   src_en   0 pwl(0 0 1.4n 0 1.45n {vdd} 5.4n {vdd} 5.45n 0)
-vsrc_se   src_se   0 pwl(0 0 1.0n 0 1.05n {vdd} 5.2n {vdd} 5.25n 0)
+vsrc_done src_done 0 pwl(0 0 {t0-2n} 0 {t0-1.95n} {vdd})
+vsrc_sl   src_sl   0 pwl(0 0 {t0+1.0n} 0 {t0+1.05n} {vdd} {t0+5.6n} {vdd} {t0+5.65n} 0)
+vsrc_en   src_en   0 pwl(0 0 {t0+1.4n} 0 {t0+1.45n} {vdd} {t0+5.4n} {vdd} {t0+5.45n} 0)
+vsrc_se   src_se   0 pwl(0 0 {t0+1.0n} 0 {t0+1.05n} {vdd} {t0+5.2n} {vdd} {t0+5.25n} 0)
 vsrc_cb2  src_cb2  0 {vdd*(1-floor(code/4)%2)}
 vsrc_cb1  src_cb1  0 {vdd*(1-floor(code/2)%2)}
 vsrc_cb0  src_cb0  0 {vdd*(1-code%2)}
-xdrv_wl   wl      src_wl  vdd 0 sg13g2_buf_4
-xdrv_sl   sl      src_sl  vdd 0 sg13g2_buf_4
-xdrv_en   en      src_en  vdd 0 sg13g2_buf_4
-xdrv_enb  en_b    src_en  vdd 0 sg13g2_inv_4
-xdrv_se   se_i    src_se  vdd 0 sg13g2_buf_1
-xdrv_cb2  cb2     src_cb2 vdd 0 sg13g2_buf_1
-xdrv_cb1  cb1     src_cb1 vdd 0 sg13g2_buf_1
-xdrv_cb0  cb0     src_cb0 vdd 0 sg13g2_buf_1
+xdrv_wl   wl       src_wl   vdd 0 sg13g2_buf_4
+xdrv_done cal_done src_done vdd 0 sg13g2_buf_1
+xdrv_sl   sl       src_sl   vdd 0 sg13g2_buf_4
+xdrv_en   en       src_en   vdd 0 sg13g2_buf_4
+xdrv_enb  en_b     src_en   vdd 0 sg13g2_inv_4
+xdrv_se   se_i     src_se   vdd 0 sg13g2_buf_1
+xdrv_cb2  cb2      src_cb2  vdd 0 sg13g2_buf_1
+xdrv_cb1  cb1      src_cb1  vdd 0 sg13g2_buf_1
+xdrv_cb0  cb0      src_cb0  vdd 0 sg13g2_buf_1
 vbl1  bl1 0 {vdd}
 vbl0  bl0 0 0
 cwire_sl sl 0 8f
@@ -58,30 +68,53 @@ cwire_sl sl 0 8f
 * matching row
 xmatch wl bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
 + bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
-+ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl 
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
-+ en en_b repf_b laen cb2 cb1 cb0 fire_match match_match vdd 0 cam_row
++ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en en_b repf_b laen cb2 cb1 cb0 vb fire_match match_match vdd 0 cam_row
 
 * row missing in column 0
 xmiss wl bl0 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
 + bl1 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
-+ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl 
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
-+ en en_b repf_b laen cb2 cb1 cb0 fire_miss match_miss vmiss 0 cam_row
++ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en en_b repf_b laen cb2 cb1 cb0 vb fire_miss match_miss vmiss 0 cam_row
 
 * replica and its cut
-xrep sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl 
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
-+ en en_b repf_b laen cb2 cb1 cb0 fire_rep match_rep vdd 0 replica_row
+xrep sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en en_b repf_b laen cb2 cb1 cb0 vb fire_rep match_rep vrep 0 replica_row
 xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
+xbias vb cal_done vbias 0 ml_bias
 cwire_repf_b repf_b 0 8f
-cwire_laen laen 0 8f
+cwire_laen   laen   0 8f
+cwire_vb     vb     0 8f
+
+* The other fourteen rows of the array load repf_b, laen, en, en_b, vb and
+* the code lines through their own sense amplifiers. Their lines are tied to
+* ground, so they behave as missing rows on a supply of their own.
+xload0  0 en en_b repf_b laen cb2 cb1 cb0 vb lf0  lm0  vload 0 ml_sense
+xload1  0 en en_b repf_b laen cb2 cb1 cb0 vb lf1  lm1  vload 0 ml_sense
+xload2  0 en en_b repf_b laen cb2 cb1 cb0 vb lf2  lm2  vload 0 ml_sense
+xload3  0 en en_b repf_b laen cb2 cb1 cb0 vb lf3  lm3  vload 0 ml_sense
+xload4  0 en en_b repf_b laen cb2 cb1 cb0 vb lf4  lm4  vload 0 ml_sense
+xload5  0 en en_b repf_b laen cb2 cb1 cb0 vb lf5  lm5  vload 0 ml_sense
+xload6  0 en en_b repf_b laen cb2 cb1 cb0 vb lf6  lm6  vload 0 ml_sense
+xload7  0 en en_b repf_b laen cb2 cb1 cb0 vb lf7  lm7  vload 0 ml_sense
+xload8  0 en en_b repf_b laen cb2 cb1 cb0 vb lf8  lm8  vload 0 ml_sense
+xload9  0 en en_b repf_b laen cb2 cb1 cb0 vb lf9  lm9  vload 0 ml_sense
+xload10 0 en en_b repf_b laen cb2 cb1 cb0 vb lf10 lm10 vload 0 ml_sense
+xload11 0 en en_b repf_b laen cb2 cb1 cb0 vb lf11 lm11 vload 0 ml_sense
+xload12 0 en en_b repf_b laen cb2 cb1 cb0 vb lf12 lm12 vload 0 ml_sense
+xload13 0 en en_b repf_b laen cb2 cb1 cb0 vb lf13 lm13 vload 0 ml_sense
+
+* latches as a previous search left them
+.ic v(xrep.xcore.xsense.x)={vdd} v(xmatch.xcore.xsense.x)={vdd}
 
 * baseline row missing in column 0
 xbase wl bl0 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
 + bl1 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
-+ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl 
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
++ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + pre base_out vbase 0 baseline_row
 cload_base base_out 0 2f
 
@@ -97,23 +130,26 @@ xpre_buf pre   pre_a   vdd 0 sg13g2_buf_1
 .control
 * The code is found by the calibration rule against the part of the window
 * left after se to en, 1.55 ns from en to the replica's fire: the smallest
-* code that fires in time, plus one step.
-let k = 1
-let code = 7
-while k le 7
-  alterparam code = $&k
+* code that fires in time, plus one step. A stronger code never fires later,
+* so the search halves the range each trial.
+let lo = 1
+let hi = 8
+while lo lt hi
+  let mid = floor((lo + hi) / 2)
+  alterparam code = $&mid
   reset
-  tran 20p 4n 0 100p uic
+  tran 20p 36n 0 100p uic
   let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-  meas tran t_en when v(en)=half rise=1
+  meas tran t_en when v(en)=half rise=1 td=30n
   let t_due = t_en + 1.55e-9
   meas tran fire_due find v(fire_rep) at=$&t_due
   if fire_due gt half
-    let code = k + 1
-    break
+    let hi = mid
+  else
+    let lo = mid + 1
   end
-  let k = k + 1
 end
+let code = lo + 1
 if code gt 7
   let code = 7
 end
@@ -121,22 +157,62 @@ echo "code = $&code"
 
 alterparam code = $&code
 reset
-tran 20p 7n 0 100p uic
-let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-meas tran t_match trig v(en) val=half rise=1 targ v(fire_match) val=half rise=1 td=1.3n
-meas tran t_replica trig v(en) val=half rise=1 targ v(fire_rep) val=half rise=1 td=1.3n
-meas tran ml_peak max v(xmatch.ml) from=1n to=5.4n
-meas tran miss_level max v(xmiss.ml) from=1.5n to=5.2n
-meas tran q_miss integ i(vmiss) from=0.9n to=7n
-meas tran q_base integ i(vbase) from=0.9n to=7n
-let e_miss_fj = -q_miss * v(vdd)[length(v(vdd)) - 1] * 1e15
-let e_base_fj = -q_base * v(vdd)[length(v(vdd)) - 1] * 1e15
-let row_ratio = e_miss_fj / e_base_fj
-let lag_ps = (t_replica - t_match) * 1e12
-echo "e_miss_fj = $&e_miss_fj"
-echo "e_base_fj = $&e_base_fj"
-echo "row_ratio = $&row_ratio"
+tran 20p 39n 0 100p uic
+let vd = v(vdd)[length(v(vdd)) - 1]
+let half = 0.5 * vd
+
+* event times
+meas tran t_en    when v(en)=half rise=1 td=30n
+meas tran t_match when v(fire_match)=half rise=1 td=30n
+meas tran t_fire  when v(fire_rep)=half rise=1 td=30n
+meas tran t_cut   when v(xmiss.xcore.xsense.gp)=half rise=1 td=30n
+meas tran t_close when v(se_i)=half fall=1 td=33n
+meas tran t_end   when v(en)=half fall=1 td=33n
+
+* charge of the missing row by phase, from the start of the search
+let t_start = 31.5e-9
+meas tran q_fire  integ i(vmiss) from=$&t_start to=t_fire
+meas tran q_cut   integ i(vmiss) from=t_fire to=t_cut
+meas tran q_off   integ i(vmiss) from=t_cut to=t_close
+meas tran q_close integ i(vmiss) from=t_close to=39n
+meas tran q_miss  integ i(vmiss) from=$&t_start to=39n
+meas tran q_rep   integ i(vrep) from=$&t_start to=39n
+meas tran q_bias  integ i(vbias) from=$&t_start to=39n
+meas tran q_base  integ i(vbase) from=$&t_start to=39n
+
+* levels
+meas tran vb_level  avg v(vb) from=$&t_start to=t_en
+meas tran ml_peak   max v(xmatch.ml) from=t_en to=t_close
+meas tran miss_level max v(xmiss.ml) from=t_en to=t_close
+meas tran miss_sn   max v(xmiss.xcore.xsense.sn) from=t_en to=t_close
+meas tran miss_c1   min v(xmiss.xcore.xsense.c1) from=t_en to=t_close
+
+let fire_ps = (t_fire - t_en) * 1e12
+let lag_ps = (t_fire - t_match) * 1e12
+let cut_ps = (t_cut - t_fire) * 1e12
+let q_fire_fc = -q_fire * 1e15
+let q_cut_fc = -q_cut * 1e15
+let q_off_fc = -q_off * 1e15
+let q_close_fc = -q_close * 1e15
+let q_miss_fc = -q_miss * 1e15
+let q_rep_fc = -q_rep * 1e15
+let q_bias_fc = -q_bias * 1e15
+let q_base_fc = -q_base * 1e15
+let row_ratio = q_miss / q_base
+let miss_c1_share = miss_c1 / vd
+echo "fire_ps = $&fire_ps"
 echo "lag_ps = $&lag_ps"
+echo "cut_ps = $&cut_ps"
+echo "q_fire_fc = $&q_fire_fc"
+echo "q_cut_fc = $&q_cut_fc"
+echo "q_off_fc = $&q_off_fc"
+echo "q_close_fc = $&q_close_fc"
+echo "q_miss_fc = $&q_miss_fc"
+echo "q_rep_fc = $&q_rep_fc"
+echo "q_bias_fc = $&q_bias_fc"
+echo "q_base_fc = $&q_base_fc"
+echo "row_ratio = $&row_ratio"
+echo "miss_c1_share = $&miss_c1_share"
 .endc
 
 .end

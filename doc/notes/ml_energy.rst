@@ -5,35 +5,75 @@ Match-line energy over the limit of 0.65
 What failed
 -----------
 
-The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array. The one-row bench (``make block-row_energy``, tt, code 3 by the calibration rule) gives 40.1 fJ for a missing canmatch row against 42.6 fJ for a baseline row, a ratio of 0.94. The ``energy`` bench of the whole array, in the CI run of the sign-off (tt, code 3 found through the transistor window), gives 786 fJ for 16 rows and the replica against 642 fJ for the baseline, a ratio of 1.22. Both are from the schematic.
+The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array. The first design, whose sense NMOS had its gate on the match line, gave 1.22 on the ``energy`` bench (tt, code 3, schematic) and 0.94 on the one-row bench. The sense path was then redesigned in three recorded attempts. The best design that also keeps a one-bit miss safe two codes above calibration gives 0.853 on the ``energy`` bench (``signoff sim signoff/canmatch.toml energy --corner tt``, code 3, schematic). The row stays unmet and listed.
 
 Cause
 -----
 
-A missing row draws its segment current until the replica fires and the cut reaches its gated PMOS. At any code that charge is close to the charge that fires the replica, C_rep times V_fire, while a baseline row draws C_ml times ``vdd``. The ratio is therefore about (C_rep / C_ml) times (V_fire / ``vdd``). With these devices both factors are worse than the plan assumed:
-
-* the sense NMOS conducts a few microamperes only above about 0.45 V at tt, and the line overshoots to 0.62 V before the cut, so V_fire / ``vdd`` is about 0.5;
-* the match line is charged near ground, where the cell junctions carry about 1.5 times the capacitance they have at ``vdd``, and each matching cell adds its inner stack node, so C_rep is about 45 fF against an effective 30 fF for the baseline line.
-
-The baseline of the bench is precharged by a signal that turns off before the search lines rise and on after they fall, so it never fights a cell stack. An earlier bench let the precharge overlap the search lines and gave the baseline about 12 % more energy.
+A missing row draws its segment current until the replica fires and the cut reaches its gated PMOS. That charge is close to the charge that brings the replica's line to its trip point, C_rep times V_trip, so the ratio goes as (C_rep / C_base) times (V_trip / vdd), plus the switching of each row at the cut and at the close. The line is charged near ground, where the cell junctions carry about 1.5 times the capacitance they have at ``vdd``, so C_rep is about 45 fF against an effective 28 fF for a baseline line. With a sense NMOS on the line the replica had to reach 0.55 to 0.64 V before it fired (23.7 fC to the fire), because that device conducts a few microamperes only above about 0.45 V.
 
 Attempts
 --------
 
-The attempts below were made on the schematic, each on the one-row bench at tt unless stated.
+The three attempts below were made on the schematic. The one-row figures come from ``make block-row_energy`` at tt, with the array's control loads on ``repf_b``, ``en``, ``en_b``, ``laen`` and ``vb``, and split the charge of one missing row into the phases up to the replica's fire, from the fire to the cut, from the cut to the close, and the close.
 
-============================================================== ===================================
-Change                                                         Result
-============================================================== ===================================
-segment units 0.6/4 um, gated PMOS 0.6 um, keeper 0.15/1.5 um  ``energy`` bench ratio 1.53, with a
-                                                               trim fault that chose a code that
-                                                               never fired (see the trim note)
-units 0.3/1 um, gated PMOS 0.4 um, keeper 0.15/3 um, first     row ratio 0.94 at code 3
-delay inverter 1.2/0.3 um
-as above, compare devices 0.22 um instead of 0.30 um           row ratio 0.96
-as above, sense NMOS 3 um and keeper 0.15/5 um                 row ratio 0.98
-============================================================== ===================================
+.. list-table::
+   :header-rows: 1
 
-The design keeps the second line. Narrower compare devices lower both lines alike and raise the miss level from 0.12 V to 0.15 V, and a weaker keeper with a wider sense device moves the trip point by less than the extra gate load adds.
+   * - Change
+     - One-row figures at tt
+     - Result
+   * - 1. Sense node ``sn`` behind a clamp NMOS (1/0.13
+     - missing row 19.7 fC (11.0, 4.0, 2.2, 3.0),
+     - array estimate 0.69; the plan's review
+   * - um) with its gate at a shared bias ``vb`` (ideal
+     - replica 52.3 fC, baseline row 35.5 fC, row
+     - found the shared bias kicked by 0.3 V
+   * - source at its operating point), sense NMOS on
+     - ratio 0.55, line stopped at 0.27 V
+     - when every row matches, a false match of
+   * - ``sn``
+     - 
+     - a one-bit miss one or two codes above calibration, and 30 ps of fire-time spread from the clamp's offset
+   * - 2. As 1, with the keeper's pull-down released by
+     - missing row 19.2 fC, replica 36.6 fC, row
+     - array estimate 0.655 with an ideal bias;
+   * - ``en``, a keeper of 0.3 um length, a first
+     - ratio 0.54; a shared ``laen_b`` driver drew
+     - a one-bit miss still fired at ss and sf
+   * - delay inverter of 0.6 um and the replica's latch
+     - 26.5 fC against 20 fC saved in the rows, so
+     - two codes above calibration
+   * - held as a search leaves it
+     - it was dropped
+     - 
+   * - 3. Real bias (resistor and diode chain with a
+     - missing row 24.5 fC (14.1, 4.7, 2.7, 3.0),
+     - ``energy`` bench 0.853: rows 24.4 fC
+   * - boost copy while ``cal_done`` is low and 1 pF of
+     - replica 40.8 fC, bias 3.3 uA, baseline row  e
+     - ach (14.0, 5.0, 2.4, 3.0), replica 45.6
+   * - decoupling), clamp NMOS 3/0.13 um, sense NMOS
+     - 35.0 fC, row ratio 0.70, line stopped at
+     - fC, bias 16.8 fC, baseline 33.2 fC a row
+   * - 0.5 um; a bias with a second diode that tracks
+     - 0.32 V
+     - 
+   * - the threshold was tried and dropped, because it
+     - 
+     - 
+   * - moved the weak corner from ss to the hot
+     - 
+     - 
+   * - corners
+     - 
+     - 
 
-The row stays unmet and listed. A lower trip point (a sense device of lower threshold or a biased sense stage) is the remaining direction, and it changes the sense amplifier of the plan.
+Attempt 3 is the design. The wider clamp device raised the line at tt from 0.27 V to 0.32 V, and the real bias adds its static current, about 17 fC a search at 200 MHz. Both were needed: the narrow device let a one-bit miss fire at ss and sf two codes above calibration, and an ideal bias hides the kick that 17 rows give a shared node.
+
+The first design's array drew 15 % more a row than its one-row bench. With the clamp, the array bench starts its search 10 ns after the supply, with the bias settled and the replica's latch as a previous search leaves it, and the array's 24.4 fC a row now equals the one-row bench's 24.5 fC. The first design's array bench searched 3 ns after a cold start from zero on every node, with the replica's latch switching for the first time, which added charge that a search in use does not draw. That bench was not run again, so the share of each cause is not measured.
+
+Analysis
+--------
+
+The array's limit leaves 345 fC for a search at tt (0.65 of 531 fC). Less the replica (45.6 fC) and the bias (16.8 fC), each missing row may draw 17.7 fC, against 24.4 fC measured. Of those, 10.4 fC is drawn after the replica's fire: the segment current for the 165 ps until the cut reaches the row, and then the switching of the gated PMOS gate and NAND nodes, the segment node's recharge and the latch's local ``laen_b``, which the row draws whatever its line does. The charge up to the replica's fire, 14.0 fC, is C_rep times the clamp level with the replica's lag. Meeting 17.7 fC would need the clamp near 0.2 V at tt together with half of that switching, while the clamp must stay at least 0.22 V at the weakest corner for the one-bit miss margin, and the clamp device must stay wide enough that a miss two codes above calibration leaves ``c1`` high. With the spread of the clamp level over the corners of this bias (0.22 to 0.34 V) both cannot hold at once, so the row is shown out of reach with this architecture and is printed as unmet with its best figure, 0.853.

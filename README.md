@@ -1,6 +1,6 @@
 # canmatch
 
-canmatch is a 16-word by 16-bit binary CAM hard macro for IHP SG13G2, the fully associative tag store of a small TLB. A search returns 16 latched match bits, a hit flag and the lowest matching word address. Every match line rests at ground and is charged through a gated PMOS fed by three binary-weighted segments. A matching row trips its own sense device and switches its gated PMOS off, a missing row is held low by its cell pull-downs, and a replica row that always matches cuts every other row and opens the match latches. The segment code is chosen after reset by a calibration search through a transistor timing window, so the charge current tracks process, supply and temperature.
+canmatch is a 16-word by 16-bit binary CAM hard macro for IHP SG13G2, the fully associative tag store of a small TLB. A search returns 16 latched match bits, a hit flag and the lowest matching word address. Every match line rests at ground and is charged through a gated PMOS fed by three binary-weighted segments. The gated PMOS drives a small sense node that reaches the line through a clamp NMOS on a shared bias, so a matching line stops near 0.3 V while its sense node rises to the supply, trips the row's sense device and switches its gated PMOS off. A missing row is held low by its cell pull-downs, and a replica row that always matches cuts every other row and opens the match latches. The segment code is chosen after reset by a calibration search through a transistor timing window, so the charge current tracks process, supply and temperature.
 
 The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -10,6 +10,7 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
  key[15:0] --> sl_driver x16 --> sl/slb --------------------+--------------------+
                     ^                                       |                    |
  se ------> search_ctrl --> se_i, en, en_b, code_b[2:0] --> | 16 x cam_row       | replica_row
+ cal_done --> ml_bias (clamp bias) --> vb ---------------> |                    |
  we ----------^   ^   ^                                     |  ml_core (ml_sense |  ml_core (2 masked
                   |   |  dummy search line                  |  + 2 cam_cell)     |  cells) + 16
  clk --> cal_window (kit flip-flops)                        |  + 14 cam_cell     |  replica_cell
