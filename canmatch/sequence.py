@@ -9,7 +9,9 @@ from dataclasses import dataclass
 from . import cases, icdata
 
 EDGE = 0.05
-FIRST_RISE = 3.0
+# the first search waits for the clamp bias, settled by t_bias = 12 ns in
+# the macro harness
+FIRST_RISE = 15.0
 HIGH = 2.5
 LOW = 2.5
 
@@ -19,9 +21,9 @@ WRITE_SETUP = 0.5
 # the result of a search is read this long before the next se rise
 SAMPLE_LEAD = 0.1
 
-# rst_n rises here after the supply has settled, and the searches after a
-# reset wait this long for calibration
-RESET_RELEASE = 3.0
+# rst_n rises here after the supply and the clamp bias have settled, and the
+# searches after a reset wait this long for calibration
+RESET_RELEASE = 15.0
 CALIBRATION = 44.0
 
 
@@ -230,7 +232,7 @@ def reset_mode_plan(operations, calibration):
 
 
 # a calibration trial alone, with every input low
-TRIAL_STOP = 6.6
+TRIAL_STOP = 18.6
 
 
 def idle_plan(operations):

@@ -176,6 +176,55 @@ The runs below were made by ``make write-mode`` and ``make reset-mode`` on the s
 
 In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (5 at ss, 2 at ff).
 
+3.6 Sense amplifier and clamp bias
+----------------------------------
+
+Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (0.22 to 0.34 V over the corners), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
+
+``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with eight times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vb`` (V)
+     - Current (uA)
+     - Start-up to 5 mV (ns)
+     - Kick, 17 rows matching (mV)
+     - Drift over three match and miss pairs (mV)
+   * - tt
+     - 0.769
+     - 2.8
+     - 36.7
+     - 49.6
+     - 0.4
+   * - ss
+     - 0.712
+     - 1.7
+     - 38.6
+     - 46.9
+     - 10.4
+   * - ff
+     - 0.790
+     - 5.5
+     - 27.5
+     - 60.9
+     - -2.6
+   * - sf
+     - 0.716
+     - 2.8
+     - 35.0
+     - 44.0
+     - 0.0
+   * - fs
+     - 0.682
+     - 3.1
+     - 34.7
+     - 45.3
+     - -0.7
+
+The start-up is counted from the start of a 2 ns supply ramp, with ``cal_done`` low. The kick is the rise of ``vb`` while 17 clamp devices see their sense nodes go to the supply and their lines to 0.32 V at 200 MHz. It delays the replica, and so every row, by about 2.7 ps per mV in a search where most words match.
+
 4 Timing
 ========
 

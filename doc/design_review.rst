@@ -84,10 +84,10 @@ The plan was reviewed before design work began, by hand calculation and from the
      - exists
    * - C1
      - serious
-     - A chip reset at 1.32 V keeps its code when the supply A falls to 1.08 V, and the search then takes about 3.5 ns
-     - recalibration rule in the datasheet: reset after a supply or temperature change beyond the stated drift
-     - run calibrating at one end of supply and temperature and searching at the other
-     - not built yet, listed
+     - A chip reset at 1.32 V keeps its code when the supply falls to 1.08 V, and the search then takes about 3.5 ns
+     - A recalibration rule in the datasheet: reset after a supply or temperature change beyond the stated drift
+     - ``make drift`` and ``make drift-axes``, calibrating at one end of supply and temperature and searching at the other
+     - run on the first sense path, rule stated; a run on the clamped path is listed
    * - C2
      - serious
      - ``repf_b`` cuts a matching row that has not fired before ``laen`` rises, so a margin measured to ``laen`` overstates the real one
@@ -98,8 +98,8 @@ The plan was reviewed before design work began, by hand calculation and from the
      - serious
      - A short ``se`` pulse ends before the replica fires, so ``laen`` never rises and the previous result stays
      - Minimum ``se`` high and low times in the datasheet
-     - ``pattern`` at both limits at every corner
-     - rule stated; runs not built yet, listed
+     - ``make se-limits``, back-to-back searches at both limits at every corner
+     - run on the first sense path at every corner and on the clamped path at ss, see the datasheet
 
 The findings C1 to C3 came from a second reading of the plan and the specification, again with no simulation.
 
@@ -127,8 +127,8 @@ A second reading of the plan, made after the first cut with its measured figures
      - serious
      - A lower trip point lets the segment node's charge trip a missing row at fs and 105 C
      - Trip point set where it is lowest, the one-bit miss checked two codes above calibration
-     - ``array`` at ff (highest ``ml`` of each missing row in its first 0.5 ns), ``pattern`` at ff and fs, row bench at every corner and crossing
-     - array print exists, see the results
+     - ``array`` at ff (highest ``ml`` of each missing row in its first 0.5 ns against the lowest threshold), ``pattern`` at ff and fs, row bench at every corner and crossing
+     - all exist and run; figures in the datasheet
    * - DR14
      - serious
      - A lower trip point with a lighter replica fails the latch-enable margin under mismatch
@@ -138,14 +138,14 @@ A second reading of the plan, made after the first cut with its measured figures
    * - DR15
      - serious
      - The first calibration trial may run before a biased sense stage has settled
-     - The bias has a boost chain while ``cal_done`` is low, and the first trial waits a settle count taken from its start-up bench
-     - ``make block-ml_bias`` at five corners and five     b crossings, ``pattern`` from power-up
-     - oth exist
+     - The bias has a boost chain while ``cal_done`` is low, and ``rst_n`` must be held low 40 ns after the supply, the start-up time of the bias bench at its slowest corner
+     - ``make block-ml_bias`` at five corners and five crossings, ``pattern`` with the reset released at that least time
+     - both exist
    * - DR16
      - serious
      - The speed plan leaned on reltol=1e-3, which had stopped a run
      - Every bench was run at both tolerances, and 1e-4 kept where a run stops or a margin figure moves
-     - ``doc/notes/tolerance.rst``, the CPU table that CI prints
+     - the design note on tolerances, the CPU table that CI prints
      - both exist
 
 3 Findings on the first cut

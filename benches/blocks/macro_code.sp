@@ -15,10 +15,11 @@
 * Trial control
 * ----------------------------------------------------------------------------
 
-* One trial as the calibration logic runs it: cal_go rises before the clock
-* edge at 3 ns, the window launches cal_se there and samples fire_rep at 5 ns.
-vsrc_clk   src_clk   0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-vsrc_go    src_go    0 pwl(0 0 2.3n 0 2.35n {vdd})
+* One trial as the calibration logic runs it, after the bias has settled:
+* cal_go rises before the clock edge at t_bias + 3 ns, the window launches
+* cal_se there and samples fire_rep two nanoseconds later.
+vsrc_clk   src_clk   0 pulse(0 {vdd} {t_bias+0.975n} 50p 50p 0.95n 2n)
+vsrc_go    src_go    0 pwl(0 0 {t_bias+2.3n} 0 {t_bias+2.35n} {vdd})
 vsrc_code2 src_code2 0 {vdd*(floor(code/4)%2)}
 vsrc_code1 src_code1 0 {vdd*(floor(code/2)%2)}
 vsrc_code0 src_code0 0 {vdd*(code%2)}
@@ -43,9 +44,9 @@ while lo lt hi
   let mid = floor((lo + hi) / 2)
   alterparam code = $&mid
   reset
-  tran 20p 6.6n 0 100p uic
+  tran 20p 18.6n 0 100p uic
   let trials = trials + 1
-  meas tran trial_level find v(cal_fired) at=6.5n
+  meas tran trial_level find v(cal_fired) at=18.5n
   if trial_level gt 0.5 * v(vdd)[0]
     let hi = mid
     let fired = 1
@@ -56,9 +57,9 @@ end
 if fired eq 0
   alterparam code = 7
   reset
-  tran 20p 6.6n 0 100p uic
+  tran 20p 18.6n 0 100p uic
   let trials = trials + 1
-  meas tran trial_level find v(cal_fired) at=6.5n
+  meas tran trial_level find v(cal_fired) at=18.5n
   if trial_level gt 0.5 * v(vdd)[0]
     let fired = 1
   end

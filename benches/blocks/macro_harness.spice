@@ -12,6 +12,11 @@
 
 * The macro and the bench drivers have supplies of their own, so the
 * macro current is read alone. Both are on from the start.
+
+* The clamp bias starts near its level at every corner and settles in its
+* boost mode, with cal_done low, for t_bias before a trial or a search.
+.param t_bias=12n
+.ic v(xmacro.vb)=0.74 v(xmacro.xbias.xcd.1)=0.74
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 

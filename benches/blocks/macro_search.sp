@@ -13,14 +13,15 @@
 * Calibration finished
 * ----------------------------------------------------------------------------
 
-* cal_done is high from the start and the clock is stopped, as after a
-* calibration. The code comes from code.spice, found by macro_code.sp.
+* cal_done rises once the bias has settled and the clock is stopped, as after
+* a calibration. The code comes from code.spice, found by macro_code.sp.
 vsrc_code2 src_code2 0 {vdd*(floor(code/4)%2)}
 vsrc_code1 src_code1 0 {vdd*(floor(code/2)%2)}
 vsrc_code0 src_code0 0 {vdd*(code%2)}
 xdrv_clk   clk      0         vbench 0 sg13g2_buf_1
 xdrv_go    cal_go   0         vbench 0 sg13g2_buf_1
-xdrv_done  cal_done vbench    vbench 0 sg13g2_buf_1
+vsrc_done  src_done  0 pwl(0 0 {t_bias} 0 {t_bias+0.05n} {vdd})
+xdrv_done  cal_done src_done  vbench 0 sg13g2_buf_1
 xdrv_code2 code2    src_code2 vbench 0 sg13g2_buf_1
 xdrv_code1 code1    src_code1 vbench 0 sg13g2_buf_1
 xdrv_code0 code0    src_code0 vbench 0 sg13g2_buf_1

@@ -5,7 +5,7 @@ Match-line energy over the limit of 0.65
 What failed
 -----------
 
-The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array. The first design, whose sense NMOS had its gate on the match line, gave 1.22 on the ``energy`` bench (tt, code 3, schematic) and 0.94 on the one-row bench. The sense path was then redesigned in three recorded attempts. The best design that also keeps a one-bit miss safe two codes above calibration gives 0.853 on the ``energy`` bench (``signoff sim signoff/canmatch.toml energy --corner tt``, code 3, schematic). The row stays unmet and listed.
+The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array. The first design, whose sense NMOS had its gate on the match line, gave 1.22 on the ``energy`` bench (tt, code 3, schematic) and 0.94 on the one-row bench. The sense path was then redesigned in three recorded attempts. The design that also keeps a one-bit miss safe two codes above calibration and 100 mV of miss margin at ss gives 0.919 on the ``energy`` bench (``signoff sim signoff/canmatch.toml energy --corner tt``, code 3, schematic). The row stays unmet and listed.
 
 Cause
 -----
@@ -23,57 +23,47 @@ The three attempts below were made on the schematic. The one-row figures come fr
    * - Change
      - One-row figures at tt
      - Result
-   * - 1. Sense node ``sn`` behind a clamp NMOS (1/0.13
-     - missing row 19.7 fC (11.0, 4.0, 2.2, 3.0),
-     - array estimate 0.69; the plan's review
-   * - um) with its gate at a shared bias ``vb`` (ideal
-     - replica 52.3 fC, baseline row 35.5 fC, row
-     - found the shared bias kicked by 0.3 V
-   * - source at its operating point), sense NMOS on
-     - ratio 0.55, line stopped at 0.27 V
-     - when every row matches, a false match of
-   * - ``sn``
-     - 
-     - a one-bit miss one or two codes above calibration, and 30 ps of fire-time spread from the clamp's offset
-   * - 2. As 1, with the keeper's pull-down released by
-     - missing row 19.2 fC, replica 36.6 fC, row
-     - array estimate 0.655 with an ideal bias;
-   * - ``en``, a keeper of 0.3 um length, a first
-     - ratio 0.54; a shared ``laen_b`` driver drew
-     - a one-bit miss still fired at ss and sf
-   * - delay inverter of 0.6 um and the replica's latch
-     - 26.5 fC against 20 fC saved in the rows, so
-     - two codes above calibration
-   * - held as a search leaves it
-     - it was dropped
-     - 
-   * - 3. Real bias (resistor and diode chain with a
-     - missing row 24.5 fC (14.1, 4.7, 2.7, 3.0),
-     - ``energy`` bench 0.853: rows 24.4 fC
-   * - boost copy while ``cal_done`` is low and 1 pF of
-     - replica 40.8 fC, bias 3.3 uA, baseline row  e
-     - ach (14.0, 5.0, 2.4, 3.0), replica 45.6
-   * - decoupling), clamp NMOS 3/0.13 um, sense NMOS
-     - 35.0 fC, row ratio 0.70, line stopped at
-     - fC, bias 16.8 fC, baseline 33.2 fC a row
-   * - 0.5 um; a bias with a second diode that tracks
-     - 0.32 V
-     - 
-   * - the threshold was tried and dropped, because it
-     - 
-     - 
-   * - moved the weak corner from ss to the hot
-     - 
-     - 
-   * - corners
-     - 
-     - 
+   * - 1. Sense node ``sn`` behind a clamp NMOS (1/0.13 um) with its gate at a shared bias ``vb`` (ideal source at its operating point), sense NMOS on ``sn``
+     - missing row 19.7 fC (11.0, 4.0, 2.2, 3.0), replica 52.3 fC, baseline row 35.5 fC, row ratio 0.55, line stopped at 0.27 V
+     - array estimate 0.69; the review of the change found the shared bias kicked by 0.3 V when every row matches, a false match of a one-bit miss one or two codes above calibration, and 30 ps of fire-time spread from the clamp's offset
+   * - 2. As 1, with the keeper's pull-down released by ``en``, a keeper of 0.3 um length, a first delay inverter of 0.6 um and the replica's latch held as a search leaves it
+     - missing row 19.2 fC, replica 36.6 fC, row ratio 0.54; a shared ``laen_b`` driver drew 26.5 fC against 20 fC saved in the rows, so it was dropped
+     - array estimate 0.655 with an ideal bias; a one-bit miss still fired at ss and sf two codes above calibration
+   * - 3. Real bias (resistor and diode chain with a boost copy while ``cal_done`` is low and 1 pF of decoupling), clamp NMOS 3/0.13 um, sense NMOS 0.5 um; a bias with a second diode that tracks the threshold was tried and dropped, because it moved the weak corner from ss to the hot corners
+     - missing row 24.5 fC (14.1, 4.7, 2.7, 3.0), replica 40.8 fC, bias 3.3 uA, baseline row 35.0 fC, row ratio 0.70, line stopped at 0.32 V, with the lower resistor of the bias at 15 um
+     - ``energy`` bench 0.853 with the lower resistor at 15 um, but a nominal miss margin of 96 mV at ss; 0.919 with it at 28 um, where the miss margin holds: rows 26.6 fC each (16.3, 4.9, 2.4, 3.0), replica 47.4 fC, bias 14.6 fC, baseline 33.2 fC a row
 
-Attempt 3 is the design. The wider clamp device raised the line at tt from 0.27 V to 0.32 V, and the real bias adds its static current, about 17 fC a search at 200 MHz. Both were needed: the narrow device let a one-bit miss fire at ss and sf two codes above calibration, and an ideal bias hides the kick that 17 rows give a shared node.
+Attempt 3 is the design. The wider clamp device raised the line at tt from 0.27 V to 0.32 V, and the real bias adds its static current, about 15 fC a search at 200 MHz. Both were needed: the narrow device let a one-bit miss fire at ss and sf two codes above calibration, and an ideal bias hides the kick that 17 rows give a shared node. The lower resistor of the bias then sets the clamp level. The nominal margin run at ss (``signoff sim signoff/canmatch.toml margin --corner ss --samples 0``), the mismatch run and the energy bench gave the figures below, and 28 um was kept.
 
-The first design's array drew 15 % more a row than its one-row bench. With the clamp, the array bench starts its search 10 ns after the supply, with the bias settled and the replica's latch as a previous search leaves it, and the array's 24.4 fC a row now equals the one-row bench's 24.5 fC. The first design's array bench searched 3 ns after a cold start from zero on every node, with the replica's latch switching for the first time, which added charge that a search in use does not draw. That bench was not run again, so the share of each cause is not measured.
+.. list-table::
+   :header-rows: 1
+
+   * - Lower resistor
+     - ``vb`` at ss (V)
+     - Miss margin at ss (mV)
+     - ``ml_ratio`` at tt
+   * - 15 um
+     - 0.684
+     - 96 (nominal)
+     - 0.853
+   * - 19 um
+     - 0.695
+     - 111 (nominal)
+     - 0.868
+   * - 24 um
+     - 0.705
+     - 102 to 115 (the first 5 mismatch samples)
+     - 0.889
+   * - 28 um
+     - 0.712
+     - see the datasheet (20 samples)
+     - 0.919
+
+The ratios at 15 to 24 um came from benches whose bias started from 0.69 V, about 60 mV below its level at tt, and settled only partly before the search, so they read low by an amount not measured apart. The figure at 28 um comes from a start at the bias level.
+
+The first design's array drew 15 % more a row than its one-row bench. With the clamp, the array bench starts its search 10 ns after the supply, with the bias settled and the replica's latch as a previous search leaves it, and at the same bias (lower resistor 15 um) the array's 24.4 fC a row equalled the one-row bench's 24.5 fC. The first design's array bench searched 3 ns after a cold start from zero on every node, with the replica's latch switching for the first time, which added charge that a search in use does not draw. That bench was not run again, so the share of each cause is not measured.
 
 Analysis
 --------
 
-The array's limit leaves 345 fC for a search at tt (0.65 of 531 fC). Less the replica (45.6 fC) and the bias (16.8 fC), each missing row may draw 17.7 fC, against 24.4 fC measured. Of those, 10.4 fC is drawn after the replica's fire: the segment current for the 165 ps until the cut reaches the row, and then the switching of the gated PMOS gate and NAND nodes, the segment node's recharge and the latch's local ``laen_b``, which the row draws whatever its line does. The charge up to the replica's fire, 14.0 fC, is C_rep times the clamp level with the replica's lag. Meeting 17.7 fC would need the clamp near 0.2 V at tt together with half of that switching, while the clamp must stay at least 0.22 V at the weakest corner for the one-bit miss margin, and the clamp device must stay wide enough that a miss two codes above calibration leaves ``c1`` high. With the spread of the clamp level over the corners of this bias (0.22 to 0.34 V) both cannot hold at once, so the row is shown out of reach with this architecture and is printed as unmet with its best figure, 0.853.
+The array's limit leaves 345 fC for a search at tt (0.65 of 531 fC). Less the replica (47.4 fC) and the bias (14.6 fC), each missing row may draw 17.7 fC, against 26.6 fC measured. Of those, 10.4 fC is drawn after the replica's fire: the segment current for the 164 ps until the cut reaches the row, and then the switching of the gated PMOS gate and NAND nodes, the segment node's recharge and the latch's local ``laen_b``, which the row draws whatever its line does. The charge up to the replica's fire, 16.3 fC, is C_rep times the clamp level with the replica's lag. Meeting 17.7 fC would need the clamp near 0.2 V at tt together with half of that switching, while the clamp must stay about 0.23 V or more at ss for 100 mV of miss margin after mismatch, and the clamp device must stay wide enough that a miss two codes above calibration leaves ``c1`` high. This bias raises the clamp about 2.5 times as much at tt as at ss for a given change, so both cannot hold at once, and the row is shown out of reach with this architecture. It is printed as unmet with its figure, 0.919.
