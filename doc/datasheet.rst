@@ -102,7 +102,7 @@ The clamp bias of the sense amplifiers must have settled before the first trial.
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
-The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). At ss a code found at 1.32 V and -40 C (code 3) gave a search delay of 3.06 ns at 1.08 V and -40 C and 3.12 ns at 1.08 V and 105 C, against 3.0 ns, while a rise of the temperature alone to 105 C gave 1.94 ns and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. Every search gave the right result. The figures are from the schematic and are listed in the design note "Supply and temperature drift after calibration".
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). At ss a code found at 1.32 V and -40 C (code 3) gave a search delay of 3.06 ns at 1.08 V and -40 C and 3.12 ns at 1.08 V and 105 C, against 3.0 ns, while a rise of the temperature alone to 105 C gave 1.94 ns and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. Every search gave the right result. The figures are from the schematic with the first sense path (commit 920bb6b, before the clamp) and are listed in the design note "Supply and temperature drift after calibration". The runs have not been repeated with the clamped sense path, whose macro benches were changed to let the bias settle first, so the rule stands on the first design until they are.
 
 3.4 Special input cases
 -----------------------
@@ -282,7 +282,7 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Bac
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The CI run is the sign-off run of ``bash .ci/run`` on a fresh clone (commit a6e04b5). The pattern figures were measured again from that run's waveforms after the calibration check was mended, so the ff run shows no error.
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of this revision (section 7 names the run).
 
 .. list-table::
    :header-rows: 1
@@ -297,123 +297,160 @@ The rows of the specification are listed below with their figures. Every figure 
    * - tt
      - 3
      - 0
-     - 1.96
-     - 0.43
+     - 1.78
+     - 0.41
      - ``energy``, code 3
-     - ratio 1.22
+     - ratio 0.919
    * - ss
-     - 5
+     - 3
      - 0
-     - 2.79
-     - 0.36
-     - ``margin``
-     - not measured
+     - 2.68
+     - 0.32
+     - ``margin``, 20 samples
+     - see below
    * - ff
      - 2
      - 0
-     - 1.44
-     - 0.51
-     - ``array``, code 2
-     - peak 0.50 V
-   * - ff
-     - 
-     - 
-     - 
-     - 
-     - ``leakage``, code 7
-     - 4.76 uA
+     - 1.54
+     - 0.53
+     - ``array``, ``leakage``
+     - see below
    * - sf
-     - 4
+     - 3
      - 0
-     - 2.19
-     - 0.35
-     - 
-     - 
+     - 2.21
+     - 0.34
+     -
+     -
    * - fs
      - 4
      - 0
-     - 2.32
+     - 2.24
      - 0.34
-     - 
-     - 
+     -
+     -
 
-The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The margin rows are not measured in CI, because a sample takes about 20 minutes on one thread and CI cuts each of the 20 at 5 minutes. One nominal run at ss gave a latch-enable margin of 338 ps and a highest one-bit-miss level of 0.17 V against thresholds of 0.53 V.
+The ``margin`` bench at ss gave a worst latch-enable margin of 259 ps (sample 5, from 259 to 385 ps over the 20 samples) and a worst miss margin of 111 mV (sample 18, from 111 to 134 mV), each sample at code 3. The threshold of a row is read on the ramp at code 1, which is only 2.3 to 2.4 times slower than the search, not the four times that the plan asked for. With the clamp the trip level falls as the code rises, because the clamp device passes the larger current only with more gate drive. The search at code 3 read every row's trip level 21 to 24 mV below its code-1 ramp, so against the trip level at the calibrated code the worst miss margin is at most 88 mV, under the 100 mV of the specification. The row is met as its bench defines it, and the margin at the calibrated code is listed as open. No missing row came near a false match in these runs: the lowest ``c1`` of a missing row stayed above 96 % of the supply at the calibrated code at every corner and crossing of the row bench, and above 82 % two codes above it at ss and sf (design note on the one-bit miss). The ``array`` bench at ff (code 2) gave a peak of 0.466 V on a matching line and a highest line of 0.102 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.344 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 10.05 uA, of which the clamp bias drew 5.58 uA, the 16 rows 1.06 uA, the search-line drivers 0.94 uA, the word-line decoder 0.60 uA, the bit-line drivers 0.47 uA, the encoder 0.37 uA, the search control 0.32 uA, the window 0.19 uA and the latch-enable buffer 0.11 uA (one idle copy of each block, the rows and line drivers counted 16 times).
+
+The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio is not met, and the design note on match-line energy gives the three attempts and why the limit is out of reach with this architecture.
+
+The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget (fC)
+     - Measured (fC)
+   * - one missing row, up to the replica's fire
+     - 10.0
+     - 16.2
+   * - one missing row, from the fire to its cut
+     - 3.0
+     - 4.9
+   * - one missing row, from the cut to the fall of ``se``
+     - 2.0
+     - 2.4
+   * - one missing row, closing
+     - 2.7
+     - 3.0
+   * - one missing row, in all
+     - 17.7
+     - 26.6
+   * - replica row
+     - 47.4
+     - 47.4
+   * - clamp bias, one 5 ns cycle
+     - 14.6
+     - 14.6
+   * - 16 rows, replica and bias
+     - 345
+     - 488
+   * - baseline array
+     -
+     - 531
 
 5.2 Block benches
 -----------------
 
-The one-row energy bench (``make block-row_energy``) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Its figures are listed below.
+The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The search starts 42 ns after the supply, once the clamp bias has settled. Its figures are listed below. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
-     - en to match  e fire (ns)
-     - n to replica R fire (ns)
-     - eplica lag   P (ps)
-     - eak of the  M matching line (V)
-     - iss      M level (V)
-     - issing    B row (fJ)
-     - aseline row   R (fJ)
-     - atio
+     - ``en`` to replica fire (ps)
+     - Replica lag (ps)
+     - Peak of the matching line (V)
+     - Miss level (V)
+     - Missing row (fC)
+     - Replica (fC)
+     - Baseline row (fC)
+     - Row ratio
+     - Lowest ``c1`` (%)
    * - tt
      - 3
-     - 1.087
-     - 1.161
-     - 74
-     - 0.624
-     - 0.117
-     - 40.1
-     - 42.6
-     - 0.94
-   * - ss
-     - 6
-     - 1.213
-     - 1.295
-     - 82
-     - 0.788
-     - 0.192
-     - 39.5
-     - 32.1
-     - 1.23
-   * - ff
-     - 2
-     - 0.890
-     - 0.954
+     - 872
      - 64
-     - 0.497
-     - 0.107
-     - 38.8
-     - 53.7
-     - 0.72
-   * - sf
-     - 4
-     - 1.114
-     - 1.187
-     - 73
-     - 0.605
-     - 0.170
-     - 34.2
+     - 0.386
+     - 0.115
+     - 27.3
+     - 43.6
      - 34.9
-     - 0.98
+     - 0.781
+     - 99.6
+   * - ss
+     - 3
+     - 1038
+     - 70
+     - 0.254
+     - 0.102
+     - 22.5
+     - 36.0
+     - 29.7
+     - 0.759
+     - 99.4
+   * - ff
+     - 3
+     - 731
+     - 59
+     - 0.452
+     - 0.149
+     - 31.5
+     - 51.4
+     - 39.7
+     - 0.792
+     - 99.6
+   * - sf
+     - 3
+     - 1087
+     - 83
+     - 0.360
+     - 0.128
+     - 25.4
+     - 39.8
+     - 31.4
+     - 0.808
+     - 99.5
    * - fs
      - 4
-     - 1.188
-     - 1.270
-     - 82
-     - 0.522
-     - 0.118
-     - 31.1
-     - 35.0
-     - 0.89
+     - 1068
+     - 91
+     - 0.370
+     - 0.117
+     - 25.8
+     - 40.1
+     - 31.3
+     - 0.823
+     - 99.6
 
-The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
+The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
 
 5.3 ``se`` pulse limits
 -----------------------
 
-``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` is held high and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic as of commit 920bb6b with the ``search_ctrl`` change of section 3.5.
+``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` is held high and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic as of commit 920bb6b (the first sense path, before the clamp) with the ``search_ctrl`` change of section 3.5. They have not been repeated with the clamped sense path.
 
 .. list-table::
    :header-rows: 1

@@ -81,7 +81,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - Threshold taken on a fast ramp overstates the miss margin by 20 to 50 mV
      - Threshold taken on a ramp at code 1 in the same sample
      - ``margin`` bench
-     - exists
+     - exists; with the clamp the ramp at code 1 is only 2.3 to 2.4 times slower than the search, and it reads the trip 21 to 24 mV above the trip at the calibrated code, so the miss margin at that code (at most 88 mV) is listed as open
    * - C1
      - serious
      - A chip reset at 1.32 V keeps its code when the supply falls to 1.08 V, and the search then takes about 3.5 ns
@@ -122,7 +122,7 @@ A second reading of the plan, made after the first cut with its measured figures
      - The energy budget was set on one row, but the limit binds the array, which drew 120 fC more than 16 rows
      - The ``energy`` bench prints the array's charge by phase with the replica and the bias apart, and the one-row bench carries the array's control loads
      - ``energy`` at tt, and ``make block-row_energy``
-     - both exist
+     - both exist; at the same bias the array and the one-row bench gave 24.4 and 24.5 fC a row
    * - DR13
      - serious
      - A lower trip point lets the segment node's charge trip a missing row at fs and 105 C
@@ -134,7 +134,7 @@ A second reading of the plan, made after the first cut with its measured figures
      - A lower trip point with a lighter replica fails the latch-enable margin under mismatch
      - The clamp device is 3/0.13 um, the replica keeps its two masked cells, the margin decides any extra load
      - ``margin`` at ss, 20 samples
-     - bench exists, see the results
+     - met on the schematic: 259 ps worst of 20 samples at ss in the CI run
    * - DR15
      - serious
      - The first calibration trial may run before a biased sense stage has settled
@@ -167,7 +167,7 @@ The first cut was read against its own runs. Each finding below came from a meas
      - ``ml_ratio`` 1.22 on the array (785.6 fJ against 641.7 fJ, code 3) and 0.94 on one row
      - Sense node isolated from the match line by a clamp device, so the line stops near 0.3 V
      - ``energy`` at tt
-     - unmet after three attempts, listed
+     - unmet after three attempts at 0.919, listed
    * - RV2
      - serious
      - A missing row drew 33.4 fC against 35.5 fC for its baseline row, 23.6 fC of it before the replica fired
@@ -196,7 +196,7 @@ The first cut was read against its own runs. Each finding below came from a meas
 4 Review of the clamped sense path
 ==================================
 
-The change of the sense amplifier (sense node behind a clamp device, shared clamp bias) was reviewed before it was built, from the requirements and the changed plan alone, by hand and with small simulations of the reviewer's own. The findings and what was done with each are listed below.
+The change of the sense amplifier (sense node behind a clamp device, shared clamp bias) was reviewed before it was built, from the requirements and the changed plan alone, by hand and with small simulations made for the review. The findings and what was done with each are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
    * - SR1
      - serious
      - Seventeen clamp gates kick the shared bias from 0.74 to 1.04 V when every row matches, and it drifts over back-to-back searches
-     - 1 pF MIM decoupling on ``vb``, and a boost chain of eight copies while ``cal_done`` is low, so start-up stays within the calibration's settle count
+     - 1 pF MIM decoupling on ``vb``, and a boost chain of eight copies while ``cal_done`` is low, so start-up ends within the 40 ns that ``rst_n`` must be held after power-up
      - ``make block-ml_bias`` (kick and drift of three match and miss pairs at 200 MHz)
      - exists
    * - SR2
@@ -218,19 +218,19 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
      - With a 1/0.13 um clamp device a one-bit miss at ss and sf falsely matches one or two codes above the calibrated code
      - Clamp device 3/0.13 um and sense NMOS 0.5 um, so a miss two codes above calibration keeps ``c1`` above 82% of vdd at ss and sf
      - ``make block-row_energy`` at every corner and crossing, which prints the lowest ``c1`` of the missing row
-     - one run at two codes above, see the design note
+     - run at the calibrated code at every corner and crossing (lowest ``c1`` of a missing row 99.3 % or more) and with the code forced two steps above at ss and sf (82 % or more), see the design note on the one-bit miss; the miss margin measured at the calibrated code's own trip level is at most 88 mV and is listed as open
    * - SR3
      - serious
      - The clamp device's offset (10.8 mV for 1/0.13 um) spreads fire times by about 30 ps a row
      - Clamp device area tripled (6.2 mV), margin run on the new path before any load is taken off the replica
      - ``margin`` at ss, 20 samples
-     - see the results
+     - met on the schematic: 259 ps worst of 20 samples at ss in the CI run, with the clamp device at 3/0.13 um and no extra replica load
    * - SR4
      - serious
      - The plan's own figures give an array ratio of 0.70 against 0.65
      - Recorded as the third attempt; the array bench gives the figure in the results
      - ``energy`` at tt
-     - unmet, listed
+     - unmet at 0.919 on the ``energy`` bench, listed with the analysis in the design note on match-line energy
    * - SR5
      - minor
      - The bias adds 3.4 uA at ff and 105 C to the standby current

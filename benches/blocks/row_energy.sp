@@ -39,7 +39,7 @@ vload vload 0 {vdd}
 * begins once it has settled. All words hold ones except bit 0 of the missing
 * rows, written at the start. The key is all ones, so sl is the search enable
 * and slb stays low.
-.param t0=32n
+.param t0=42n
 vsrc_wl   src_wl   0 pwl(0 0 0.1n 0 0.15n {vdd} 0.5n {vdd} 0.55n 0)
 vsrc_done src_done 0 pwl(0 0 {t0-2n} 0 {t0-1.95n} {vdd})
 vsrc_sl   src_sl   0 pwl(0 0 {t0+1.0n} 0 {t0+1.05n} {vdd} {t0+5.6n} {vdd} {t0+5.65n} 0)
@@ -138,9 +138,9 @@ while lo lt hi
   let mid = floor((lo + hi) / 2)
   alterparam code = $&mid
   reset
-  tran 20p 36n 0 100p uic
+  tran 20p 46n 0 100p uic
   let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-  meas tran t_en when v(en)=half rise=1 td=30n
+  meas tran t_en when v(en)=half rise=1 td=40n
   let t_due = t_en + 1.55e-9
   meas tran fire_due find v(fire_rep) at=$&t_due
   if fire_due gt half
@@ -157,28 +157,28 @@ echo "code = $&code"
 
 alterparam code = $&code
 reset
-tran 20p 39n 0 100p uic
+tran 20p 49n 0 100p uic
 let vd = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * vd
 
 * event times
-meas tran t_en    when v(en)=half rise=1 td=30n
-meas tran t_match when v(fire_match)=half rise=1 td=30n
-meas tran t_fire  when v(fire_rep)=half rise=1 td=30n
-meas tran t_cut   when v(xmiss.xcore.xsense.gp)=half rise=1 td=30n
-meas tran t_close when v(se_i)=half fall=1 td=33n
-meas tran t_end   when v(en)=half fall=1 td=33n
+meas tran t_en    when v(en)=half rise=1 td=40n
+meas tran t_match when v(fire_match)=half rise=1 td=40n
+meas tran t_fire  when v(fire_rep)=half rise=1 td=40n
+meas tran t_cut   when v(xmiss.xcore.xsense.gp)=half rise=1 td=40n
+meas tran t_close when v(se_i)=half fall=1 td=43n
+meas tran t_end   when v(en)=half fall=1 td=43n
 
 * charge of the missing row by phase, from the start of the search
-let t_start = 31.5e-9
+let t_start = 41.5e-9
 meas tran q_fire  integ i(vmiss) from=$&t_start to=t_fire
 meas tran q_cut   integ i(vmiss) from=t_fire to=t_cut
 meas tran q_off   integ i(vmiss) from=t_cut to=t_close
-meas tran q_close integ i(vmiss) from=t_close to=39n
-meas tran q_miss  integ i(vmiss) from=$&t_start to=39n
-meas tran q_rep   integ i(vrep) from=$&t_start to=39n
-meas tran q_bias  integ i(vbias) from=$&t_start to=39n
-meas tran q_base  integ i(vbase) from=$&t_start to=39n
+meas tran q_close integ i(vmiss) from=t_close to=49n
+meas tran q_miss  integ i(vmiss) from=$&t_start to=49n
+meas tran q_rep   integ i(vrep) from=$&t_start to=49n
+meas tran q_bias  integ i(vbias) from=$&t_start to=49n
+meas tran q_base  integ i(vbase) from=$&t_start to=49n
 
 * levels
 meas tran vb_level  avg v(vb) from=$&t_start to=t_en

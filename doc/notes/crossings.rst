@@ -84,3 +84,74 @@ Every block works at every crossing. Five figures miss a budget:
 * ``laen_buffer`` takes 196 ps at ss, 189 ps at ss and 105 C and 160 ps at fs and -40 C against 150 ps. The fs crossing is slower than the CI fs corner at 105 C (152 ps), because the replica ``fire`` node is pulled up by a PMOS, which is slowest at fs and cold, and the first ``laen`` stage follows its edge. The fix named in the timing datasheet (a stronger ``fire`` driver in the sense amplifier with this buffer) is needed at this crossing as well.
 
 Neither miss was mended here. The structure of ``prio_enc`` needs a four-level redesign, and ``laen_buffer`` waits for the sense amplifier's ``fire`` driver.
+
+3 Core benches at the crossings
+===============================
+
+The one-row energy bench and the clamp bias bench were run at the five crossings other than ``ss`` by ``make crossings-core``, with the clamped sense path of this revision (schematic). Their figures are listed below. The row bench finds its code by the calibration rule at each crossing. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - ``en`` to replica fire (ps)
+     - Replica lag (ps)
+     - Peak of the matching line (V)
+     - Miss level (V)
+     - Lowest ``c1`` (%)
+     - ``vb`` (V)
+     - Bias start-up to 5 mV (ns)
+     - Bias current (uA)
+   * - ``ss_hot``
+     - 4
+     - 1196
+     - 87
+     - 0.354
+     - 0.127
+     - 99.5
+     - 0.731
+     - 35.3
+     - 2.7
+   * - ``ff_cold``
+     - 2
+     - 730
+     - 52
+     - 0.414
+     - 0.104
+     - 99.7
+     - 0.802
+     - 37.4
+     - 3.0
+   * - ``ff_hot_low``
+     - 3
+     - 974
+     - 75
+     - 0.369
+     - 0.119
+     - 99.6
+     - 0.669
+     - 34.4
+     - 3.2
+   * - ``sf_cold``
+     - 3
+     - 864
+     - 73
+     - 0.299
+     - 0.130
+     - 99.3
+     - 0.740
+     - 37.7
+     - 1.9
+   * - ``fs_cold``
+     - 3
+     - 1027
+     - 77
+     - 0.320
+     - 0.094
+     - 99.6
+     - 0.709
+     - 37.6
+     - 2.1
+
+Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias within the 40 ns of reset that the datasheet requires. The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.

@@ -25,28 +25,28 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
 
 ## Results
 
-The table below gives the rows of the specification with the run that made each figure. Every figure comes from the schematic (xschem leaf cells and hand-written SPICE levels, estimated wire loads), since the core is not drawn yet. Rows that are not met or not built are listed in `signoff/pending`.
+The table below gives the rows of the specification with the run that made each figure. Every figure comes from the schematic (xschem leaf cells and hand-written SPICE levels, estimated wire loads), since the core is not drawn yet. Rows that are not met or not built, and parts not built yet, are listed in `signoff/pending`.
 
-The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit a6e04b5, on this machine (8 cores). Its pattern bench at ff printed one error, a false one from its calibration check, which read a rising edge of `cal_fired` where the window had held its power-up state through a first trial that fired. The check now reads the level of `cal_fired` when `cal_done` rises, and the same run's waveforms give no error at any corner (re-measured from that run's folders, not re-simulated).
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit ec1ec23, on this machine (8 cores), which ended in `SIGNOFF OPEN`.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | pattern_tt | 0 errors | 0 | tt | pattern, code 3 | met, schematic |
-| pattern_corners | 0 errors | 0 at tt, ss, ff, sf, fs | all | pattern, codes 3, 5, 2, 4, 4 | pending: extracted core not drawn |
-| search_delay | at most 3.0 ns | 1.96 (tt), 2.79 (ss), 1.44 (ff), 2.19 (sf), 2.32 (fs) ns | all | pattern | pending: extracted core not drawn |
-| ml_energy | at most 0.65 | 1.22 (array), 0.94 (one row) | tt | energy, code 3; block-row_energy | unmet, pending |
-| search_power | at most 1.0 mW | 0.43 mW | tt | pattern | met, schematic |
-| le_margin | at least 80 ps | not measured in CI; 338 ps in one nominal run | ss | margin | pending: 20 samples do not fit in CI |
-| miss_margin | at least 100 mV | not measured in CI; miss level 0.17 V against thresholds of 0.53 V in one nominal run | ss | margin | pending: 20 samples do not fit in CI |
+| pattern_corners | 0 errors | 0 at tt, ss, ff, sf, fs | all | pattern, codes 3, 3, 2, 3, 4 | met, schematic; asks for the extracted core, not drawn yet |
+| search_delay | at most 3.0 ns | 1.78 (tt), 2.68 (ss), 1.54 (ff), 2.21 (sf), 2.24 (fs) ns | all | pattern | met, schematic; asks for the extracted core, not drawn yet |
+| ml_energy | at most 0.65 | 0.919 | tt | energy, code 3 | unmet after three recorded attempts, pending |
+| search_power | at most 1.0 mW | 0.41 mW | tt | pattern | met, schematic |
+| le_margin | at least 80 ps | 259 ps, worst of 20 samples | ss | margin, code 3 | met, schematic; asks for the extracted core, not drawn yet |
+| miss_margin | at least 100 mV | 111 mV, worst of 20 samples, read against the code-1 ramp; at most 88 mV against the trip at the calibrated code | ss | margin, code 3 | met as the bench reads it, schematic; the margin at the calibrated code is listed as open |
 | model_delay | at most 15 % | model not built | all | | pending |
 | logic_bench, logic_reset | 0 | benches not built | | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0 | flow not built | | | pending |
-| standby_leakage (stretch) | at most 2 uA | 4.76 uA | ff | leakage, code 7 | unmet |
-| ml_peak (stretch) | at most 0.75 V | 0.50 V | ff | array, code 2 | met, schematic |
+| standby_leakage (stretch) | at most 2 uA | 10.05 uA, of which the clamp bias 5.58 uA | ff | leakage, code 7 | unmet, printed |
+| ml_peak (stretch) | at most 0.75 V | 0.466 V | ff | array, code 2 | met, schematic |
 
-The nominal margin run is `signoff sim signoff/canmatch.toml margin --corner ss --samples 0`, made before its two ramp searches were moved 2.5 ns apart. Its second ramp search did not run, so only the even rows' thresholds were read, and its figures were taken from its waveforms with the present measurement code.
+The CI run took 46 minutes of wall time on this machine while other simulations shared its cores. Its bench runs, read from each run's own CPU time, took 281.7 CPU minutes: margin 20 runs, 215.3 minutes, the longest 11.8; pattern 5 runs, 52.9 minutes, the longest 11.4; energy 7.4; array 5.2; leakage 1.0. That is over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and it is listed in `signoff/pending`. The margin samples dominate, and they stay at reltol=1e-4 because a looser setting moved the latch-enable margin.
 
-The whole CI run took 80 minutes of wall time and 471 CPU minutes. Its bench run times, on one thread each, were: pattern 5 runs, 371 minutes in all, the longest 80; margin 20 runs cut at 5 minutes, 72 minutes; energy 21; array 10; leakage 1.3. The last step of that run, the run-time table, stopped on a file beside the bench folders, which made `.ci/run` fail after `SIGNOFF OPEN`. It was mended and checked on that run's folders, and the whole CI was not run again.
+The sense path was redesigned in this revision, so the energy row is far closer to its limit than before (1.22 in the first design), but still unmet. The design note on match-line energy gives the three attempts and the analysis, and the design review keeps the findings of the review of the new sense path.
 
 ## Use
 
@@ -57,7 +57,7 @@ make pattern        # builds netlists, the Verilator library and stimuli, then r
 bash .ci/run        # installs what it uses, runs the tests (make test) and the whole sign-off
 ```
 
-`make test` alone runs the pytest tests of the measurement code.
+`make test` alone runs the pytest tests of the measurement code. Runs too long for CI are make targets whose results are recorded in `doc/`: `make block-row_energy` (one missing row's charge by phase at five corners), `make block-ml_bias` (start-up, hand-over and kick of the clamp bias), `make crossings` and `make crossings-core` (block benches at the crossings of the ranges), `make modes` (`we` and `rst_n` during a search), `make drift` and `make drift-axes` (code frozen at one end of the ranges), and `make se-limits` (searches at the least `se` high and low times).
 
 The project needs these tools where the machine image puts them: ngspice 45 with its `vlnggen` script, xschem, Verilator, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/canmatch.toml` means the macro is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
