@@ -102,7 +102,7 @@ The clamp bias of the sense amplifiers must have settled before the first trial.
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
-The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). At ss a code found at 1.32 V and -40 C (code 3) gave a search delay of 3.06 ns at 1.08 V and -40 C and 3.12 ns at 1.08 V and 105 C, against 3.0 ns, while a rise of the temperature alone to 105 C gave 1.94 ns and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. Every search gave the right result. The figures are from the schematic with the first sense path (commit 920bb6b, before the clamp) and are listed in the design note "Supply and temperature drift after calibration". The runs have not been repeated with the clamped sense path, whose macro benches were changed to let the bias settle first, so the rule stands on the first design until they are.
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.20 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.35 ns and a miss level of 0.155 V at 1.32 V and -40 C. Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
 
 3.4 Special input cases
 -----------------------
@@ -138,7 +138,7 @@ A write or a reset may arrive while a search is under way. Neither changes a sto
 
 ``rst_n`` asserted during a search clears ``cal_done`` within 0.25 ns, and ``se_i`` follows the calibration side and falls within 1.2 ns. A search whose latches opened before that completes, otherwise the latches keep the previous result. After ``rst_n`` is released the calibration runs again, and every trial is a search of the stored words for the key on the pins. When ``cal_done`` rises, ``match``, ``hit`` and ``addr`` show the result of the last trial for the key held on the pins at that time, and ``code`` holds the new code. ``se`` must then be seen low with ``cal_done`` high before a search starts.
 
-The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro as of commit 920bb6b (the sense amplifier before its redesign) with the change to ``search_ctrl`` above, with the words set by ``.ic``. The ``we`` runs hold ``cal_done`` high and use the code found at the same corner by the calibration rule (5 at ss, 2 at ff). The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
+The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro with the clamped sense path, with the words set by ``.ic``. The ``we`` runs raise ``cal_done`` once the bias has settled and use the code found at the same corner by the calibration rule (3 at ss, 2 at ff). With the first sense path (commit 920bb6b, code 5 at ss) the ``we`` run at ss kept the previous result, because its latches had not opened when ``se_i`` fell. The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ The runs below were made by ``make write-mode`` and ``make reset-mode`` on the s
      - ``cal_done`` after release
    * - ss
      - ``we``
-     - previous result (words 3 and 9)
+     - cut search, words before the write (word 6)
      - 0
      - word 9 only
      - 
@@ -174,7 +174,7 @@ The runs below were made by ``make write-mode`` and ``make reset-mode`` on the s
      - none
      - 38.2 ns
 
-In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (5 at ss, 2 at ff).
+In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff).
 
 3.6 Sense amplifier and clamp bias
 ----------------------------------
@@ -450,7 +450,7 @@ The same bench and the bias bench were run at the five crossings of the ranges (
 5.3 ``se`` pulse limits
 -----------------------
 
-``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` is held high and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic as of commit 920bb6b (the first sense path, before the clamp) with the ``search_ctrl`` change of section 3.5. They have not been repeated with the clamped sense path.
+``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` rises once the clamp bias has settled, and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic with the clamped sense path.
 
 .. list-table::
    :header-rows: 1
@@ -466,45 +466,45 @@ The same bench and the bias bench were run at the five crossings of the ranges (
    * - tt
      - 3
      - 0
-     - 1.98
+     - 1.73
      - 2.505
      - 2.494
-     - 1.06
-     - 0.118
+     - 1.24
+     - 0.115
    * - ss
-     - 5
+     - 3
      - 0
-     - 2.81
+     - 2.57
      - 2.509
-     - 2.490
-     - 0.09
-     - 0.169
+     - 2.489
+     - 0.50
+     - 0.106
    * - ff
      - 2
      - 0
-     - 1.44
+     - 1.55
      - 2.503
      - 2.496
-     - 1.57
-     - 0.107
+     - 1.68
+     - 0.106
    * - sf
-     - 4
+     - 3
      - 0
-     - 2.20
-     - 2.507
+     - 2.17
+     - 2.508
      - 2.491
-     - 0.90
-     - 0.172
+     - 1.12
+     - 0.127
    * - fs
      - 4
      - 0
-     - 2.33
+     - 2.21
      - 2.503
-     - 2.495
-     - 0.62
-     - 0.119
+     - 2.496
+     - 0.86
+     - 0.116
 
-The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has little margin at ss, where ``repf_b`` rises only 0.09 ns before ``en``. ``repf_b`` returns 2.8 ns after ``se`` falls there, because the replica's sense node is restored only after ``en`` has fallen. With the low time cut to 2.3 ns at ss (``make se-probe SE_LOW=2.3``) every result was still right, but ``repf_b`` rose 0.11 ns after ``en`` and the search took 2.99 ns, so the 3.0 ns limit sets the low time there. At ss and 105 C the restore slack was 0.22 ns in the drift runs (``make drift``, 2.5 ns low), so -40 C is the worse of the two. The high time has about 0.5 ns in hand at ss, where ``laen`` opens 1.96 ns after ``se`` rises.
+The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.50 ns before ``en``. With the first sense path (commit 920bb6b) that slack was 0.09 ns at ss, because the replica's line was restored later from its higher peak. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
 
 6 Area
 ======

@@ -87,7 +87,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - A chip reset at 1.32 V keeps its code when the supply falls to 1.08 V, and the search then takes about 3.5 ns
      - A recalibration rule in the datasheet: reset after a supply or temperature change beyond the stated drift
      - ``make drift`` and ``make drift-axes``, calibrating at one end of supply and temperature and searching at the other
-     - run on the first sense path, rule stated; a run on the clamped path is listed
+     - run at ss on the clamped path (3.20 ns at 1.08 V and 105 C with the code found at 1.32 V and -40 C), rule stated; the split into supply and temperature ran only on the first sense path
    * - C2
      - serious
      - ``repf_b`` cuts a matching row that has not fired before ``laen`` rises, so a margin measured to ``laen`` overstates the real one
@@ -99,7 +99,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - A short ``se`` pulse ends before the replica fires, so ``laen`` never rises and the previous result stays
      - Minimum ``se`` high and low times in the datasheet
      - ``make se-limits``, back-to-back searches at both limits at every corner
-     - run on the first sense path at every corner and on the clamped path at ss, see the datasheet
+     - run at every corner on the clamped path: no error, restore slack 0.50 ns or more, see the datasheet
 
 The findings C1 to C3 came from a second reading of the plan and the specification, again with no simulation.
 

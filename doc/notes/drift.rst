@@ -57,3 +57,8 @@ The restore slack of these runs (``repf_b`` rising before ``en`` of the next sea
 The search delay is the only figure that a drift pushes past its limit, and only a fall of the supply does so to any extent. The rule in the datasheet's calibration section follows: the macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. The largest drift that the rule allows together, from 1.32 V and -40 C to 1.20 V and 32.5 C, gave 2.38 ns at ss. A change in the other direction needs no reset for the results or the delay.
 
 The runs took, on one thread each, 220 to 423 CPU seconds for a code run (ten runs, 3056 s in all) and 95 to 153 CPU seconds for a search run (thirteen runs, 1585 s in all).
+
+Runs with the clamped sense path
+================================
+
+``make drift DRIFT_PROCESSES=ss`` was run again after the sense amplifier gained its clamp and shared bias, with the macro benches changed to let the bias settle before the trials and the searches (schematic). The code found at 1.32 V and -40 C was 2. Searching at 1.08 V and 105 C with it gave 0 errors, a search delay of 3.20 ns against 3.0 ns and a restore slack of 0.51 ns. The code found at 1.08 V and 105 C was 4, and searching at 1.32 V and -40 C with it gave 0 errors, 1.35 ns and a miss level of 0.155 V. The supply-only and temperature-only runs and the other processes were not repeated.
