@@ -31,6 +31,16 @@ $(foreach process,tt ss ff sf fs,\
 # One run folder per bench and corner
 # ----------------------------------------------------------------------------
 
+# block_corner_lines CORNER: models, supply and temperature of a corner, as
+# quoted lines for printf
+block_corner_lines = '* corner $(1)' \
+  '.lib cornerMOSlv.lib mos_$(word 1,$(BLOCK_CORNER_$(1)))' \
+  '.lib cornerRES.lib res_$(or $(word 4,$(BLOCK_CORNER_$(1))),typ)' \
+  '.lib cornerCAP.lib cap_$(or $(word 4,$(BLOCK_CORNER_$(1))),typ)' \
+  '.param vdd=$(word 2,$(BLOCK_CORNER_$(1)))' \
+  '.temp $(word 3,$(BLOCK_CORNER_$(1)))' \
+  '.options method=gear reltol=1e-4'
+
 # block_run BENCH, CORNER, INPUTS: the deck and its inputs are copied into
 # build/blocks/BENCH/CORNER, and the figures it prints go to figures.txt. A
 # failed measure leaves no figure and prints 'failed', so such a run fails.
@@ -40,13 +50,7 @@ $(BUILD)/blocks/$(1)/$(2)/figures.txt: benches/blocks/$(1).sp $(3) mk/blocks.mk
 	@cp $(BLOCK_SPICEINIT) $$(@D)/.spiceinit
 	@echo 'set num_threads=1' >> $$(@D)/.spiceinit
 	@cp benches/blocks/$(1).sp $(3) $$(@D)/
-	@printf '%s\n' '* corner $(2)' \
-	  '.lib cornerMOSlv.lib mos_$(word 1,$(BLOCK_CORNER_$(2)))' \
-	  '.lib cornerRES.lib res_$(or $(word 4,$(BLOCK_CORNER_$(2))),typ)' \
-	  '.lib cornerCAP.lib cap_$(or $(word 4,$(BLOCK_CORNER_$(2))),typ)' \
-	  '.param vdd=$(word 2,$(BLOCK_CORNER_$(2)))' \
-	  '.temp $(word 3,$(BLOCK_CORNER_$(2)))' \
-	  '.options method=gear reltol=1e-4' > $$(@D)/corner.spice
+	@printf '%s\n' $(call block_corner_lines,$(2)) > $$(@D)/corner.spice
 	@echo "ngspice $(1) $(2)"
 	@cd $$(@D) && PDK=ihp-sg13g2 ngspice -b $(1).sp > run.log 2>&1 || { echo "ngspice failed, see $$(@D)/run.log"; exit 1; }
 	@! grep -qiE 'error|failed' $$(@D)/run.log || { grep -iE 'error|failed' $$(@D)/run.log; exit 1; }

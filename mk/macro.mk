@@ -35,13 +35,7 @@ $(BUILD)/macro/$(1)/$(2)/figures.txt: benches/blocks/$(3).sp $(MACRO_INPUTS) $(8
 	@printf '.include %s.spice\n' $(MACRO_CELLS) > $$(@D)/cells.spice
 	@ln -s $(CURDIR) '$$(@D)/$$$$ROOT'
 	@$(PYTHON) -m canmatch.sequence $(4) $(5) $$(@D)/sources.spice $(6)
-	@printf '%s\n' '* corner $(2)' \
-	  '.lib cornerMOSlv.lib mos_$(word 1,$(BLOCK_CORNER_$(2)))' \
-	  '.lib cornerRES.lib res_$(or $(word 4,$(BLOCK_CORNER_$(2))),typ)' \
-	  '.lib cornerCAP.lib cap_$(or $(word 4,$(BLOCK_CORNER_$(2))),typ)' \
-	  '.param vdd=$(word 2,$(BLOCK_CORNER_$(2)))' \
-	  '.temp $(word 3,$(BLOCK_CORNER_$(2)))' \
-	  '.options method=gear reltol=1e-4' > $$(@D)/corner.spice
+	@printf '%s\n' $(call block_corner_lines,$(2)) > $$(@D)/corner.spice
 	@echo "ngspice $(3) $(1) $(2)"
 	@cd $$(@D) && PDK=ihp-sg13g2 /usr/bin/time -f 'cpu_s = %U' -o cpu.txt \
 	  ngspice -b $(3).sp > run.log 2>&1 || { echo "ngspice failed, see $$(@D)/run.log"; exit 1; }
