@@ -98,7 +98,7 @@ A write drives ``wd`` onto every bit-line pair and raises the word line selected
 
 After ``rst_n`` is released through a two-stage synchroniser, the calibration logic searches the codes by successive approximation: code 4 first, then 2 or 6, then the code left between the bounds, three trials in all. Because a stronger code never fires later, this finds the same code as trying 1 to 7 in turn. For each trial the logic sets the code and raises ``cal_go`` for two periods, the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The result passes two synchroniser stages, and the next trial starts five periods after the last. The smallest code that fired is kept plus one step (7 stays 7, and 7 is kept when no code fired). The final code is written one cycle before ``cal_done`` rises, 19 clock edges (38 ns at 500 MHz) after the release, and the logic then stops its own clock.
 
-The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with eight times its operating current, while ``cal_done`` is low, and settles within 38 ns of the supply reaching 1.08 V at every corner (``make block-ml_bias``). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, and ``vb`` moves by up to 13 mV over the next 20 ns before it settles.
+The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with eight times its operating current, while ``cal_done`` is low, and settles to within 5 mV in at most 38.6 ns from the start of a 2 ns supply ramp at every corner (``make block-ml_bias``). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, and ``vb`` moves by up to 15 mV over the next 20 ns before it settles.
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
@@ -330,7 +330,7 @@ The rows of the specification are listed below with their figures. Every figure 
      -
      -
 
-The ``margin`` bench at ss gave a worst latch-enable margin of 259 ps (sample 5, from 259 to 385 ps over the 20 samples) and a worst miss margin of 111 mV (sample 18, from 111 to 134 mV), each sample at code 3. The threshold of a row is read on the ramp at code 1, which is only 2.3 to 2.4 times slower than the search, not the four times that the plan asked for. With the clamp the trip level falls as the code rises, because the clamp device passes the larger current only with more gate drive. The search at code 3 read every row's trip level 21 to 24 mV below its code-1 ramp, so against the trip level at the calibrated code the worst miss margin is at most 88 mV, under the 100 mV of the specification. The row is met as its bench defines it, and the margin at the calibrated code is listed as open. No missing row came near a false match in these runs: the lowest ``c1`` of a missing row stayed above 96 % of the supply at the calibrated code at every corner and crossing of the row bench, and above 82 % two codes above it at ss and sf (design note on the one-bit miss). The ``array`` bench at ff (code 2) gave a peak of 0.466 V on a matching line and a highest line of 0.102 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.344 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 10.05 uA, of which the clamp bias drew 5.58 uA, the 16 rows 1.06 uA, the search-line drivers 0.94 uA, the word-line decoder 0.60 uA, the bit-line drivers 0.47 uA, the encoder 0.37 uA, the search control 0.32 uA, the window 0.19 uA and the latch-enable buffer 0.11 uA (one idle copy of each block, the rows and line drivers counted 16 times).
+The ``margin`` bench at ss gave a worst latch-enable margin of 259 ps (sample 5, from 259 to 385 ps over the 20 samples) and a worst miss margin of 111 mV (sample 18, from 111 to 134 mV), each sample at code 3. The threshold of a row is read on the ramp at code 1, which is only 2.3 to 2.4 times slower than the search, not the four times that the plan asked for. With the clamp the trip level falls as the code rises, because the clamp device passes the larger current only with more gate drive. The search at code 3 read every row's trip level 21 to 24 mV below its code-1 ramp, so against the trip level at the calibrated code the worst miss margin is at most 88 mV, under the 100 mV of the specification. The row is met as its bench defines it, and the margin at the calibrated code is listed as open. No missing row came near a false match in these runs: the lowest ``c1`` of a missing row stayed above 99 % of the supply at the calibrated code at every corner and crossing of the row bench, and above 82 % two codes above it at ss and sf (design note on the one-bit miss). The ``array`` bench at ff (code 2) gave a peak of 0.466 V on a matching line and a highest line of 0.102 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.344 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 10.05 uA, of which the clamp bias drew 5.58 uA, the 16 rows 1.06 uA, the search-line drivers 0.94 uA, the word-line decoder 0.60 uA, the bit-line drivers 0.47 uA, the encoder 0.37 uA, the search control 0.32 uA, the window 0.19 uA and the latch-enable buffer 0.11 uA (one idle copy of each block, the rows and line drivers counted 16 times).
 
 The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio is not met, and the design note on match-line energy gives the three attempts and why the limit is out of reach with this architecture.
 
