@@ -25,21 +25,12 @@ BASELINE_SUPPLY = "vbase"
 def supply_charge(data, supply, start, end):
     """Charge a supply source delivers between start and end, in C."""
     time = waves.vector(data, "time")
-    current = -waves.supply_current(data, supply)
-    if not time[0] <= start < end <= time[-1]:
-        raise waves.WaveError(f"window {start}..{end} of {supply} is outside the run")
-    inside = (time > start) & (time < end)
-    grid = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(grid, time, current)
-    return float(np.trapezoid(values, grid))
+    return waves.integral(time, -waves.supply_current(data, supply), start, end)
 
 
 def first_edge(data, name, edge, after, level):
-    time = waves.vector(data, "time")
-    found = waves.crossings(time, waves.vector(data, name), level, start=after, edge=edge)
-    if found.size == 0:
-        raise waves.WaveError(f"{name} has no {edge} edge after {after * 1e9:.2f} ns")
-    return float(found[0])
+    return waves.first_crossing(waves.vector(data, "time"), waves.vector(data, name), level,
+                                start=after, edge=edge)
 
 
 def events(data):

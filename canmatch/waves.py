@@ -74,11 +74,15 @@ def supply_current(data, source):
     raise WaveError(f"current of {source} is missing")
 
 
-def mean_power(time, voltage, current, start, end):
-    """Average of -v*i over [start, end], the power a source delivers."""
+def integral(time, values, start, end):
+    """Trapezoid integral of values over [start, end], ends interpolated."""
     if not time[0] <= start < end <= time[-1]:
-        raise WaveError(f"power window {start}..{end} is outside the run")
+        raise WaveError(f"window {start}..{end} is outside the run")
     inside = (time > start) & (time < end)
     grid = np.concatenate(([start], time[inside], [end]))
-    power = -np.interp(grid, time, voltage) * np.interp(grid, time, current)
-    return float(np.trapezoid(power, grid) / (end - start))
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
+def mean_power(time, voltage, current, start, end):
+    """Average of -v*i over [start, end], the power a source delivers."""
+    return integral(time, -voltage * current, start, end) / (end - start)
