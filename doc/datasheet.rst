@@ -282,7 +282,7 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Bac
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of this revision (section 7 names the run).
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit c113464, which ended in ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1

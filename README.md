@@ -27,7 +27,7 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
 
 The table below gives the rows of the specification with the run that made each figure. Every figure comes from the schematic (xschem leaf cells and hand-written SPICE levels, estimated wire loads), since the core is not drawn yet. Rows that are not met or not built, and parts not built yet, are listed in `signoff/pending`.
 
-The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit ec1ec23, on this machine (8 cores), which ended in `SIGNOFF OPEN`.
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit c113464 (with an empty HOME), on this machine (8 cores), which ended in `SIGNOFF OPEN` and exit 0. The earlier run on commit ec1ec23 gave the same figures.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures come from the sign-off run of `bash .ci/run` on a fresh clone of com
 | standby_leakage (stretch) | at most 2 uA | 10.05 uA, of which the clamp bias 5.58 uA | ff | leakage, code 7 | unmet, printed |
 | ml_peak (stretch) | at most 0.75 V | 0.466 V | ff | array, code 2 | met, schematic |
 
-The CI run took 46 minutes of wall time on this machine while other simulations shared its cores. Its bench runs, read from each run's own CPU time, took 281.7 CPU minutes: margin 20 runs, 215.3 minutes, the longest 11.8; pattern 5 runs, 52.9 minutes, the longest 11.4; energy 7.4; array 5.2; leakage 1.0. That is over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and it is listed in `signoff/pending`. The margin samples dominate, and they stay at reltol=1e-4 because a looser setting moved the latch-enable margin.
+The CI run took 43 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 280.9 CPU minutes: margin 20 runs, 221.2 minutes, the longest 12.5; pattern 5 runs, 45.6 minutes, the longest 9.8; array 6.5; energy 5.9; leakage 1.6. That is over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and it is listed in `signoff/pending`. The margin samples dominate, and they stay at reltol=1e-4 because a looser setting moved the latch-enable margin.
 
 The sense path was redesigned in this revision, so the energy row is far closer to its limit than before (1.22 in the first design), but still unmet. The design note on match-line energy gives the three attempts and the analysis, and the design review keeps the findings of the review of the new sense path.
 
