@@ -10,6 +10,8 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
 CONFIG   := signoff/canmatch.toml
+# runs at a time; four keep each run's CPU time near that of a run alone here
+SIGNOFF_JOBS ?= 4
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAF_CELLS)))
@@ -45,7 +47,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

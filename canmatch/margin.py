@@ -11,17 +11,23 @@ from . import bench_main, cases, pattern, waves
 DATA_FILE = "margin.dat"
 CASE_FILE = "tests/cases/margin.txt"
 
-# windows of the searches at the calibrated code and of the ramps at code 1,
-# s, each ending where the key changes
+# windows of the two searches at the calibrated code, s, each ending where
+# the key changes, and of the two slow searches at the same code with the
+# fixture's capacitors on the lines; the slow searches take the keys in the
+# other order
 SEARCH_WINDOWS = [(39.5e-9, 43.5e-9), (43.5e-9, 48.0e-9)]
+SLOW_WINDOWS = [(58.0e-9, 66.0e-9), (48.0e-9, 57.5e-9)]
 CALIBRATION_END = 40.0e-9
-RAMP_WINDOWS = [(48.0e-9, 56.0e-9), (56.0e-9, 64.0e-9)]
+
+# a slow search's line must rise at least this many times slower at the trip
+# than the same row's line in the search at speed
+SLOWDOWN_MIN = 4.0
+
+# the line's slope at a trip point is taken over the last SLOPE_SPAN
+SLOPE_SPAN = 100e-12
 
 # the threshold is read where c1 has fallen to this share of vdd
 TRIP_SHARE = 0.9
-
-# the match-line slope at a trip point is taken over the last SLOPE_SPAN
-SLOPE_SPAN = 100e-12
 
 
 def c1_name(row):
@@ -42,9 +48,14 @@ def split_rows(operations):
     return layout
 
 
-def trip_points(data, windows, layout, vdd, required=True):
-    """Match-line level and slope where each matching row's c1 falls to 90%
-    of vdd, by row. A row that never trips is left out unless required."""
+def trip_points(data, windows, layout, vdd):
+    """Match-line voltage and slope of each row where its own c1 falls to 90%
+    of vdd, in the search of windows where the row matches.
+
+    With the clamp the trip level is vb less the clamp's gate-source voltage
+    at the segment current, so it is read at the code that the missing rows
+    also carry. A row that never trips fails the run.
+    """
     time = data["time"]
     found = {}
     for (start, end), (matching, _) in zip(windows, layout):
@@ -52,9 +63,7 @@ def trip_points(data, windows, layout, vdd, required=True):
         for row in matching:
             trips = waves.crossings(time, waves.vector(data, c1_name(row)), TRIP_SHARE * vdd, begin, end, "fall")
             if trips.size == 0:
-                if required:
-                    raise waves.WaveError(f"c1 of row {row} never fell to {TRIP_SHARE:g} of vdd")
-                continue
+                raise waves.WaveError(f"c1 of row {row} never fell to {TRIP_SHARE:g} of vdd")
             at = float(trips[0])
             ml = waves.vector(data, ml_name(row))
             level = waves.level_at(time, ml, at)
@@ -62,23 +71,22 @@ def trip_points(data, windows, layout, vdd, required=True):
     return found
 
 
-def thresholds(ramp, layout, vdd):
-    """Match-line voltage of each row where its own c1 falls to 90% of vdd."""
-    return {row: level for row, (level, _) in trip_points(ramp, RAMP_WINDOWS, layout, vdd).items()}
+def thresholds(data, layout, vdd):
+    """Trip level of each row: the lower of its reading in the search at speed
+    and in the slow search, with the least ratio of the two slopes.
 
-
-def ramp_comparison(search, ramp, layout, vdd):
-    """Least ratio over the rows of the match-line slope at the row's own trip
-    point in the search to that in the ramp, and the largest amount by which
-    the faster search reads a row's threshold higher, in V."""
-    fast = trip_points(search, SEARCH_WINDOWS, layout, vdd, required=False)
-    slow = trip_points(ramp, RAMP_WINDOWS, layout, vdd)
-    rows = [row for row in slow if row in fast]
-    if not rows:
-        raise waves.WaveError("no matching row tripped in the searches")
-    slowdown = min(fast[row][1] / slow[row][1] for row in rows)
-    shift = max(fast[row][0] - slow[row][0] for row in rows)
-    return slowdown, shift
+    A line that charges fast has risen further by the time c1 has fallen, so
+    the slow reading is the one that a missing line creeping up would meet.
+    A slow search that is not slow enough fails the run.
+    """
+    fast = trip_points(data, SEARCH_WINDOWS, layout, vdd)
+    slow = trip_points(data, SLOW_WINDOWS, layout, vdd)
+    slowdown = min(fast[row][1] / slow[row][1] for row in fast)
+    if slowdown < SLOWDOWN_MIN:
+        raise waves.WaveError(f"the slow searches are only {slowdown:.2f} times slower than the searches")
+    trip = {row: min(fast[row][0], slow[row][0]) for row in fast}
+    shift = max(fast[row][0] - slow[row][0] for row in fast)
+    return trip, slowdown, shift
 
 
 def search_margins(search, layout, vdd):
@@ -105,7 +113,7 @@ def search_margins(search, layout, vdd):
             enable[(row, start)] = deadline - fire
         inside = (time >= begin) & (time <= closed)
         for row in missing:
-            levels[(row, start)] = float(np.max(waves.vector(search, ml_name(row))[inside]))
+            levels[row] = float(np.max(waves.vector(search, ml_name(row))[inside]))
     return enable, levels
 
 
@@ -121,21 +129,25 @@ def calibration(data, vdd):
     return final, int(any(result for _, result in trials))
 
 
-def figures(search, ramp, operations, vdd, data=None):
+def figures(search, operations, vdd, data=None):
     layout = split_rows(operations)
     if len(layout) != len(SEARCH_WINDOWS):
         raise cases.CaseError("the margin case needs exactly two searches")
-    slowdown, shift = ramp_comparison(search, ramp, layout, vdd)
-    trip = thresholds(ramp, layout, vdd)
+    rows = [set(matching) | set(missing) for matching, missing in layout]
+    if any(group != set(range(cases.WORDS)) for group in rows) or \
+            set(layout[0][0]) != set(layout[1][1]):
+        raise cases.CaseError("each row must match in one search and miss in the other")
+    trip, slowdown, shift = thresholds(search, layout, vdd)
     enable, levels = search_margins(search, layout, vdd)
-    misses = [trip[row] - level for (row, _), level in levels.items()]
+    misses = {row: trip[row] - level for row, level in levels.items()}
     results = {
         "le_margin_ps": min(enable.values()) * 1e12,
-        "miss_margin_mv": min(misses) * 1e3,
+        "miss_margin_mv": min(misses.values()) * 1e3,
         "threshold_min_v": min(trip.values()),
         "miss_level_max_v": max(levels.values()),
-        "ramp_slowdown": slowdown,
-        "threshold_shift_mv": shift * 1e3,
+        "miss_margin_row": min(misses, key=misses.get),
+        "slow_ratio": slowdown,
+        "trip_shift_mv": shift * 1e3,
     }
     if data is not None:
         results["code"], results["trim_fired"] = calibration(data, vdd)
@@ -144,7 +156,7 @@ def figures(search, ramp, operations, vdd, data=None):
 
 def main(argv=None):
     return bench_main.run(
-        "margin", lambda data, operations, vdd: figures(data[0], data[0], operations, vdd, data[0]),
+        "margin", lambda data, operations, vdd: figures(data[0], operations, vdd, data[0]),
         [DATA_FILE], argv, case_file=CASE_FILE, needs_vdd=True,
     )
 

@@ -7,7 +7,7 @@ canmatch datasheet
 
 canmatch is a 16-word by 16-bit binary content-addressable memory for IHP SG13G2. It returns 16 latched match bits, a hit flag and the lowest matching word address within 3.0 ns of the rising edge of ``se``, and it runs on one supply of 1.08 to 1.32 V from -40 to 105 C.
 
-Each word is a row of 10T NOR cells (6T storage and two compare stacks) on a match line that rests at ground. A search raises one search line of each column pair, and every match line is then charged through a gated PMOS fed by three binary-weighted segments (1, 2 and 4 units of 0.3/1 um). The gated PMOS drives a small sense node, which reaches the match line through a clamp NMOS whose gate sits at a bias shared by all rows. A row that matches has no pull-down, so its line rises until the clamp turns off near 0.3 V. The sense node, now alone, then rises to the supply within about 100 ps, the row's sense device trips, and the row switches off its own gated PMOS. A row that misses by one bit or more is held near ground by its cell pull-downs, and its sense node stays low. A replica row that always matches carries about 8 % more line load than a word row and fires last. Its output cuts the gated PMOS of every row that has not fired and opens the match latches. A static encoder turns the 16 match bits into ``hit`` and ``addr``.
+Each word is a row of 10T NOR cells (6T storage and two compare stacks of 0.6/0.13 um devices) on a match line that rests at ground. A search raises one search line of each column pair, and every match line is then charged through a gated PMOS fed by three binary-weighted segments (1, 2 and 4 units of 0.4/1 um). The gated PMOS drives a small sense node, which reaches the match line through a clamp NMOS whose gate sits at a bias shared by all rows. A row that matches has no pull-down, so its line rises until the clamp turns off near 0.3 V. The sense node, now alone, then rises to the supply within about 100 ps, the row's sense device trips, and the row switches off its own gated PMOS. A row that misses by one bit or more is held near ground by its cell pull-downs, and its sense node stays low. A replica row that always matches carries about 8 % more line load than a word row and fires last. Its output cuts the gated PMOS of every row that has not fired and opens the match latches. A static encoder turns the 16 match bits into ``hit`` and ``addr``.
 
 The segment code is chosen after every reset by a calibration search through a transistor window, so the charge current, the search delay and the match-line energy track process, supply and temperature.
 
@@ -102,7 +102,7 @@ The clamp bias of the sense amplifiers must have settled before the first trial.
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
-The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.20 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.35 ns and a miss level of 0.155 V at 1.32 V and -40 C. Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.18 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.35 ns and a miss level of 0.088 V at 1.32 V and -40 C (3.20 ns and 0.155 V with the 0.3/0.13 um devices). Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
 
 3.4 Special input cases
 -----------------------
@@ -174,7 +174,7 @@ The runs below were made by ``make write-mode`` and ``make reset-mode`` on the s
      - none
      - 38.2 ns
 
-In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff).
+In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff). These runs (``make write-mode reset-mode``) were repeated with the 0.6/0.13 um compare devices and the 0.4/1 um segment units and gave the results and times above.
 
 3.6 Sense amplifier and clamp bias
 ----------------------------------
@@ -373,7 +373,7 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
 5.2 Block benches
 -----------------
 
-The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The search starts 42 ns after the supply, once the clamp bias has settled. Its figures are listed below. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
+The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The search starts 42 ns after the supply, once the clamp bias has settled. A second matching row, never cut, with an enable of its own and 400 fF of bench capacitance on its line, reads the trip level on a line that rises several times slower (the slowdown column, at the trip); the run fails if it is less than four times slower. Its figures are listed below, with the cells of 0.6/0.13 um compare devices and 0.4/1 um segment units. Each trip level is the line's voltage where the row's ``c1`` has fallen to 90 % of the supply; the miss margin is the slow row's trip level less the missing row's highest line. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +384,10 @@ The one-row energy bench (``make block-row_energy``, schematic) compares one mis
      - Replica lag (ps)
      - Peak of the matching line (V)
      - Miss level (V)
+     - Trip level at speed (V)
+     - Trip level, slow row (V)
+     - Slowdown
+     - Miss margin, slow row (mV)
      - Missing row (fC)
      - Replica (fC)
      - Baseline row (fC)
@@ -391,66 +395,86 @@ The one-row energy bench (``make block-row_energy``, schematic) compares one mis
      - Lowest ``c1`` (%)
    * - tt
      - 3
-     - 872
-     - 64
-     - 0.386
-     - 0.115
-     - 27.3
-     - 43.6
-     - 34.9
-     - 0.781
+     - 943
+     - 66
+     - 0.343
+     - 0.067
+     - 0.252
+     - 0.229
+     - 5.7
+     - 162
+     - 33.5
+     - 49.1
+     - 48.5
+     - 0.690
      - 99.6
    * - ss
      - 3
-     - 1038
-     - 70
-     - 0.254
-     - 0.102
-     - 22.5
-     - 36.0
-     - 29.7
-     - 0.759
+     - 971
+     - 61
+     - 0.234
+     - 0.058
+     - 0.157
+     - 0.132
+     - 4.9
+     - 74
+     - 24.7
+     - 37.3
+     - 40.9
+     - 0.605
      - 99.4
    * - ff
      - 3
-     - 731
-     - 59
-     - 0.452
-     - 0.149
-     - 31.5
-     - 51.4
-     - 39.7
-     - 0.792
+     - 810
+     - 64
+     - 0.409
+     - 0.091
+     - 0.306
+     - 0.290
+     - 6.7
+     - 200
+     - 39.4
+     - 58.9
+     - 54.0
+     - 0.730
      - 99.6
    * - sf
      - 3
-     - 1087
-     - 83
-     - 0.360
-     - 0.128
-     - 25.4
-     - 39.8
-     - 31.4
-     - 0.808
+     - 1108
+     - 69
+     - 0.319
+     - 0.073
+     - 0.235
+     - 0.209
+     - 5.4
+     - 135
+     - 30.1
+     - 43.8
+     - 43.9
+     - 0.686
      - 99.5
    * - fs
      - 4
-     - 1068
-     - 91
-     - 0.370
-     - 0.117
-     - 25.8
-     - 40.1
-     - 31.3
-     - 0.823
-     - 99.6
+     - 1103
+     - 93
+     - 0.327
+     - 0.068
+     - 0.240
+     - 0.220
+     - 6.0
+     - 152
+     - 30.4
+     - 44.0
+     - 43.1
+     - 0.705
+     - 99.7
 
-The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
+The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. With the code forced one and two steps above the one kept, the missing row's lowest ``c1`` stayed at 99.1 % of the supply or more at ss and sf. The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
 
 5.3 ``se`` pulse limits
 -----------------------
 
-``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` rises once the clamp bias has settled, and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic with the clamped sense path.
+``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` rises once the clamp bias has settled, and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic with the clamped sense path, the 0.6/0.13 um compare devices and the 0.4/1 um segment units.
 
 .. list-table::
    :header-rows: 1
@@ -466,45 +490,45 @@ The same bench and the bias bench were run at the five crossings of the ranges (
    * - tt
      - 3
      - 0
-     - 1.73
+     - 1.72
      - 2.505
-     - 2.494
-     - 1.24
-     - 0.115
+     - 2.495
+     - 1.22
+     - 0.067
    * - ss
      - 3
      - 0
      - 2.57
      - 2.509
      - 2.489
-     - 0.50
-     - 0.106
+     - 0.46
+     - 0.058
    * - ff
      - 2
      - 0
-     - 1.55
+     - 1.48
      - 2.503
-     - 2.496
-     - 1.68
-     - 0.106
+     - 2.497
+     - 1.66
+     - 0.112
    * - sf
      - 3
      - 0
-     - 2.17
-     - 2.508
+     - 2.13
+     - 2.507
      - 2.491
-     - 1.12
-     - 0.127
+     - 1.08
+     - 0.073
    * - fs
      - 4
      - 0
-     - 2.21
+     - 2.22
      - 2.503
-     - 2.496
-     - 0.86
-     - 0.116
+     - 2.495
+     - 0.83
+     - 0.068
 
-The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.50 ns before ``en``. With the first sense path (commit 920bb6b) that slack was 0.09 ns at ss, because the replica's line was restored later from its higher peak. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
+The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.46 ns before ``en`` (0.50 ns with the 0.3/0.13 um compare devices). With the first sense path (commit 920bb6b) that slack was 0.09 ns at ss, because the replica's line was restored later from its higher peak. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
 
 6 Area
 ======
@@ -529,8 +553,8 @@ Each row of the specification has a bench, run by ``signoff run`` in CI at the c
      - whole macro without the logic, words set by ``.ic``, code found by bisection through the transistor window, one search with the even words matching
      - ``ml_peak_v``, ``early_miss_v`` (highest line of a missing row in the first 0.5 ns after ``en``), ``threshold_min_v``, ``early_margin_mv``, ``miss_c1_min_share``, ``code``
    * - ``margin``
-     - whole macro with the calibration logic, one transient per mismatch sample: calibration through the window, two searches at the code found, and the same two searches at code 1 as ramps for each row's threshold
-     - ``le_margin_ps``, ``miss_margin_mv``, ``threshold_min_v``, ``miss_level_max_v``, ``ramp_slowdown``, ``threshold_shift_mv``, ``code``
+     - whole macro with the calibration logic, one transient per mismatch sample: calibration through the window, two searches at the code found, and two slow searches at the same code with a bench fixture of 400 fF switched onto every line and the replica's, for each row's trip level on a slow line
+     - ``le_margin_ps``, ``miss_margin_mv``, ``threshold_min_v``, ``miss_level_max_v``, ``miss_margin_row``, ``slow_ratio``, ``trip_shift_mv``, ``code``
    * - ``energy``
      - 16 rows, the replica and the clamp bias on supplies of their own, 16 precharge-high rows on another, each array with its own search control and line drivers, one search cycle of 5 ns
      - ``ml_ratio``, the charge of a row by phase, of the replica and of the bias, ``code``

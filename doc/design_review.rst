@@ -237,3 +237,66 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
      - None: the bias must stay settled for the next search; the stretch row is printed as unmet
      - ``leakage`` at ff
      - stretch row unmet, printed
+
+5 Review of the compare stacks and the margin bench
+===================================================
+
+The miss margin read at the calibrated code came out under the plan's reading (section 4, SR2). The change that followed (compare devices of 0.6/0.13 um, segment unit of 0.4/1 um, the threshold read at the calibrated code, and four CI simulations at once) was reviewed before it was built by a fresh reviewer who had only the requirements and the changed plan. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - MR1
+     - serious
+     - The one-row bench gave a nominal margin of 99 mV at ss with the new cells, under the limit before mismatch, and it disagreed with the 20-sample bench
+     - One reading in both benches: each prints the trip level at search speed and on a line at least four times slower, and the ``margin`` bench, the binding run, keeps the lower; the next lever is named in the design note on the miss margin (a 6/0.13 um clamp device, with its cost)
+     - ``margin`` at ss, 20 samples; ``make block-row_energy``
+     - built; see the results of section 5.1 of the datasheet for the CI figures
+   * - MR2
+     - serious
+     - The trip level read at search speed lies above the level that a missing line creeping upwards meets, so the margin is flattered
+     - Two slow searches at the calibrated code with a bench fixture of 400 fF switched onto every line and the replica's; the threshold is the lower reading, and a slow search less than four times slower fails the run
+     - ``margin`` (``slow_ratio``, ``trip_shift_mv``), one-row bench (``trip_slow_v``, ``slow_ratio``)
+     - built; the one-row bench at ss reads the slow row 25 mV under the search (slowdown 4.9), the first two ``margin`` samples 27 mV under (slowdown 4.86)
+   * - MR3
+     - moderate
+     - Wider cells could slow every code, so calibration would keep a code more at sf or ss and the miss level would rise by a third
+     - Fire times compared old and new: the code-2 trial fires 1269 ps after ``en`` at ss (1326 ps before) and 1493 ps at sf (1460 ps), against the 1.55 ns that the 2.0 ns window leaves after the 0.45 ns budget of ``se`` to ``en``; codes two steps above calibration run at ss and sf
+     - one-row bench with its trial fire times printed and with the code forced one and two steps up; ``pattern`` at every corner
+     - run on the schematic: every corner keeps its code on the one-row bench; with the code one and two steps up the missing row's ``c1`` stays at 99.1 % of vdd or more at ss and sf; the extracted core is not drawn yet
+   * - MR4
+     - moderate
+     - The row ratio falls because the baseline row, on the same cells, draws more; the charge of a missing row rises, and the search lines carry twice the gate load
+     - The absolute charge is printed beside the ratio; the search-line driver bench carries the new load
+     - ``energy`` (``e_rows_fj``, ``e_base_fj``), one-row bench, ``make block-sl_driver``, ``pattern`` (``p_search_mw``)
+     - a missing row draws 33.5 fC at tt against 27.3 fC before (one-row bench); the search line rises in 227 ps at ss against 207 ps, within 0.25 ns; the search power is in the CI results
+   * - MR5
+     - moderate
+     - A late search line lets a missing line rise after ``en``, heavier storage nodes slow the write, and search edges couple into the stored data
+     - ``en`` is taken from a dummy search line loaded by 17 ``replica_cell``, whose compare devices change with the cell's, so it tracks the real lines; write bench rerun
+     - ``make block-write`` at every corner, ``pattern`` at every corner, ``array`` at ff (early miss level)
+     - write within 529 ps at ss and 429 ps at sf (limit 1.0 ns at sf), no neighbour disturbed; a bench of repeated searches for coupling into the stored data at ff is not built and is listed
+   * - MR6
+     - moderate
+     - Each missing row exercises one compare stack of one cell, and the far cell of the extracted line is never the missing one
+     - The case misses on the last column with opposite data in the two searches, so each row's miss runs once through the ``slb``/``d`` stack and once through the ``sl``/``db`` stack; the far cell waits for the drawn core
+     - ``margin`` case file
+     - both stacks covered; far and near cell on the extracted line listed until the core is drawn
+   * - MR7
+     - minor
+     - The new budget of 3.4 fF a cell on the line equals the estimate and has no margin
+     - The budget is to be set from the drawn cell with its extracted line
+     - extracted AC run of the core
+     - waits for the drawn core; the schematic estimate is 2.9 fF a cell (AC run at tt) plus the wire share
+   * - MR8
+     - moderate
+     - The change's text had the comparison of eight and four runs at once backwards, and the CPU cap had no stated source
+     - The design note on the CPU time of the CI run gives the measured times; eight at once take about 1.4 times longer in all than two rounds of four; the cap of 200 CPU minutes is for a machine with 2 cores and 120 minutes to land a submission
+     - the CPU table that CI prints at ``-j 4``
+     - see the CI figures in the README

@@ -115,7 +115,7 @@ Testbench           Stimulus and load                                  Figures
 =================== ================================================== ===================================================
 ``sl_driver.sp``    16 columns on ``se_i``, driven by a copy of the     ``sl_rise_ps`` (``se_i`` 50 % to line 90 %),
                     ``search_ctrl`` output stage (12 um / 2 um) and     ``sl_fall_ps`` (to 10 %), ``idle_mv`` (peak of the
-                    12 fF of wire, 25 fF on every line, ``key`` 1 and   line that stays low), ``se_slew_ps``, ``se_cin_ff``
+                    12 fF of wire, 32 fF on every line, ``key`` 1 and   line that stays low), ``se_slew_ps``, ``se_cin_ff``
                     0 on alternate columns                              (``se_i`` charge per column, wire removed)
 ``prio_enc.sp``     34 steps, one match bit changing per step, each     ``enc_delay_ps`` (worst step, from the changed bit at
                     bit from a 0.5 um / 1 um inverter with 10 fF of     50 % to the last output crossing 50 %),
@@ -135,7 +135,7 @@ Testbench           Stimulus and load                                  Figures
 5 Results
 =========
 
-Every figure below is from the schematic netlist (``build/netlist/CELL.spice``) with the estimated loads of the testbench. Each was made by ``make block-NAME`` and is kept in ``build/blocks/NAME/CORNER/figures.txt`` beside its ``run.log``. The budgets of the search apply at ss and fs.
+Every figure below is from the schematic netlist (``build/netlist/CELL.spice``) with the estimated loads of the testbench. Each was made by ``make block-NAME`` and is kept in ``build/blocks/NAME/CORNER/figures.txt`` beside its ``run.log``. The budgets of the search apply at ss and fs. The search-line and write tables were made with the 0.6/0.13 um compare devices of the cell (32 fF a search line); the other tables and the crossings of section 6 were made with the earlier 0.3/0.13 um devices (25 fF a line), which load neither the encoder, the decoder nor the bit-line driver.
 
 5.1 Search-line driver
 ----------------------
@@ -145,11 +145,11 @@ The rise budget is 0.25 ns at ss and fs, and ``se_i`` may carry about 3 fF per c
 ====== ============== ============== =========== ============== =============
 Corner sl_rise (ps)   sl_fall (ps)   idle (mV)   se_i slew (ps) se_i (fF/col)
 ====== ============== ============== =========== ============== =============
-tt     133            378            1.4         51             2.70
-ss     207            610            1.2         69             2.63
-ff     98             281            1.5         42             2.79
-sf     165            486            1.2         62             2.66
-fs     173            489            1.2         68             2.68
+tt     147            415            1.2         51             2.70
+ss     227            667            1.0         69             2.63
+ff     109            311            1.3         42             2.79
+sf     181            540            1.1         61             2.66
+fs     193            533            1.1         68             2.68
 ====== ============== ============== =========== ============== =============
 
 5.2 Priority encoder
@@ -190,11 +190,11 @@ A write must complete within 1.0 ns of ``we`` rising at sf. The bit-line times a
 ====== ============= ============= ============= ============= ==============
 Corner bl rise (ps)  bl fall (ps)  flip (ps)     write (ps)    neighbour (V)
 ====== ============= ============= ============= ============= ==============
-tt     218           196           275           312           1.20
-ss     344           317           448           499           1.08
-ff     158           147           199           232           1.32
-sf     262           257           358           403           1.08
-fs     286           247           348           402           1.08
+tt     218           196           285           333           1.20
+ss     344           317           464           529           1.08
+ff     158           147           207           248           1.32
+sf     262           257           372           429           1.08
+fs     286           247           360           429           1.08
 ====== ============= ============= ============= ============= ==============
 
 The write timing of the datasheet follows from these figures. ``wd`` must be stable 0.35 ns before ``we`` rises, ``we`` must stay high for at least 0.5 ns, and ``wa`` and ``wd`` must be held for 0.45 ns after ``we`` falls. These values are derived from the ss figures and have not been simulated as setup and hold sweeps. The setup of ``wa`` to ``we`` has not been measured.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_margin.py : margins on made-up search and ramp waveforms
+# test_margin.py : margins on made-up search and slow-search waveforms
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -17,10 +17,13 @@ def ramp_between(time, t0, t1, v0, v1):
     return np.interp(time, [t0, t1], [v0, v1])
 
 
-def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
-    """c1 falls at fire[(row, search)] ns after the search starts, 1.8 by default."""
-    fire, miss = fire or {}, miss or {}
-    time = np.arange(0, margin.SEARCH_WINDOWS[-1][1] / NS + 1e-4, 1e-3) * NS
+def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1, slow_trip=None, slow_rate=0.1):
+    """c1 falls at fire[(row, search)] ns after the search starts, 1.8 by
+    default. In the slow searches each matching row's ml rises at slow_rate
+    V/ns from 1 ns and its c1 passes 90% of vdd at slow_trip[row], 0.40 V by
+    default."""
+    fire, miss, slow_trip = fire or {}, miss or {}, slow_trip or {}
+    time = np.arange(0, max(end for _, end in margin.SLOW_WINDOWS) / NS + 1e-4, 1e-3) * NS
     data = {"time": time}
     repf_b = np.full(time.size, VDD)
     laen = np.zeros(time.size)
@@ -48,6 +51,15 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
             ml[row] += np.interp(time, [(s + 3.0) * NS, (s + 3.1) * NS, (s + 3.2) * NS], [0, 0.8, 0], left=0, right=0)
             # nor does the previous search's line, still high before en rises
             ml[row] += np.interp(time, [s * NS, (s + 0.5) * NS], [0.7, 0], left=0, right=0)
+    for search, (start, _) in enumerate(margin.SLOW_WINDOWS):
+        s = start / NS
+        en += np.interp(time, [(s + 0.99) * NS, (s + 1.01) * NS, (s + 7.5) * NS, (s + 7.52) * NS],
+                        [0, VDD, VDD, 0], left=0, right=0)
+        for row in LAYOUT[search][0]:
+            ml[row] += np.interp(time, [(s + 1) * NS, (s + 1 + 0.8 / slow_rate) * NS], [0, 0.8], left=0, right=0)
+            t = s + 1 + slow_trip.get(row, 0.40) / slow_rate
+            c1[row] = np.minimum(c1[row], np.interp(time, [(t - 0.02) * NS, (t + 0.02) * NS, (t + 0.2) * NS],
+                                                    [VDD, 0.8 * VDD, 0]))
     data["xmacro.en"] = en
     data["xmacro.repf_b"] = repf_b
     data["xmacro.laen"] = laen
@@ -57,79 +69,78 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1):
     return data
 
 
-def make_ramp(trip=None, rate=0.1):
-    """Each row's c1 passes 90% of vdd when its ml, rising at rate V/ns from
-    en, reaches trip[row], 0.40 V by default."""
-    trip = trip or {}
-    time = np.arange(0, margin.RAMP_WINDOWS[-1][1] / NS + 1e-4, 1e-3) * NS
-    data = {"time": time, "xmacro.en": np.zeros(time.size)}
-    for row in range(16):
-        data[margin.c1_name(row)] = np.full(time.size, VDD)
-        data[margin.ml_name(row)] = np.zeros(time.size)
-    for search, (start, _) in enumerate(margin.RAMP_WINDOWS):
-        s = start / NS
-        data["xmacro.en"] += np.interp(time, [(s + 0.99) * NS, (s + 1.01) * NS, (s + 6.5) * NS, (s + 6.52) * NS],
-                                       [0, VDD, VDD, 0], left=0, right=0)
-        for row in LAYOUT[search][0]:
-            ml = np.interp(time, [(s + 1) * NS, (s + 1 + 0.8 / rate) * NS], [0, 0.8], left=0, right=0)
-            t = s + 1 + trip.get(row, 0.40) / rate
-            c1 = np.interp(time, [(t - 0.02) * NS, (t + 0.02) * NS, (t + 0.2) * NS], [VDD, 0.8 * VDD, 0])
-            data[margin.ml_name(row)] = data[margin.ml_name(row)] + ml
-            data[margin.c1_name(row)] = np.minimum(data[margin.c1_name(row)], c1)
-    return data
+def trip_level(fire):
+    """ml where c1 passes 90% of vdd, for a row whose c1 falls at fire ns
+    after its search starts: ml rises at 0.5 V/ns from 0.91 ns."""
+    return (fire - 0.008 - 0.91) * 0.5
 
 
 def test_nominal_margins():
-    figures = margin.figures(make_search(), make_ramp(), OPERATIONS, VDD)
+    # the slow searches trip at 0.40 V, below the 0.441 V of the searches
+    figures = margin.figures(make_search(), OPERATIONS, VDD)
     assert figures["le_margin_ps"] == pytest.approx(200, abs=2)
     assert figures["miss_margin_mv"] == pytest.approx(250, abs=2)
+    assert figures["threshold_min_v"] == pytest.approx(0.40, abs=2e-3)
+    assert figures["miss_level_max_v"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["slow_ratio"] == pytest.approx(5.0, rel=0.02)
+    assert figures["trip_shift_mv"] == pytest.approx((trip_level(1.8) - 0.40) * 1e3, abs=2)
+
+
+def test_lower_reading_of_the_two_is_kept():
+    # a row whose slow reading lies above its reading at speed keeps the latter
+    figures = margin.figures(make_search(slow_trip={row: 0.6 for row in range(16)}), OPERATIONS, VDD)
+    assert figures["threshold_min_v"] == pytest.approx(trip_level(1.8), abs=2e-3)
+    assert figures["miss_margin_mv"] == pytest.approx((trip_level(1.8) - 0.15) * 1e3, abs=2)
+
+
+def test_slow_search_not_slow_enough_fails():
+    with pytest.raises(waves.WaveError):
+        margin.figures(make_search(slow_rate=0.2), OPERATIONS, VDD)
 
 
 @pytest.mark.parametrize("slow", [(4, 0), (7, 1)])
 def test_slowest_matching_row_sets_enable_margin(slow):
-    figures = margin.figures(make_search(fire={slow: 1.95}), make_ramp(), OPERATIONS, VDD)
+    figures = margin.figures(make_search(fire={slow: 1.95}), OPERATIONS, VDD)
     assert figures["le_margin_ps"] == pytest.approx(50, abs=2)
 
 
 def test_enable_margin_counts_to_the_earlier_of_cut_and_laen():
     late_cut = make_search(cut_delay=2.3, laen_delay=2.1)
-    assert margin.figures(late_cut, make_ramp(), OPERATIONS, VDD)["le_margin_ps"] == pytest.approx(300, abs=2)
+    assert margin.figures(late_cut, OPERATIONS, VDD)["le_margin_ps"] == pytest.approx(300, abs=2)
 
 
-def test_row_that_never_fires_gives_negative_margin():
-    figures = margin.figures(make_search(fire={(2, 0): 20.0}), make_ramp(), OPERATIONS, VDD)
-    assert figures["le_margin_ps"] < 0
+def test_row_that_never_fires_fails():
+    # a matching row whose c1 never falls has no trip level to read
+    with pytest.raises(waves.WaveError):
+        margin.figures(make_search(fire={(2, 0): 20.0}), OPERATIONS, VDD)
 
 
-@pytest.mark.parametrize("worst", [((3, 0), 3), ((6, 1), 6)])
-def test_worst_missing_row_against_its_own_threshold(worst):
-    (row, search), trip_row = worst
+@pytest.mark.parametrize("row", [3, 6])
+def test_worst_missing_row_against_its_own_threshold(row):
+    # the row misses high in one search and trips low in its slow search;
+    # another row trips lower still but misses at the usual level
+    missing = 0 if row % 2 else 1
+    other = 5 if row % 2 else 4
     figures = margin.figures(
-        make_search(miss={(row, search): 0.22}), make_ramp(trip={trip_row: 0.35}), OPERATIONS, VDD
+        make_search(miss={(row, missing): 0.22}, slow_trip={row: 0.35, other: 0.30}), OPERATIONS, VDD
     )
     assert figures["miss_margin_mv"] == pytest.approx(130, abs=2)
+    assert figures["miss_margin_row"] == row
+    assert figures["threshold_min_v"] == pytest.approx(0.30, abs=2e-3)
 
 
-def test_threshold_is_read_at_ninety_percent_of_vdd():
-    trip = margin.thresholds(make_ramp(trip={5: 0.33}), LAYOUT, VDD)
-    assert trip[5] == pytest.approx(0.33, abs=2e-3)
-    assert trip[4] == pytest.approx(0.40, abs=2e-3)
+def test_threshold_is_read_at_ninety_percent_of_vdd_in_the_matching_search():
+    trip, _, _ = margin.thresholds(make_search(slow_trip={4: 0.33, 5: 0.36}), LAYOUT, VDD)
+    assert trip[4] == pytest.approx(0.33, abs=2e-3)
+    assert trip[5] == pytest.approx(0.36, abs=2e-3)
+    assert trip[6] == pytest.approx(0.40, abs=2e-3)
 
 
-def test_ramp_slowdown_and_threshold_shift_are_reported():
-    # the search charges ml at 0.5 V/ns and its c1 passes 90% with ml at 0.441 V,
-    # while the ramps trip at 0.40 V
-    for rate, slowdown in ((0.1, 5.0), (0.2, 2.5)):
-        figures = margin.figures(make_search(), make_ramp(rate=rate), OPERATIONS, VDD)
-        assert figures["ramp_slowdown"] == pytest.approx(slowdown, rel=0.02)
-        assert figures["threshold_shift_mv"] == pytest.approx(41, abs=2)
-        assert figures["miss_margin_mv"] == pytest.approx(250, abs=2)
-        assert figures["le_margin_ps"] == pytest.approx(200, abs=2)
-
-
-def test_threshold_shift_takes_the_largest_row():
-    figures = margin.figures(make_search(), make_ramp(trip={6: 0.30}), OPERATIONS, VDD)
-    assert figures["threshold_shift_mv"] == pytest.approx(141, abs=2)
+def test_case_must_swap_matching_and_missing_rows():
+    writes = [op for op in OPERATIONS if isinstance(op, cases.Write)]
+    searches = [op for op in OPERATIONS if isinstance(op, cases.Search)]
+    with pytest.raises(cases.CaseError):
+        margin.figures(make_search(), writes + [searches[0], searches[0]], VDD)
 
 
 def calibration_waves(time, results, final):
@@ -163,22 +174,22 @@ def calibration_waves(time, results, final):
 def test_calibration_code_and_result_are_read(results, final, fired):
     search = make_search()
     search.update(calibration_waves(search["time"], results, final))
-    figures = margin.figures(search, make_ramp(), OPERATIONS, VDD, search)
+    figures = margin.figures(search, OPERATIONS, VDD, search)
     assert (figures["code"], figures["trim_fired"]) == (final, fired)
     del search["cal_done"]
     with pytest.raises(waves.WaveError):
-        margin.figures(search, make_ramp(), OPERATIONS, VDD, search)
+        margin.figures(search, OPERATIONS, VDD, search)
 
 
 def test_missing_signal_fails():
     search = make_search()
     del search["xmacro.laen"]
     with pytest.raises(waves.WaveError):
-        margin.figures(search, make_ramp(), OPERATIONS, VDD)
-    ramp = make_ramp()
-    ramp[margin.c1_name(1)] = np.full(ramp["time"].size, VDD)
+        margin.figures(search, OPERATIONS, VDD)
+    search = make_search()
+    del search[margin.ml_name(1)]
     with pytest.raises(waves.WaveError):
-        margin.figures(make_search(), ramp, OPERATIONS, VDD)
+        margin.figures(search, OPERATIONS, VDD)
 
 
 def test_main_fails_without_data(tmp_path):

@@ -55,25 +55,25 @@ C {lab_pin.sym} 420 40 0 0 {name=l24 lab=vss}
 T {matches MA1} 460 20 0 0 0.2 0.2 {}
 T {compare stacks} 0 140 0 0 0.3 0.3 {}
 T {The search-line device sits next to ml, so each matching cell adds exactly one inner node to ml whatever it stores, as the replica cell does.} 0 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MC1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MC1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=sl}
 C {lab_pin.sym} 20 230 0 0 {name=l26 lab=ml}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {one-bit miss holds ml far under the threshold} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MC2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6 um: one-bit miss holds ml far under the trip level at the calibrated code; the miss level over the trip level goes as R C / t, so width gains more than the drain load costs} 60 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MC2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 380 0 0 {name=l29 lab=db}
 C {lab_pin.sym} 20 350 0 0 {name=l30 lab=n1}
 C {lab_pin.sym} 20 410 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 380 0 0 {name=l32 lab=vss}
 T {same as MC1, stack of two} 60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MC3 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MC3 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 260 0 0 {name=l33 lab=slb}
 C {lab_pin.sym} 420 230 0 0 {name=l34 lab=ml}
 C {lab_pin.sym} 420 290 0 0 {name=l35 lab=n2}
 C {lab_pin.sym} 420 260 0 0 {name=l36 lab=vss}
 T {same as MC1} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MC4 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MC4 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 380 0 0 {name=l37 lab=d}
 C {lab_pin.sym} 420 350 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 420 410 0 0 {name=l39 lab=vss}

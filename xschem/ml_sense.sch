@@ -21,44 +21,44 @@ C {opin.sym} -400 -240 0 0 {name=p10 lab=match}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=vss}
 T {segments, one unit each, drawn apart for mismatch} 0 -560 0 0 0.3 0.3 {}
-T {7 units of 0.3/1 um, about 8 uA each at tt; small gate area keeps the segment node light} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7 units of 0.4/1 um, about 11 uA each at tt: sized with the 0.6 um compare stacks so each code fires as before; small gate area keeps the segment node light} 0 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MS0 l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=code_b0}
 C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=seg}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
 T {unit current source} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MS1A l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l5 lab=code_b1}
 C {lab_pin.sym} 620 -430 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 620 -370 0 0 {name=l7 lab=seg}
 C {lab_pin.sym} 620 -400 0 0 {name=l8 lab=vdd}
 T {unit} 660 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MS1B l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MS1B l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -400 0 0 {name=l9 lab=code_b1}
 C {lab_pin.sym} 1220 -430 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 1220 -370 0 0 {name=l11 lab=seg}
 C {lab_pin.sym} 1220 -400 0 0 {name=l12 lab=vdd}
 T {unit} 1260 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MS2A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MS2A l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -400 0 0 {name=l13 lab=code_b2}
 C {lab_pin.sym} 1820 -430 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1820 -370 0 0 {name=l15 lab=seg}
 C {lab_pin.sym} 1820 -400 0 0 {name=l16 lab=vdd}
 T {unit} 1860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MS2B l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MS2B l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=l17 lab=code_b2}
 C {lab_pin.sym} 2420 -430 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 2420 -370 0 0 {name=l19 lab=seg}
 C {lab_pin.sym} 2420 -400 0 0 {name=l20 lab=vdd}
 T {unit} 2460 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MS2C l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MS2C l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 -400 0 0 {name=l21 lab=code_b2}
 C {lab_pin.sym} 3020 -430 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 3020 -370 0 0 {name=l23 lab=seg}
 C {lab_pin.sym} 3020 -400 0 0 {name=l24 lab=vdd}
 T {unit} 3060 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MS2D l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -400 0 0 {name=MS2D l=1u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -400 0 0 {name=l25 lab=code_b2}
 C {lab_pin.sym} 3620 -430 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 3620 -370 0 0 {name=l27 lab=seg}

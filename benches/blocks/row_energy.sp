@@ -89,6 +89,23 @@ cwire_repf_b repf_b 0 8f
 cwire_laen   laen   0 8f
 cwire_vb     vb     0 8f
 
+* A second matching row reads the trip level on a slow ramp at the same code.
+* It is never cut (repf_b at vdd), has an enable of its own that stays high
+* for 12 ns, and carries a bench capacitor on its line so that its line rises
+* at least four times slower than the matching row's at the trip. Its c1 at
+* 90% of vdd gives the trip level that a missing row approaching it slowly
+* would see. It is an 18th clamp on vb.
+.param cslow=400f
+vsrc_ens  src_ens  0 pwl(0 0 {t0+1.4n} 0 {t0+1.45n} {vdd} {t0+12.4n} {vdd} {t0+12.45n} 0)
+xdrv_ens  en_s     src_ens  vdd 0 sg13g2_buf_4
+xdrv_enbs en_bs    src_ens  vdd 0 sg13g2_inv_4
+xslow wl bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
++ bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
++ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en_s en_bs vdd laen cb2 cb1 cb0 vb fire_slow match_slow vdd 0 cam_row
+cslow_ml xslow.ml 0 {cslow}
+
 * The other fourteen rows of the array load repf_b, laen, en, en_b, vb and
 * the code lines through their own sense amplifiers. Their lines are tied to
 * ground, so they behave as missing rows on a supply of their own.
@@ -108,7 +125,7 @@ xload12 0 en en_b repf_b laen cb2 cb1 cb0 vb lf12 lm12 vload 0 ml_sense
 xload13 0 en en_b repf_b laen cb2 cb1 cb0 vb lf13 lm13 vload 0 ml_sense
 
 * latches as a previous search left them
-.ic v(xrep.xcore.xsense.x)={vdd} v(xmatch.xcore.xsense.x)={vdd}
+.ic v(xrep.xcore.xsense.x)={vdd} v(xmatch.xcore.xsense.x)={vdd} v(xslow.xcore.xsense.x)={vdd}
 
 * baseline row missing in column 0
 xbase wl bl0 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
@@ -157,7 +174,7 @@ echo "code = $&code"
 
 alterparam code = $&code
 reset
-tran 20p 49n 0 100p uic
+tran 20p 56n 0 100p uic
 let vd = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * vd
 
@@ -187,6 +204,27 @@ meas tran miss_level max v(xmiss.ml) from=t_en to=t_close
 meas tran miss_sn   max v(xmiss.xcore.xsense.sn) from=t_en to=t_close
 meas tran miss_c1   min v(xmiss.xcore.xsense.c1) from=t_en to=t_close
 
+* Trip level of the matching row at the search's speed and of the slow row,
+* each where its c1 has fallen to 90% of vdd, with the line's slope over the
+* last 100 ps before it.
+let trip_share = 0.9 * vd
+meas tran t_trip when v(xmatch.xcore.xsense.c1)=$&trip_share fall=1 td=40n
+meas tran trip_search find v(xmatch.ml) at=t_trip
+let t_trip_a = t_trip - 100p
+meas tran trip_search_a find v(xmatch.ml) at=$&t_trip_a
+meas tran t_trip_slow when v(xslow.xcore.xsense.c1)=$&trip_share fall=1 td=40n
+meas tran trip_slow find v(xslow.ml) at=t_trip_slow
+let t_trip_slow_a = t_trip_slow - 100p
+meas tran trip_slow_a find v(xslow.ml) at=$&t_trip_slow_a
+let slow_ratio = (trip_search - trip_search_a) / (trip_slow - trip_slow_a)
+let trip_search_v = trip_search
+let trip_slow_v = trip_slow
+let miss_margin_search_mv = (trip_search - miss_level) * 1e3
+let miss_margin_slow_mv = (trip_slow - miss_level) * 1e3
+if slow_ratio lt 4
+  echo "failed: the slow row's line rose only $&slow_ratio times slower than the matching row's"
+end
+
 let fire_ps = (t_fire - t_en) * 1e12
 let lag_ps = (t_fire - t_match) * 1e12
 let cut_ps = (t_cut - t_fire) * 1e12
@@ -213,6 +251,11 @@ echo "q_bias_fc = $&q_bias_fc"
 echo "q_base_fc = $&q_base_fc"
 echo "row_ratio = $&row_ratio"
 echo "miss_c1_share = $&miss_c1_share"
+echo "trip_search_v = $&trip_search_v"
+echo "trip_slow_v = $&trip_slow_v"
+echo "slow_ratio = $&slow_ratio"
+echo "miss_margin_search_mv = $&miss_margin_search_mv"
+echo "miss_margin_slow_mv = $&miss_margin_slow_mv"
 .endc
 
 .end

@@ -31,13 +31,15 @@ xkey0 key_lo key_hi  vdd vss sg13g2_inv_1
 * Devices under test and loads
 * ----------------------------------------------------------------------------
 
-* column 0 stores key 1 (sl rises), column 1 key 0 (slb rises)
+* column 0 stores key 1 (sl rises), column 1 key 0 (slb rises). Each line
+* carries 17 compare gates of 0.6/0.13 um (0.85 fF each in an AC run at tt)
+* and about 18 fF of wire.
 xcol0 key_hi se_i sl0 slb0 vdd vss sl_driver
 xcol1 key_lo se_i sl1 slb1 vdd vss sl_driver
-csl0  sl0  vss 25f
-cslb0 slb0 vss 25f
-csl1  sl1  vss 25f
-cslb1 slb1 vss 25f
+csl0  sl0  vss 32f
+cslb0 slb0 vss 32f
+csl1  sl1  vss 32f
+cslb1 slb1 vss 32f
 
 * the other 14 columns on se_i
 xcol2  key_hi se_i sl2  slb2  vdd vss sl_driver
@@ -54,34 +56,34 @@ xcol12 key_hi se_i sl12 slb12 vdd vss sl_driver
 xcol13 key_lo se_i sl13 slb13 vdd vss sl_driver
 xcol14 key_hi se_i sl14 slb14 vdd vss sl_driver
 xcol15 key_lo se_i sl15 slb15 vdd vss sl_driver
-csl2   sl2   vss 25f
-cslb2  slb2  vss 25f
-csl3   sl3   vss 25f
-cslb3  slb3  vss 25f
-csl4   sl4   vss 25f
-cslb4  slb4  vss 25f
-csl5   sl5   vss 25f
-cslb5  slb5  vss 25f
-csl6   sl6   vss 25f
-cslb6  slb6  vss 25f
-csl7   sl7   vss 25f
-cslb7  slb7  vss 25f
-csl8   sl8   vss 25f
-cslb8  slb8  vss 25f
-csl9   sl9   vss 25f
-cslb9  slb9  vss 25f
-csl10  sl10  vss 25f
-cslb10 slb10 vss 25f
-csl11  sl11  vss 25f
-cslb11 slb11 vss 25f
-csl12  sl12  vss 25f
-cslb12 slb12 vss 25f
-csl13  sl13  vss 25f
-cslb13 slb13 vss 25f
-csl14  sl14  vss 25f
-cslb14 slb14 vss 25f
-csl15  sl15  vss 25f
-cslb15 slb15 vss 25f
+csl2   sl2   vss 32f
+cslb2  slb2  vss 32f
+csl3   sl3   vss 32f
+cslb3  slb3  vss 32f
+csl4   sl4   vss 32f
+cslb4  slb4  vss 32f
+csl5   sl5   vss 32f
+cslb5  slb5  vss 32f
+csl6   sl6   vss 32f
+cslb6  slb6  vss 32f
+csl7   sl7   vss 32f
+cslb7  slb7  vss 32f
+csl8   sl8   vss 32f
+cslb8  slb8  vss 32f
+csl9   sl9   vss 32f
+cslb9  slb9  vss 32f
+csl10  sl10  vss 32f
+cslb10 slb10 vss 32f
+csl11  sl11  vss 32f
+cslb11 slb11 vss 32f
+csl12  sl12  vss 32f
+cslb12 slb12 vss 32f
+csl13  sl13  vss 32f
+cslb13 slb13 vss 32f
+csl14  sl14  vss 32f
+cslb14 slb14 vss 32f
+csl15  sl15  vss 32f
+cslb15 slb15 vss 32f
 
 * ----------------------------------------------------------------------------
 * Measurements

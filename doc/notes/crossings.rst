@@ -88,7 +88,7 @@ Neither miss was mended here. The structure of ``prio_enc`` needs a four-level r
 3 Core benches at the crossings
 ===============================
 
-The one-row energy bench and the clamp bias bench were run at the five crossings other than ``ss`` by ``make crossings-core``, with the clamped sense path of this revision (schematic). Their figures are listed below. The row bench finds its code by the calibration rule at each crossing. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
+The one-row energy bench and the clamp bias bench were run at the five crossings other than ``ss`` by ``make crossings-core``, with the clamped sense path, the 0.6/0.13 um compare devices and the 0.4/1 um segment units (schematic). Their figures are listed below. The slow row is the bench's second matching row, never cut and carrying 400 fF, whose line rises 4.9 to 6 times slower at the trip; its trip level less the missing row's highest line is the miss margin. The row bench finds its code by the calibration rule at each crossing. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -99,59 +99,71 @@ The one-row energy bench and the clamp bias bench were run at the five crossings
      - Replica lag (ps)
      - Peak of the matching line (V)
      - Miss level (V)
+     - Trip level, slow row (V)
+     - Miss margin, slow row (mV)
      - Lowest ``c1`` (%)
      - ``vb`` (V)
      - Bias start-up to 5 mV (ns)
      - Bias current (uA)
    * - ``ss_hot``
      - 4
-     - 1196
-     - 87
-     - 0.354
-     - 0.127
+     - 1161
+     - 71
+     - 0.316
+     - 0.071
+     - 0.205
+     - 134
      - 99.5
      - 0.731
      - 35.3
      - 2.7
    * - ``ff_cold``
      - 2
-     - 730
-     - 52
-     - 0.414
-     - 0.104
+     - 807
+     - 56
+     - 0.370
+     - 0.064
+     - 0.260
+     - 196
      - 99.7
-     - 0.802
+     - 0.801
      - 37.4
      - 3.0
    * - ``ff_hot_low``
      - 3
-     - 974
-     - 75
-     - 0.369
-     - 0.119
+     - 1030
+     - 79
+     - 0.328
+     - 0.071
+     - 0.223
+     - 152
      - 99.6
-     - 0.669
+     - 0.668
      - 34.4
      - 3.2
    * - ``sf_cold``
      - 3
-     - 864
-     - 73
-     - 0.299
-     - 0.130
-     - 99.3
-     - 0.740
+     - 892
+     - 47
+     - 0.275
+     - 0.074
+     - 0.162
+     - 88
+     - 99.4
+     - 0.739
      - 37.7
      - 1.9
    * - ``fs_cold``
      - 3
-     - 1027
-     - 77
-     - 0.320
-     - 0.094
+     - 1070
+     - 69
+     - 0.292
+     - 0.054
+     - 0.183
+     - 129
      - 99.6
-     - 0.709
+     - 0.708
      - 37.6
      - 2.1
 
-Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias within the 40 ns of reset that the datasheet requires. The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.
+Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias within the 40 ns of reset that the datasheet requires. The least margin against the slow row is at ``sf_cold`` (88 mV, nominal devices), under the 100 mV that the specification asks at ss with mismatch. The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.

@@ -1,0 +1,37 @@
+==============================================
+Miss margin against the trip level of a slow line
+==============================================
+
+What failed
+-----------
+
+The plan reads a row's threshold on a ramp at code 1 and the miss level at the calibrated code. With the clamped sense path that reading was too kind in two ways. In the CI run on commit c113464 (``margin``, ss, 20 samples, code 3, schematic) the miss margin read that way was 111 mV worst. Against each row's own trip level in the search at code 3 it was 84.6 mV worst and 98 mV on average, because the clamp passes the code-3 current only with more gate drive, so its trip level in ``ml`` terms is lower at code 3 than at code 1. A fresh review of the change that followed found the second way: a line charged at the search's speed has risen further by the time its ``c1`` has fallen to 90 % of vdd, so even the reading at code 3 lies above the level that a missing line creeping upwards would meet.
+
+The one-row bench (``make block-row_energy``, schematic, nominal) shows the size of that second error. It now carries a second matching row with 400 fF on its line, no cut and an enable of its own, which rises 4.9 to 6.7 times slower than the matching row at the trip. At ss and code 3, with the cells of the fix below, the matching row trips at 0.157 V and the slow row at 0.132 V, 25 mV lower.
+
+Cause
+-----
+
+A missing row holds its line where the segment current meets the pull-down of one compare stack. The segment current is fixed by calibration, which keeps one code above the smallest that fires in the window: at ss the code-2 trial fires and code 3 is kept. The trip level is ``vb`` less the clamp's gate-source voltage at that current, and the sense path needs about 180 ps from the clamp's pinch to ``c1`` at 90 % of vdd, over which a line at search speed (0.14 V/ns at ss) rises a further 25 mV.
+
+Fix
+---
+
+The compare devices of ``cam_cell`` and ``replica_cell`` go from 0.3/0.13 um to 0.6/0.13 um, which halves the pull-down of a one-bit miss, and the segment unit from 0.3/1 um to 0.4/1 um, so that every corner keeps its code. On the one-row bench at ss (code 3) the miss level falls from 0.102 V to 0.058 V. Two codes above calibration the missing row's ``c1`` now stays above 99.1 % of vdd at ss and sf (it was 82 %). The row's charge against its precharge-high row, which uses the same cells, falls from 0.759 to 0.605 at ss and from 0.781 to 0.690 at tt; the charge of the missing row itself rises from 27.3 fC to 33.5 fC at tt.
+
+The ``margin`` bench now reads each row's trip level twice at the calibrated code: in the search where the row matches, and in one of two slow searches in which a bench fixture switches 400 fF onto every match line and the replica's. The lower of the two readings is the row's threshold, and a slow search less than four times slower than the search fails the run. The ramps at code 1 are gone.
+
+Attempts at the static margin
+-----------------------------
+
+The one-row bench gives the margin against the slow row at ss, nominal, code 3:
+
+======================================================= ============ ============ =========================
+Design                                                  Search (mV)  Slow (mV)    Codes tt/ss/sf/fs, row ratio tt
+======================================================= ============ ============ =========================
+compare 0.3/0.13 um, unit 0.3/1 um (commit 3bf57dd)     72           not read     3/3/3/4, 0.781
+compare 0.6/0.13 um, unit 0.4/1 um (this design)        99           74           3/3/3/4, 0.690
+as above, clamp device 6/0.13 um                        118          95           4/4/4/-, 0.852
+======================================================= ============ ============ =========================
+
+A bias raised by lengthening the bias resistor from 28 to 30.5 um moved ``vb`` by only 3.7 mV at ss. A higher trip level slows every code, so calibration then keeps more current and the miss level rises with it: the miss level over the trip level goes as the pull-down resistance times the line capacitance over the fire time, and the guard step multiplies the current by (k+1)/k. The wider clamp device gains 21 mV at ss but moves three corners to code 4 and costs 24 % of row charge at tt, so it is not taken.
