@@ -10,7 +10,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
 CONFIG   := signoff/canmatch.toml
-# runs at a time; four keep each run's CPU time near that of a run alone here
+# runs at a time; four take less CPU time a run than eight on this machine
 SIGNOFF_JOBS ?= 4
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
