@@ -10,8 +10,6 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
 CONFIG   := signoff/canmatch.toml
-# runs at a time; four take less CPU time a run than eight on this machine
-SIGNOFF_JOBS ?= 4
 
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAF_CELLS)))
@@ -47,7 +45,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -241,7 +241,7 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
 5 Review of the compare stacks and the margin bench
 ===================================================
 
-The miss margin read at the calibrated code came out under the plan's reading (section 4, SR2). The change that followed (compare devices of 0.6/0.13 um, segment unit of 0.4/1 um, the threshold read at the calibrated code, and four CI simulations at once) was reviewed before it was built by a fresh reviewer who had only the requirements and the changed plan. The findings and what was done with each are listed below.
+The miss margin read at the calibrated code came out under the plan's reading (section 4, SR2). The change that followed (compare devices of 0.6/0.13 um, segment unit of 0.4/1 um, the threshold read at the calibrated code, and four CI simulations at once, which was later dropped) was reviewed before it was built by a fresh reviewer who had only the requirements and the changed plan. The findings and what was done with each are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +297,6 @@ The miss margin read at the calibrated code came out under the plan's reading (s
    * - MR8
      - moderate
      - The change's text had the comparison of eight and four runs at once backwards, and the CPU cap had no stated source
-     - The design note on the CPU time of the CI run gives the measured times; eight at once take about 1.4 times longer in all than two rounds of four; the cap of 200 CPU minutes is for a machine with 2 cores and 120 minutes to land a submission
-     - the CPU table that CI prints at ``-j 4``
-     - see the CI figures in the README
+     - The design note on the CPU time of the CI run gives the measured times; the cap of 200 CPU minutes is for a machine with 2 cores and 120 minutes to land a submission
+     - the CPU table that CI prints
+     - the 14 ns copies showed a factor of about three between eight and four at once, but whole samples in a CI run at ``-j 4`` took 612 to 722 s against 650 s with eight at once, so CI keeps the sign-off command's own choice of cores; the whole run stays over 200 CPU minutes and is listed, with the settings tried in the design note

@@ -10,7 +10,9 @@ The CI run on commit c113464 printed 280.9 bench CPU minutes against the budget 
 Cause
 -----
 
-The CPU time of one simulation depends on how many run beside it. The first 14 ns of one ``margin`` sample (ss, sample 18, ``reltol=1e-4``, the deck of that CI run ended by ``rusage everything`` after 14 ns) was run by ``ngspice -b`` in copies of its own folder:
+Almost all of a ``margin`` sample's time goes into the device models at ``reltol=1e-4``: 3353 accepted time points over 66 ns, 62 % of them before the searches, where the three calibration trials run through the transistor window. The step stays between 10 and 40 ps even between trials, because the truncation error of the whole macro bounds it.
+
+The CPU time of a run also depends on what runs beside it, but less than a first test showed. The first 14 ns of one sample (ss, sample 18, the deck of the c113464 run ended by ``rusage everything``) was run by ``ngspice -b`` in copies of its own folder, all copies started together:
 
 ========================= ==================================
 Simulations running       Analysis time of each copy (s)
@@ -20,11 +22,23 @@ Simulations running       Analysis time of each copy (s)
 8                         266 to 274
 ========================= ==================================
 
-Each run made the same 3873 iterations over 980 time points, with 243 s of matrix load out of 264 s when eight ran. Eight runs together took about 270 s in all, where two rounds of four would have taken about 195 s, so eight at once is both slower in all and close to three times the CPU time of each run. No copy was run alone. The steal time in ``/proc/stat`` stayed near zero, so the time is spent in the process and not taken by the host.
+Whole samples did not follow that. A CI run on commit db23d6b with ``signoff run -j 4`` took 612 to 722 CPU seconds for each of its first ten ``margin`` samples (3353 time points each) and 637 to 734 s for each ``pattern`` run, against 650 s a sample and about 550 s a ``pattern`` run in the c113464 run with eight at once. Four at a time therefore saved nothing on whole runs and made the run longer, and CI keeps the sign-off command's own choice of cores. That run was stopped after ten samples, once sample 9 had missed the miss-margin limit (design note on the miss margin), so that the pending list could name it.
 
-Other settings were tried on the same 14 ns with about fourteen simulations running on the machine, against 264 s for the unchanged deck in the same batch: ``abstol=1e-10 vntol=1e-5`` gave 3783 iterations against 3873 and no saving, ``trtol=20`` changed nothing, ``reltol=3e-4`` took 618 time points against 980 and 16 % less time, and an operating point in place of ``uic`` spent 77 s on the operating point to save 12 s of transient. A run of the whole sample at ``reltol=1e-3``, whole or only up to the searches, stopped at 10.78 ns with "timestep too small" on ``key0``, so the tolerance stays at 1e-4 for this bench.
+Attempts
+--------
 
-Fix
----
+Attempts 3 to 6 were made on the ``margin`` deck of samples 1 and 2 of the 6b70e55 run (present design, ss), run by ``ngspice -b`` in copies of the run folders, and its figures were read by ``python3 -m canmatch.margin``. The reference is the CI run itself (gear, ``reltol=1e-4``, ``xtrtol=7``): latch-enable margins 315.5 and 293.3 ps, miss margins 108.2 and 111.8 mV.
 
-``.ci/run`` and ``make signoff`` run ``signoff run -j 4``, four simulations at once, so each run's CPU time is close to that of a run alone. The CPU table that CI prints still reads each run's own CPU time. The ``margin`` bench also lost its two ramps at code 1 and gained two slow searches at the calibrated code (design note on the miss margin), so its transient is 66 ns against 64 ns.
+1. ``reltol=1e-3`` for the whole deck, and for the part before the searches only (``option`` before ``tran``, ``stop when time > 39.5n``, ``resume``): both runs stopped at 10.78 ns with "timestep too small" on ``key0``, on the deck of the c113464 run. On the first 14 ns, ``reltol=3e-4`` took 618 time points against 980 and 16 % less time.
+2. ``trtol`` has no effect while ``xtrtol`` is given, because ``xtrtol`` sets it for the whole circuit. On the first 14 ns of the c113464 deck ``trtol=20`` left the time points unchanged, ``abstol=1e-10 vntol=1e-5`` gave 988 against 980, and an operating point in place of ``uic`` spent 77 s to save 12 s; on the first 14 ns of the 6b70e55 deck ``itl4=40`` left them unchanged (926) and ``method=trap`` gave 648.
+3. ``xtrtol=20`` (gear): the first 14 ns took 595 time points against 926. The whole run of sample 2 stopped at 41.6 ns with "timestep too small" on the ``key0`` driver.
+4. ``method=trap`` with ``xtrtol=7``: 531 and 536 CPU seconds with six runs on the machine; latch-enable margins 317.4 and 296.9 ps (+1.8 and +3.7 ps), miss margins within 0.06 mV.
+5. ``method=trap`` with ``xtrtol=20``: 406 and 418 CPU seconds with six runs on the machine; latch-enable margins 325.8 and 298.9 ps (+10.2 and +5.7 ps), miss margins within 0.1 mV. The ``pattern`` deck at ss with the same setting (and its own ``reltol=1e-3``) gave a search delay of 2.842 ns against 2.705 ns.
+6. Settings changed in the middle of the run: trap with ``xtrtol=20`` up to 39.5 ns, gear with ``trtol=7`` over the two searches, then trap again. The searches took 273 time points against 491, and the figures were those of attempt 5, so the change made by ``option`` before ``resume`` did not reach the step control.
+
+Every setting that saves much time moves the latch-enable margin by more than the 6 ps that kept ``reltol=1e-4`` before, or stops a run, so the ``margin`` deck stays at gear, ``reltol=1e-4`` and ``xtrtol=7``.
+
+Result
+------
+
+No setting was found that keeps the figures and saves much time, so the whole CI run stays over 200 CPU minutes. The figure of the final run and its split by bench are in the README, and the row stays in ``signoff/pending``. What remains is the calibration ahead of each sample's searches (62 % of its time points), which the bench needs because each sample must find its own code through the transistor window.

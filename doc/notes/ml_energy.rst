@@ -67,3 +67,8 @@ Analysis
 --------
 
 The array's limit leaves 345 fC for a search at tt (0.65 of 531 fC). Less the replica (47.4 fC) and the bias (14.6 fC), each missing row may draw 17.7 fC, against 26.6 fC measured. Of those, 10.4 fC is drawn after the replica's fire: the segment current for the 164 ps until the cut reaches the row, and then the switching of the gated PMOS gate and NAND nodes, the segment node's recharge and the latch's local ``laen_b``, which the row draws whatever its line does. The charge up to the replica's fire, 16.3 fC, is C_rep times the clamp level with the replica's lag. Meeting 17.7 fC would need the clamp near 0.2 V at tt together with half of that switching, while the clamp must stay about 0.23 V or more at ss for 100 mV of miss margin after mismatch, and the clamp device must stay wide enough that a miss two codes above calibration leaves ``c1`` high. This bias raises the clamp about 2.5 times as much at tt as at ss for a given change, so both cannot hold at once, and the row is shown out of reach with this architecture. It is printed as unmet with its figure, 0.919.
+
+After the compare stacks were widened
+-------------------------------------
+
+The miss margin later needed a stronger one-bit-miss stack (design note on the miss margin against the trip level of a slow line): the compare devices went from 0.3/0.13 um to 0.6/0.13 um and the segment unit from 0.3/1 um to 0.4/1 um. That was not an attempt at this row, but it moves it. The ``energy`` bench at tt (code 3) then gave a ratio of 0.727: the 16 rows, the replica and the bias drew 658.7 fJ against 906.0 fJ for the baseline array, which uses the same cells. A missing row drew 30.2 fC (18.9 fC up to the replica's fire, 5.5 fC to its cut, 2.8 fC to the fall of ``se`` and 3.0 fC closing), the replica 50.5 fC and the bias 14.6 fC. The ratio fell because the baseline's lines, which swing rail to rail, gained more charge from the wider devices than the canmatch lines, which stop near their trip level; the canmatch array itself draws 12 % more than before (585.6 fJ). The limit now leaves 26.6 fC a row, against 30.2 fC measured, so the row stays unmet, with 0.727 as its best figure.

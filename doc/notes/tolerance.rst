@@ -67,3 +67,8 @@ fs     0      2.279             0.3268            3    436
 ====== ====== ================= ================= ==== =======
 
 ``array`` stays at 1e-4 because its peak match-line level fell by 15 mV (10 %) at 1e-3. ``leakage`` stays at 1e-4, where it already takes under a minute. ``margin`` stays at 1e-4 because its latch-enable margin moved by 6 ps.
+
+4 Integration method and truncation tolerance
+=============================================
+
+The design note on the CPU time of the CI run lists later trials on the present design: ``method=trap`` and ``xtrtol=20`` (which sets ``trtol`` for the whole circuit when XSPICE devices are present). On the ``margin`` deck, trap alone moved the latch-enable margin by up to 3.7 ps and trap with ``xtrtol=20`` by up to 10.2 ps, and gear with ``xtrtol=20`` stopped a run. On the ``pattern`` deck at ss, trap with ``xtrtol=20`` moved the search delay from 2.705 ns to 2.842 ns. None of them is used. The pairs of section 2 have not been repeated on the present netlists.
