@@ -160,8 +160,11 @@ cload_cal_done  cal_done  0 10f
 * Slow-ramp fixture
 * ----------------------------------------------------------------------------
 
-* 400 fF on each of the 16 match lines and the replica's, connected only for
-* the two slow searches and emptied between them. Ideal switches, so the
+* 400 fF on each of the 16 match lines and 800 fF on the replica's, connected
+* only for the two slow searches and emptied between them. With the same
+* capacitance on its line the replica's extra load shrinks to about 1 %, and
+* a slow row can then be cut before it trips; with twice the rows' it does not
+* fire before se falls, so no row is cut in the slow searches. Ideal switches, so the
 * fixture is no part of the macro: off, each leaves 1 Tohm on the line.
 .model fixture_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 vfix_on  fix_on  0 pwl(0 0 48.2n 0 48.25n {vdd} 56.9n {vdd} 56.95n 0
@@ -216,7 +219,7 @@ sfix_15 xmacro.xrow15.ml fix_15 fix_on 0 fixture_switch
 cfix_15 fix_15 0 400f
 sdis_15 fix_15 0 fix_off 0 fixture_switch
 sfix_rep xmacro.xrep.ml fix_rep fix_on 0 fixture_switch
-cfix_rep fix_rep 0 400f
+cfix_rep fix_rep 0 800f
 sdis_rep fix_rep 0 fix_off 0 fixture_switch
 
 * ----------------------------------------------------------------------------

@@ -282,7 +282,7 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Bac
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit c113464, which ended in ``SIGNOFF OPEN``.
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 41bec08, which ended in ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -297,44 +297,44 @@ The rows of the specification are listed below with their figures. Every figure 
    * - tt
      - 3
      - 0
-     - 1.78
-     - 0.41
+     - 1.76
+     - 0.46
      - ``energy``, code 3
-     - ratio 0.919
+     - ratio 0.727
    * - ss
      - 3
      - 0
-     - 2.68
-     - 0.32
+     - 2.70
+     - 0.37
      - ``margin``, 20 samples
      - see below
    * - ff
      - 2
      - 0
-     - 1.54
-     - 0.53
+     - 1.50
+     - 0.60
      - ``array``, ``leakage``
      - see below
    * - sf
      - 3
      - 0
-     - 2.21
-     - 0.34
+     - 2.17
+     - 0.38
      -
      -
    * - fs
      - 4
      - 0
-     - 2.24
-     - 0.34
+     - 2.25
+     - 0.38
      -
      -
 
-The ``margin`` bench at ss gave a worst latch-enable margin of 259 ps (sample 5, from 259 to 385 ps over the 20 samples) and a worst miss margin of 111 mV (sample 18, from 111 to 134 mV), each sample at code 3. The threshold of a row is read on the ramp at code 1, which is only 2.3 to 2.4 times slower than the search, not the four times that the plan asked for. With the clamp the trip level falls as the code rises, because the clamp device passes the larger current only with more gate drive. The search at code 3 read every row's trip level 21 to 24 mV below its code-1 ramp, so against the trip level at the calibrated code the worst miss margin is at most 88 mV, under the 100 mV of the specification. The row is met as its bench defines it, and the margin at the calibrated code is listed as open. No missing row came near a false match in these runs: the lowest ``c1`` of a missing row stayed above 99 % of the supply at the calibrated code at every corner and crossing of the row bench, and above 82 % two codes above it at ss and sf (design note on the one-bit miss). The ``array`` bench at ff (code 2) gave a peak of 0.466 V on a matching line and a highest line of 0.102 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.344 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 10.05 uA, of which the clamp bias drew 5.58 uA, the 16 rows 1.06 uA, the search-line drivers 0.94 uA, the word-line decoder 0.60 uA, the bit-line drivers 0.47 uA, the encoder 0.37 uA, the search control 0.32 uA, the window 0.19 uA and the latch-enable buffer 0.11 uA (one idle copy of each block, the rows and line drivers counted 16 times).
+The ``margin`` bench at ss gave values in 19 of its 20 samples. In sample 15 the replica, whose slow-search fixture then carried the same 400 fF as each row's, cut row 0 in the second slow search before it tripped, so the sample gave no value and the run failed; the fixture now puts 800 fF on the replica's line, and sample 15 rerun alone with it gave 155 ps and 105.2 mV at code 3, while sample 1 rerun the same way kept its latch-enable margin and read its miss margin 0.6 mV lower (design note on the miss margin). Over the 19 samples the worst latch-enable margin was 229 ps (sample 18, up to 375 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.9 to 5.1 times slower than the search, which lay 26 to 28 mV under the trip at search speed. Samples 9 and 16 kept code 4, because their code-2 trial missed the window, and gave 90.3 mV with a miss level of 77 mV; the 17 samples at code 3 gave 97.5 to 115.9 mV. The row is not met and is listed. No missing row came near a false match: on the one-row bench the missing row's ``c1`` stayed above 99 % of the supply at the calibrated code at every corner and crossing, and above 99.1 % one and two codes above it at ss and sf. The ``array`` bench at ff (code 2) gave a peak of 0.426 V on a matching line and a highest line of 0.113 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.327 V in the same search, with the missing rows' ``c1`` above 98.4 % of the supply. The ``leakage`` bench at ff gave 10.08 uA.
 
-The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio is not met, and the design note on match-line energy gives the three attempts and why the limit is out of reach with this architecture.
+The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio and the miss margin are not met; the design notes on match-line energy and on the miss margin give the attempts and the analysis.
 
-The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle.
+The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle. Each phase's budget is that of the previous design (10.0, 3.0, 2.0 and 2.7 fC of 17.7 fC) scaled to the row budget that the present baseline leaves. The ratio is 0.727: the canmatch array draws 658.7 fJ and the baseline array 906.0 fJ, both on cells with 0.6/0.13 um compare devices.
 
 .. list-table::
    :header-rows: 1
@@ -343,32 +343,32 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
      - Budget (fC)
      - Measured (fC)
    * - one missing row, up to the replica's fire
-     - 10.0
-     - 16.2
+     - 15.0
+     - 18.9
    * - one missing row, from the fire to its cut
-     - 3.0
-     - 4.9
+     - 4.5
+     - 5.5
    * - one missing row, from the cut to the fall of ``se``
-     - 2.0
-     - 2.4
+     - 3.0
+     - 2.8
    * - one missing row, closing
-     - 2.7
+     - 4.1
      - 3.0
    * - one missing row, in all
-     - 17.7
      - 26.6
+     - 30.2
    * - replica row
-     - 47.4
-     - 47.4
+     - 50.5
+     - 50.5
    * - clamp bias, one 5 ns cycle
      - 14.6
      - 14.6
    * - 16 rows, replica and bias
-     - 345
-     - 488
+     - 491
+     - 549
    * - baseline array
      -
-     - 531
+     - 755
 
 5.2 Block benches
 -----------------

@@ -81,7 +81,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - Threshold taken on a fast ramp overstates the miss margin by 20 to 50 mV
      - Threshold taken on a ramp at code 1 in the same sample
      - ``margin`` bench
-     - exists; with the clamp the ramp at code 1 is only 2.3 to 2.4 times slower than the search, and it reads the trip 21 to 24 mV above the trip at the calibrated code, so the miss margin at that code (at most 88 mV) is listed as open
+     - replaced: with the clamp the ramp at code 1 was only 2.3 to 2.4 times slower than the search and read the trip 21 to 24 mV above the trip at the calibrated code; the bench now reads the trip at the calibrated code on a line at least four times slower (section 5, MR2)
    * - C1
      - serious
      - A chip reset at 1.32 V keeps its code when the supply falls to 1.08 V, and the search then takes about 3.5 ns
@@ -218,7 +218,7 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
      - With a 1/0.13 um clamp device a one-bit miss at ss and sf falsely matches one or two codes above the calibrated code
      - Clamp device 3/0.13 um and sense NMOS 0.5 um, so a miss two codes above calibration keeps ``c1`` above 82% of vdd at ss and sf
      - ``make block-row_energy`` at every corner and crossing, which prints the lowest ``c1`` of the missing row
-     - run at the calibrated code at every corner and crossing (lowest ``c1`` of a missing row 99.3 % or more) and with the code forced two steps above at ss and sf (82 % or more), see the design note on the one-bit miss; the miss margin measured at the calibrated code's own trip level is at most 88 mV and is listed as open
+     - run at the calibrated code at every corner and crossing (lowest ``c1`` of a missing row 99.3 % or more) and with the code forced two steps above at ss and sf (82 % or more), see the design note on the one-bit miss; the miss margin measured at the calibrated code's own trip level was at most 88 mV, which led to the change of section 5
    * - SR3
      - serious
      - The clamp device's offset (10.8 mV for 1/0.13 um) spreads fire times by about 30 ps a row
@@ -257,19 +257,19 @@ The miss margin read at the calibrated code came out under the plan's reading (s
      - The one-row bench gave a nominal margin of 99 mV at ss with the new cells, under the limit before mismatch, and it disagreed with the 20-sample bench
      - One reading in both benches: each prints the trip level at search speed and on a line at least four times slower, and the ``margin`` bench, the binding run, keeps the lower; the next lever is named in the design note on the miss margin (a 6/0.13 um clamp device, with its cost)
      - ``margin`` at ss, 20 samples; ``make block-row_energy``
-     - built; see the results of section 5.1 of the datasheet for the CI figures
+     - built; the ``margin`` bench is the binding run, and the row is unmet: in the run on commit 41bec08 samples 9 and 16 kept code 4 and gave 90.3 mV, and the 17 samples at code 3 gave 97.5 to 115.9 mV
    * - MR2
      - serious
      - The trip level read at search speed lies above the level that a missing line creeping upwards meets, so the margin is flattered
      - Two slow searches at the calibrated code with a bench fixture of 400 fF switched onto every line and the replica's; the threshold is the lower reading, and a slow search less than four times slower fails the run
      - ``margin`` (``slow_ratio``, ``trip_shift_mv``), one-row bench (``trip_slow_v``, ``slow_ratio``)
-     - built; the one-row bench at ss reads the slow row 25 mV under the search (slowdown 4.9), the first two ``margin`` samples 27 mV under (slowdown 4.86)
+     - built; the one-row bench at ss reads the slow row 25 mV under the search (slowdown 4.9), the ``margin`` samples 26 to 28 mV under (slowdown 4.86 to 5.10); in sample 15 of the run on commit 41bec08 the replica, with the same fixture capacitance as the rows, cut a row before it tripped, so the replica now carries twice the rows' fixture capacitance (sample 15 rerun alone)
    * - MR3
      - moderate
      - Wider cells could slow every code, so calibration would keep a code more at sf or ss and the miss level would rise by a third
      - Fire times compared old and new: the code-2 trial fires 1269 ps after ``en`` at ss (1326 ps before) and 1493 ps at sf (1460 ps), against the 1.55 ns that the 2.0 ns window leaves after the 0.45 ns budget of ``se`` to ``en``; codes two steps above calibration run at ss and sf
      - one-row bench with its trial fire times printed and with the code forced one and two steps up; ``pattern`` at every corner
-     - run on the schematic: every corner keeps its code on the one-row bench; with the code one and two steps up the missing row's ``c1`` stays at 99.1 % of vdd or more at ss and sf; the extracted core is not drawn yet
+     - run on the schematic: every corner keeps its code on the one-row bench, and with the code one and two steps up the missing row's ``c1`` stays at 99.1 % of vdd or more at ss and sf; but in the ``margin`` run samples 9 and 16 kept code 4 at ss, their miss level rose to 77 mV and their miss margin fell to 90.3 mV, so the case that this finding named happens and the row is listed as unmet; the extracted core is not drawn yet
    * - MR4
      - moderate
      - The row ratio falls because the baseline row, on the same cells, draws more; the charge of a missing row rises, and the search lines carry twice the gate load

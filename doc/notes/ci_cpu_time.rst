@@ -41,4 +41,4 @@ Every setting that saves much time moves the latch-enable margin by more than th
 Result
 ------
 
-No setting was found that keeps the figures and saves much time, so the whole CI run stays over 200 CPU minutes. The figure of the final run and its split by bench are in the README, and the row stays in ``signoff/pending``. What remains is the calibration ahead of each sample's searches (62 % of its time points), which the bench needs because each sample must find its own code through the transistor window.
+No setting was found that keeps the figures and saves much time, so the whole CI run stays over 200 CPU minutes. The CI run on commit 41bec08, with the sign-off command's own choice of cores, took 299.3 bench CPU minutes: 227.2 in the 20 ``margin`` samples (the longest 12.0), 57.3 in the five ``pattern`` runs (the longest 12.3), 7.4 in ``energy``, 6.2 in ``array`` and 1.3 in ``leakage``. The row stays in ``signoff/pending``. What remains is the calibration ahead of each sample's searches (62 % of its time points), which the bench needs because each sample must find its own code through the transistor window.

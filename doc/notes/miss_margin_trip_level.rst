@@ -1,6 +1,6 @@
-==============================================
+=================================================
 Miss margin against the trip level of a slow line
-==============================================
+=================================================
 
 What failed
 -----------
@@ -35,3 +35,10 @@ as above, clamp device 6/0.13 um                        118          95         
 ======================================================= ============ ============ =========================
 
 A bias raised by lengthening the bias resistor from 28 to 30.5 um moved ``vb`` by only 3.7 mV at ss. A higher trip level slows every code, so calibration then keeps more current and the miss level rises with it: the miss level over the trip level goes as the pull-down resistance times the line capacitance over the fire time, and the guard step multiplies the current by (k+1)/k. The wider clamp device gains 21 mV at ss but moves three corners to code 4 and costs 24 % of row charge at tt, so it is not taken.
+
+Result
+------
+
+In the CI run on commit 41bec08 (``margin``, ss, schematic) 19 of the 20 samples gave values. The 17 samples that kept code 3 gave miss margins of 97.5 to 115.9 mV against the slow line's trip level, which lay 26 to 28 mV under the reading at search speed (slowdown 4.9 to 5.1). In samples 9 and 16 the code-2 trial did not fire in time, calibration kept code 4, the miss level rose to 77 mV against about 62 mV, and the margin was 90.3 mV. The row is therefore not met and is listed in ``signoff/pending``. This is the case that the review of the change named (MR3): with the present unit the code-2 trial at ss fires close to the end of its window, so mismatch in the replica can move a sample to the next code, and the guard step then adds a third to the current. The levers left are a unit sized so that ss sits further from a code boundary, or a guard that adds less than a whole code, each of which moves the other corners and the energy row.
+
+In sample 15 the second slow search cut row 0 before it tripped, because the fixture then put the same 400 fF on the replica's line as on each row's, which shrank the replica's extra load to about 1 %; the sample gave no value and the run failed. The fixture now puts 800 fF on the replica's line, so the replica does not fire before ``se`` falls in a slow search. Sample 15 was rerun alone with that deck (``ngspice -b`` on a copy of its run folder, read by ``python3 -m canmatch.margin``): code 3, latch-enable margin 155 ps and miss margin 105.2 mV. Sample 1 rerun the same way kept its latch-enable margin (315.5 ps) and read its miss margin 0.6 mV lower (107.7 mV). The whole CI has not been run again.
