@@ -163,9 +163,10 @@ cload_cal_done  cal_done  0 10f
 * 400 fF on each of the 16 match lines and 800 fF on the replica's, connected
 * only for the two slow searches and emptied between them. With the same
 * capacitance on its line the replica's extra load shrinks to about 1 %, and
-* a slow row can then be cut before it trips; with twice the rows' it does not
-* fire before se falls, so no row is cut in the slow searches. Ideal switches, so the
-* fixture is no part of the macro: off, each leaves 1 Tohm on the line.
+* a slow row can then be cut before it trips; with twice the rows' it does
+* not fire before se falls, so no row is cut in the slow searches. Ideal
+* switches, so the fixture is no part of the macro: off, each leaves 1 Tohm
+* on the line.
 .model fixture_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 vfix_on  fix_on  0 pwl(0 0 48.2n 0 48.25n {vdd} 56.9n {vdd} 56.95n 0
 +                      58.2n 0 58.25n {vdd})

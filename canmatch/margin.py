@@ -48,13 +48,13 @@ def split_rows(operations):
     return layout
 
 
-def trip_points(data, windows, layout, vdd):
+def trip_points(data, windows, layout, vdd, required=True):
     """Match-line voltage and slope of each row where its own c1 falls to 90%
     of vdd, in the search of windows where the row matches.
 
     With the clamp the trip level is vb less the clamp's gate-source voltage
     at the segment current, so it is read at the code that the missing rows
-    also carry. A row that never trips fails the run.
+    also carry. A row that never trips is left out unless required.
     """
     time = data["time"]
     found = {}
@@ -63,7 +63,9 @@ def trip_points(data, windows, layout, vdd):
         for row in matching:
             trips = waves.crossings(time, waves.vector(data, c1_name(row)), TRIP_SHARE * vdd, begin, end, "fall")
             if trips.size == 0:
-                raise waves.WaveError(f"c1 of row {row} never fell to {TRIP_SHARE:g} of vdd")
+                if required:
+                    raise waves.WaveError(f"c1 of row {row} never fell to {TRIP_SHARE:g} of vdd")
+                continue
             at = float(trips[0])
             ml = waves.vector(data, ml_name(row))
             level = waves.level_at(time, ml, at)
@@ -77,15 +79,20 @@ def thresholds(data, layout, vdd):
 
     A line that charges fast has risen further by the time c1 has fallen, so
     the slow reading is the one that a missing line creeping up would meet.
-    A slow search that is not slow enough fails the run.
+    A row that never fires at speed keeps its slow reading, and its lateness
+    shows in the latch-enable margin. A row that never trips in its slow
+    search, or a slow search that is not slow enough, fails the run.
     """
-    fast = trip_points(data, SEARCH_WINDOWS, layout, vdd)
+    fast = trip_points(data, SEARCH_WINDOWS, layout, vdd, required=False)
     slow = trip_points(data, SLOW_WINDOWS, layout, vdd)
-    slowdown = min(fast[row][1] / slow[row][1] for row in fast)
+    rows = [row for row in slow if row in fast]
+    if not rows:
+        raise waves.WaveError("no matching row tripped in the searches at speed")
+    slowdown = min(fast[row][1] / slow[row][1] for row in rows)
     if slowdown < SLOWDOWN_MIN:
         raise waves.WaveError(f"the slow searches are only {slowdown:.2f} times slower than the searches")
-    trip = {row: min(fast[row][0], slow[row][0]) for row in fast}
-    shift = max(fast[row][0] - slow[row][0] for row in fast)
+    trip = {row: min(level, fast[row][0]) if row in fast else level for row, (level, _) in slow.items()}
+    shift = max(fast[row][0] - slow[row][0] for row in rows)
     return trip, slowdown, shift
 
 
@@ -133,9 +140,7 @@ def figures(search, operations, vdd, data=None):
     layout = split_rows(operations)
     if len(layout) != len(SEARCH_WINDOWS):
         raise cases.CaseError("the margin case needs exactly two searches")
-    rows = [set(matching) | set(missing) for matching, missing in layout]
-    if any(group != set(range(cases.WORDS)) for group in rows) or \
-            set(layout[0][0]) != set(layout[1][1]):
+    if set(layout[0][0]) != set(layout[1][1]):
         raise cases.CaseError("each row must match in one search and miss in the other")
     trip, slowdown, shift = thresholds(search, layout, vdd)
     enable, levels = search_margins(search, layout, vdd)

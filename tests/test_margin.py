@@ -109,10 +109,15 @@ def test_enable_margin_counts_to_the_earlier_of_cut_and_laen():
     assert margin.figures(late_cut, OPERATIONS, VDD)["le_margin_ps"] == pytest.approx(300, abs=2)
 
 
-def test_row_that_never_fires_fails():
-    # a matching row whose c1 never falls has no trip level to read
+def test_row_that_never_fires_gives_negative_margin():
+    figures = margin.figures(make_search(fire={(2, 0): 20.0}), OPERATIONS, VDD)
+    assert figures["le_margin_ps"] < 0
+
+
+def test_row_that_never_trips_in_its_slow_search_fails():
+    # a matching row whose c1 never falls in its slow search has no trip level
     with pytest.raises(waves.WaveError):
-        margin.figures(make_search(fire={(2, 0): 20.0}), OPERATIONS, VDD)
+        margin.figures(make_search(slow_trip={2: 5.0}), OPERATIONS, VDD)
 
 
 @pytest.mark.parametrize("row", [3, 6])

@@ -60,7 +60,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l25 lab=sl}
 C {lab_pin.sym} 20 230 0 0 {name=l26 lab=ml}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=n1}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {0.6 um: one-bit miss holds ml far under the trip level at the calibrated code; the miss level over the trip level goes as R C / t, so width gains more than the drain load costs} 60 240 0 0 0.2 0.2 {}
+T {0.6 um: one-bit miss holds ml far under the trip level at the calibrated code (one-row bench at ss: miss level 0.058 V against 0.102 V at 0.3 um)} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MC2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 380 0 0 {name=l29 lab=db}
 C {lab_pin.sym} 20 350 0 0 {name=l30 lab=n1}
