@@ -27,7 +27,7 @@ vbench vbench 0 {vdd}
 * The clamp bias starts near its operating point and settles in its boost
 * mode for t0 before the trial or the search, as it would during reset.
 .param t0=10n
-.ic v(xmacro.vb)=0.79 v(xmacro.xbias.xcd.1)=0.79
+.ic v(xmacro.vb)=0.808 v(xmacro.xbias.xcd.1)=0.808
 
 vsrc_clk   src_clk   0 pulse(0 {vdd} {t0+0.975n} 50p 50p 0.95n 2n)
 vsrc_go    src_go    0 pwl(0 0 {t0+2.3n} 0 {t0+2.35n} {vdd*(1-phase)})

@@ -91,7 +91,7 @@ xctrl se 0 cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
 xwin  clk cal_go fire_rep cal_se cal_fired vdd 0 cal_window
 xbias vb cal_done vbias 0 ml_bias
-.ic v(vb)=0.77 v(xbias.xcd.1)=0.77 v(xrep.xcore.xsense.x)={vdd}
+.ic v(vb)=0.791 v(xbias.xcd.1)=0.791 v(xrep.xcore.xsense.x)={vdd}
 cwire_se_i     se_i     0 10f
 cwire_en       en       0 8f
 cwire_en_b     en_b     0 8f

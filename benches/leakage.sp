@@ -26,7 +26,7 @@ vbench vbench 0 {vdd}
 * output buffers are left out of the figure. The clamp bias starts near its
 * level and settles in its boost mode for the first 5 ns, as during reset.
 .param code=7
-.ic v(xmacro.vb)=0.79 v(xmacro.xbias.xcd.1)=0.79
+.ic v(xmacro.vb)=0.808 v(xmacro.xbias.xcd.1)=0.808
 
 vsrc_clk   src_clk   0 0
 vsrc_go    src_go    0 0
@@ -153,7 +153,7 @@ vl_high  l_high   0 {vdd}
 vl_done  l_done   0 pwl(0 0 5n 0 5.05n {vdd})
 
 xl_bias vl_vb l_done vl_bias 0 ml_bias
-.ic v(vl_vb)=0.79 v(xl_bias.xcd.1)=0.79
+.ic v(vl_vb)=0.808 v(xl_bias.xcd.1)=0.808
 xl_row 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + l_high l_high l_high l_high l_high l_high l_high l_high

@@ -15,9 +15,9 @@ CASE_FILE = "tests/cases/margin.txt"
 # the key changes, and of the two slow searches at the same code with the
 # fixture's capacitors on the lines; the slow searches take the keys in the
 # other order
-SEARCH_WINDOWS = [(39.5e-9, 43.5e-9), (43.5e-9, 48.0e-9)]
-SLOW_WINDOWS = [(58.0e-9, 66.0e-9), (48.0e-9, 57.5e-9)]
-CALIBRATION_END = 40.0e-9
+SEARCH_WINDOWS = [(33.5e-9, 37.5e-9), (37.5e-9, 42.0e-9)]
+SLOW_WINDOWS = [(52.0e-9, 60.0e-9), (42.0e-9, 51.5e-9)]
+CALIBRATION_END = 34.0e-9
 
 # a slow search's line must rise at least this many times slower at the trip
 # than the same row's line in the search at speed

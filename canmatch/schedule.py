@@ -18,25 +18,26 @@ CLOCK_PERIOD = 2.0
 
 # Reset is held for the 40 ns that the clamp bias needs to settle after the
 # supply ramp, the least that the datasheet allows, and released on a falling
-# clock edge. Calibration then takes the same 19 rising edges whatever the
-# trials give (two of reset synchroniser, one start, three trials of five, one
-# for cal_done), so cal_done rises just after the edge at 81 ns.
+# clock edge. Calibration then takes the same 16 rising edges whatever the
+# trials give (two of reset synchroniser, one start, three trials of four, one
+# for cal_done), so cal_done rises just after the edge at 75 ns.
 RESET_RELEASE = 44.0
 
-# The writes fill the array while calibration runs. A write drives only the
-# bit lines and one word line, and a trial reads only the replica row.
-WRITE_START = 42.5
+# The writes fill the array from the end of the reset hold and while
+# calibration runs. A write drives only the bit lines and one word line, and
+# a trial reads only the replica row.
+WRITE_START = 32.5
 WRITE_PERIOD = 2.5
 WE_RISE = 0.5
 WE_FALL = 1.7
 
 # se is held high across the rise of cal_done, which must start nothing, and
 # the bench clock stops once the logic has gated its own.
-HOLD_RISE = 79.0
-HOLD_FALL = 83.5
-CLOCK_STOP = 84.0
+HOLD_RISE = 73.0
+HOLD_FALL = 77.5
+CLOCK_STOP = 78.0
 
-SEARCH_START = 84.0
+SEARCH_START = 78.0
 SEARCH_PERIOD = 5.0
 SE_RISE = 0.5
 SE_FALL = 3.0

@@ -96,13 +96,13 @@ A write drives ``wd`` onto every bit-line pair and raises the word line selected
 3.3 Calibration and trim procedure
 ----------------------------------
 
-After ``rst_n`` is released through a two-stage synchroniser, the calibration logic searches the codes by successive approximation: code 4 first, then 2 or 6, then the code left between the bounds, three trials in all. Because a stronger code never fires later, this finds the same code as trying 1 to 7 in turn. For each trial the logic sets the code and raises ``cal_go`` for two periods, the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The result passes two synchroniser stages, and the next trial starts five periods after the last. The smallest code that fired is kept plus one step (7 stays 7, and 7 is kept when no code fired). The final code is written one cycle before ``cal_done`` rises, 19 clock edges (38 ns at 500 MHz) after the release, and the logic then stops its own clock.
+After ``rst_n`` is released through a two-stage synchroniser, the calibration logic searches the codes by successive approximation: code 4 first, then 2 or 6, then the code left between the bounds, three trials in all. Because a stronger code never fires later, this finds the same code as trying 1 to 7 in turn. For each trial the logic sets the code and raises ``cal_go`` for two periods, the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The window's sampling flip-flop and one flip-flop of the logic synchronise the result, and the next trial starts four periods after the last. The smallest code that fired is kept plus one step (7 stays 7, and 7 is kept when no code fired). The final code is written one cycle before ``cal_done`` rises, 16 clock edges (32 ns at 500 MHz) after the release, and the logic then stops its own clock.
 
-The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with eight times its operating current, while ``cal_done`` is low, and settles to within 5 mV in at most 38.6 ns from the start of a 2 ns supply ramp at every corner (``make block-ml_bias``). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, and ``vb`` moves by up to 15 mV over the next 20 ns before it settles.
+The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with 24 times its operating current, while ``cal_done`` is low, and settles to within 5 mV of its level in at most 30.3 ns from the start of a 2 ns supply ramp at the five corners (``make block-ml_bias``, slowest at ss). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, which holds the same level, and ``vb`` moves by less than 2 mV.
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
-The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.18 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.35 ns and a miss level of 0.088 V at 1.32 V and -40 C (3.20 ns and 0.155 V with the 0.3/0.13 um devices). Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.30 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.44 ns and a miss level of 0.088 V at 1.32 V and -40 C (3.18 ns and 1.35 ns with the eight-copy bias, 3.20 ns and a miss level of 0.155 V with the 0.3/0.13 um devices). Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
 
 3.4 Special input cases
 -----------------------
@@ -138,7 +138,7 @@ A write or a reset may arrive while a search is under way. Neither changes a sto
 
 ``rst_n`` asserted during a search clears ``cal_done`` within 0.25 ns, and ``se_i`` follows the calibration side and falls within 1.2 ns. A search whose latches opened before that completes, otherwise the latches keep the previous result. After ``rst_n`` is released the calibration runs again, and every trial is a search of the stored words for the key on the pins. When ``cal_done`` rises, ``match``, ``hit`` and ``addr`` show the result of the last trial for the key held on the pins at that time, and ``code`` holds the new code. ``se`` must then be seen low with ``cal_done`` high before a search starts.
 
-The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro with the clamped sense path, with the words set by ``.ic``. The ``we`` runs raise ``cal_done`` once the bias has settled and use the code found at the same corner by the calibration rule (3 at ss, 2 at ff). With the first sense path (commit 920bb6b, code 5 at ss) the ``we`` run at ss kept the previous result, because its latches had not opened when ``se_i`` fell. The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
+The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro with the clamped sense path, with the words set by ``.ic``. The ``we`` runs raise ``cal_done`` once the bias has settled and use the code found at the same corner by the calibration rule (4 at ss, 2 at ff). With the first sense path (commit 920bb6b, code 5 at ss) the ``we`` run at ss kept the previous result, because its latches had not opened when ``se_i`` fell. The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +166,22 @@ The runs below were made by ``make write-mode`` and ``make reset-mode`` on the s
      - last trial, key of the next search (word 5)
      - 0
      - none
-     - 36.4 ns
+     - 30.4 ns
    * - ff
      - ``rst_n``
      - last trial, key of the next search (word 5)
      - 0
      - none
-     - 38.2 ns
+     - 32.2 ns
 
-In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff). These runs (``make write-mode reset-mode``) were repeated with the 0.6/0.13 um compare devices and the 0.4/1 um segment units and gave the results and times above.
+In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff). These runs (``make write-mode reset-mode``) were repeated with the 0.6/0.13 um compare devices, the 0.4/1 um segment units, the clamp bias of 24 boost copies and the calibration trial of four clock edges, and gave the results and times above.
 
 3.6 Sense amplifier and clamp bias
 ----------------------------------
 
 Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (0.22 to 0.34 V over the corners), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
 
-``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with eight times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
+``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with 24 times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. Both ends of every boost branch open within about 50 ps of each other when ``cal_done`` rises, so the hand-over moves ``vb`` by less than 2 mV. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -190,40 +190,46 @@ Each row's sense amplifier (``ml_sense``) charges its match line from three bina
      - ``vb`` (V)
      - Current (uA)
      - Start-up to 5 mV (ns)
+     - Hand-over (mV)
      - Kick, 17 rows matching (mV)
      - Drift over three match and miss pairs (mV)
    * - tt
-     - 0.769
-     - 2.8
-     - 36.7
-     - 49.6
-     - 0.4
-   * - ss
-     - 0.712
-     - 1.7
-     - 38.6
+     - 0.791
+     - 2.7
+     - 19.2
+     - 0.7
      - 46.9
-     - 10.4
+     - -6.3
+   * - ss
+     - 0.778
+     - 1.4
+     - 30.3
+     - 1.1
+     - 38.7
+     - -4.0
    * - ff
-     - 0.790
-     - 5.5
-     - 27.5
-     - 60.9
-     - -2.6
+     - 0.808
+     - 5.4
+     - 11.7
+     - 1.4
+     - 57.1
+     - -9.3
    * - sf
-     - 0.716
-     - 2.8
-     - 35.0
-     - 44.0
-     - 0.0
+     - 0.735
+     - 2.7
+     - 16.7
+     - -0.9
+     - 41.5
+     - -5.5
    * - fs
-     - 0.682
-     - 3.1
-     - 34.7
-     - 45.3
-     - -0.7
+     - 0.701
+     - 2.9
+     - 16.6
+     - -0.3
+     - 42.8
+     - -6.4
 
-The start-up is counted from the start of a 2 ns supply ramp, with ``cal_done`` low. The kick is the rise of ``vb`` while 17 clamp devices see their sense nodes go to the supply and their lines to 0.32 V at 200 MHz. It delays the replica, and so every row, by about 2.7 ps per mV in a search where most words match.
+``vb`` is the level that the bias reaches with its boost held for 300 ns. The start-up is counted from the start of a 2 ns supply ramp, with ``cal_done`` low, to the last time ``vb`` lies more than 5 mV from that level. The hand-over is the move of ``vb`` over the 19.5 ns after ``cal_done`` rises at 40 ns. The kick is the rise of ``vb`` while 17 clamp devices see their sense nodes go to the supply and their lines to 0.32 V at 200 MHz. It delays the replica, and so every row, by about 2.7 ps per mV in a search where most words match.
 
 4 Timing
 ========
@@ -373,7 +379,7 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
 5.2 Block benches
 -----------------
 
-The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The search starts 42 ns after the supply, once the clamp bias has settled. A second matching row, never cut, with an enable of its own and 400 fF of bench capacitance on its line, reads the trip level on a line that rises several times slower (the slowdown column, at the trip); the run fails if it is less than four times slower. Its figures are listed below, with the cells of 0.6/0.13 um compare devices and 0.4/1 um segment units. Each trip level is the line's voltage where the row's ``c1`` has fallen to 90 % of the supply; the miss margin is the slow row's trip level less the missing row's highest line. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
+The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The search starts 42 ns after the supply, once the clamp bias has settled. A second matching row, never cut, with an enable of its own and 400 fF of bench capacitance on its line, reads the trip level on a line that rises several times slower (the slowdown column, at the trip); the run fails if it is less than four times slower. Its figures are listed below, with the cells of 0.6/0.13 um compare devices, 0.4/1 um segment units and the clamp bias of 24 boost copies. Each trip level is the line's voltage where the row's ``c1`` has fallen to 90 % of the supply; the miss margin is the slow row's trip level less the missing row's highest line. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -395,86 +401,86 @@ The one-row energy bench (``make block-row_energy``, schematic) compares one mis
      - Lowest ``c1`` (%)
    * - tt
      - 3
-     - 943
-     - 66
-     - 0.343
+     - 998
+     - 67
+     - 0.364
      - 0.067
-     - 0.252
-     - 0.229
-     - 5.7
-     - 162
-     - 33.5
-     - 49.1
-     - 48.5
-     - 0.690
+     - 0.273
+     - 0.247
+     - 5.5
+     - 180
+     - 34.9
+     - 50.5
+     - 48.6
+     - 0.717
      - 99.6
    * - ss
      - 3
-     - 971
-     - 61
-     - 0.234
+     - 1202
+     - 79
+     - 0.292
      - 0.058
-     - 0.157
-     - 0.132
-     - 4.9
-     - 74
-     - 24.7
-     - 37.3
+     - 0.216
+     - 0.189
+     - 4.7
+     - 130
+     - 28.8
+     - 41.3
      - 40.9
-     - 0.605
-     - 99.4
+     - 0.704
+     - 99.5
    * - ff
      - 3
-     - 810
-     - 64
-     - 0.409
+     - 849
+     - 66
+     - 0.428
      - 0.091
-     - 0.306
-     - 0.290
+     - 0.328
+     - 0.308
      - 6.7
-     - 200
-     - 39.4
-     - 58.9
-     - 54.0
-     - 0.730
-     - 99.6
+     - 217
+     - 40.8
+     - 60.4
+     - 54.3
+     - 0.751
+     - 99.7
    * - sf
-     - 3
-     - 1108
-     - 69
-     - 0.319
-     - 0.073
-     - 0.235
-     - 0.209
-     - 5.4
-     - 135
-     - 30.1
-     - 43.8
-     - 43.9
-     - 0.686
+     - 4
+     - 962
+     - 66
+     - 0.332
+     - 0.093
+     - 0.239
+     - 0.216
+     - 7.3
+     - 124
+     - 32.0
+     - 44.5
+     - 44.0
+     - 0.726
      - 99.5
    * - fs
      - 4
-     - 1103
+     - 1165
      - 93
-     - 0.327
+     - 0.346
      - 0.068
-     - 0.240
-     - 0.220
-     - 6.0
-     - 152
-     - 30.4
-     - 44.0
+     - 0.261
+     - 0.236
+     - 5.9
+     - 168
+     - 31.6
+     - 45.3
      - 43.1
-     - 0.705
+     - 0.732
      - 99.7
 
-The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. With the code forced one and two steps above the one kept, the missing row's lowest ``c1`` stayed at 99.1 % of the supply or more at ss and sf. The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
+The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. With the code forced one and two steps above the one kept, the missing row's lowest ``c1`` stayed at 99.1 % of the supply or more at ss and sf (runs made with the eight-copy bias, whose lower level at the search made this case harder, and not repeated). The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
 
 5.3 ``se`` pulse limits
 -----------------------
 
-``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` rises once the clamp bias has settled, and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic with the clamped sense path, the 0.6/0.13 um compare devices and the 0.4/1 um segment units.
+``make se-limits`` runs six back-to-back searches with ``se`` high for exactly 2.5 ns and low for exactly 2.5 ns at the source, at each of the five corners. The words are set by ``.ic``, ``cal_done`` rises once the clamp bias has settled, and the code is the one found at the same corner by the calibration rule. Each result differs from the one before it (two words, none, word 15, word 0, none, two words), so a search that keeps the last result is seen. Every result is read just before the next rising edge of ``se``. The restore slack is the time from the rise of ``repf_b`` after one search to the rise of ``en`` in the next. It must stay positive, because a search that starts with ``repf_b`` still low has every gated PMOS cut. The figures are listed below, from the schematic with the clamped sense path, the 0.6/0.13 um compare devices, the 0.4/1 um segment units and the clamp bias of 24 boost copies.
 
 .. list-table::
    :header-rows: 1
@@ -490,45 +496,45 @@ The same bench and the bias bench were run at the five crossings of the ranges (
    * - tt
      - 3
      - 0
-     - 1.72
+     - 1.79
      - 2.505
-     - 2.495
+     - 2.494
      - 1.22
      - 0.067
    * - ss
-     - 3
+     - 4
      - 0
-     - 2.57
+     - 2.51
      - 2.509
      - 2.489
-     - 0.46
-     - 0.058
+     - 0.47
+     - 0.071
    * - ff
      - 2
      - 0
-     - 1.48
+     - 1.54
      - 2.503
-     - 2.497
+     - 2.496
      - 1.66
      - 0.112
    * - sf
      - 3
      - 0
-     - 2.13
+     - 2.19
      - 2.507
-     - 2.491
+     - 2.492
      - 1.08
      - 0.073
    * - fs
      - 4
      - 0
-     - 2.22
+     - 2.27
      - 2.503
-     - 2.495
+     - 2.496
      - 0.83
      - 0.068
 
-The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.46 ns before ``en`` (0.50 ns with the 0.3/0.13 um compare devices). With the first sense path (commit 920bb6b) that slack was 0.09 ns at ss, because the replica's line was restored later from its higher peak. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
+The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.47 ns before ``en`` (0.46 ns with the eight-copy bias and 0.50 ns with the 0.3/0.13 um compare devices). With the first sense path (commit 920bb6b) that slack was 0.09 ns at ss, because the replica's line was restored later from its higher peak. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
 
 6 Area
 ======

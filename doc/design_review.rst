@@ -140,7 +140,7 @@ A second reading of the plan, made after the first cut with its measured figures
      - The first calibration trial may run before a biased sense stage has settled
      - The bias has a boost chain while ``cal_done`` is low, and ``rst_n`` must be held low 40 ns after the supply, the start-up time of the bias bench at its slowest corner
      - ``make block-ml_bias`` at five corners and five crossings, ``pattern`` with the reset released at that least time
-     - both exist
+     - both exist; the bias bench first compared ``vb`` with its own value at 39.5 ns, which hid a start-up of 76.7 ns at ss with eight boost copies; it now compares with the level after 300 ns of boost, and with 24 boost copies the start-up is 30.3 ns at ss (design note on the clamp bias start-up)
    * - DR16
      - serious
      - The speed plan leaned on reltol=1e-3, which had stopped a run
@@ -210,7 +210,7 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
    * - SR1
      - serious
      - Seventeen clamp gates kick the shared bias from 0.74 to 1.04 V when every row matches, and it drifts over back-to-back searches
-     - 1 pF MIM decoupling on ``vb``, and a boost chain of eight copies while ``cal_done`` is low, so start-up ends within the 40 ns that ``rst_n`` must be held after power-up
+     - 1 pF MIM decoupling on ``vb``, and a boost chain while ``cal_done`` is low (24 copies since the start-up was measured against the settled level), so start-up ends within the 40 ns that ``rst_n`` must be held after power-up
      - ``make block-ml_bias`` (kick and drift of three match and miss pairs at 200 MHz)
      - exists
    * - SR2
@@ -300,3 +300,54 @@ The miss margin read at the calibrated code came out under the plan's reading (s
      - The design note on the CPU time of the CI run gives the measured times; the cap of 200 CPU minutes is for a machine with 2 cores and 120 minutes to land a submission
      - the CPU table that CI prints
      - the 14 ns copies showed a factor of about three between eight and four at once, but whole samples in a CI run at ``-j 4`` took 612 to 722 s against 650 s with eight at once, so CI keeps the sign-off command's own choice of cores; the whole run stays over 200 CPU minutes and is listed, with the settings tried in the design note
+
+6 Review of the trial length and a two-transient margin bench
+=============================================================
+
+To bring the CI run nearer its 200 CPU minutes, two changes were planned: a calibration trial of four clock edges instead of five, with one synchroniser flip-flop in the logic after the window's sampling flip-flop, and a ``margin`` bench in two transients, calibration at ``reltol=1e-3`` and the searches at ``1e-4`` after ``alterparam`` and ``reset``. A fresh reviewer, who had only the requirements and the changed plan, reviewed both before either was built. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - CR1
+     - serious
+     - The two-transient bench saves about 100 CPU seconds a sample, which still leaves the ``margin`` bench alone at 167 to 207 CPU minutes
+     - Measure the sample times before adopting it, and budget every CI bench
+     - the sample times in the design note on the CPU time of the CI run
+     - the two-transient bench is not built; with the four-edge trial a sample took 427 to 453 CPU seconds with seven simulations on the machine
+   * - CR2
+     - moderate
+     - At ``reltol=1e-3`` a sample near the boundary between codes 3 and 4 can calibrate to the other code, and the reference run used the five-edge logic
+     - Compare codes against a ``1e-4`` run with the four-edge logic, and record each trial's slack to the sampling edge
+     - runs of samples 1, 9, 15, 16 and 18 with the four-edge logic at ``1e-4``
+     - not built; the four-edge trial alone moved samples 9 and 16 of the earlier run from code 4 to code 3, so the code near a boundary does follow small changes, and calibration stays at ``1e-4``
+   * - CR3
+     - moderate
+     - A transient from ``uic`` may corrupt a stored word before the first search, and the bench does not read the search results
+     - Check the stored data and the results
+     - ``margin``: a row that does not fire where it should match fails the run, and a row that fires where it should miss gives a negative miss margin
+     - the present single transient already starts from ``uic``; a corrupted word cannot pass unseen, but the search outputs are not read by this bench (``pattern`` reads them at every corner)
+   * - CR4
+     - moderate
+     - If the window's sampling flip-flop took the replica on every delayed clock edge, a fire that misses the window would be latched one edge later and read by the logic on edge 3
+     - Constrain ``cal_fired`` in the flow, or sample only once per trial
+     - ``cal_window`` netlist
+     - does not arise: the sampling clock is the output of the copy flip-flop, which rises once per trial, one period after launch, and falls two periods later, so the replica is sampled once per trial
+   * - CR5
+     - minor
+     - In a search transient started afresh the clock would not keep the phase that it has after calibration
+     - Keep the clock's period and phase
+     - not applicable
+     - the two-transient bench is not built; the single transient stops the clock after ``cal_done`` as before
+   * - CR6
+     - minor
+     - The planned comparisons had no stated tolerance
+     - State limits for codes, margins and ``vb``
+     - the four-edge runs
+     - for the four-edge trial the comparison was made on five samples against the five-edge runs of the same decks: latch-enable margins within 3 ps where the code stayed, and miss margins 3.6 to 3.8 mV lower on samples 1 and 15; with the eight-copy bias then in place the calibration was 6 ns shorter, so ``vb`` had settled less before the searches (design note on the clamp bias start-up), which is of the right size, but no run separated that from the change of logic

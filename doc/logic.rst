@@ -7,7 +7,7 @@ Calibration logic
 
 The calibration logic (``cal_search``) chooses the 3-bit segment code after every reset. It runs a successive-approximation search over codes 1 to 7 through the transistor window ``cal_window``. Code 4 is tried first, then code 2 or 6, then the code left between the bounds, so every search takes exactly three trials. The logic keeps the smallest code that fired plus one step of guard, and code 7 when none fired. A stronger code never fires later than a weaker one, so this is the code that trying 1 to 7 in turn would give. The logic then raises ``cal_done`` and stops its own clock, so no flip-flop of the block switches while the macro searches.
 
-The block is synthesisable SystemVerilog (``rtl/cal_search.sv``) and runs from ``clk`` at 500 MHz. Reset is asserted asynchronously and released through two flip-flops. ``cal_fired`` is treated as asynchronous to ``clk`` and is read through a two-flop synchroniser. Every other flip-flop is reset by the synchronised reset, and every output comes straight from a flip-flop.
+The block is synthesisable SystemVerilog (``rtl/cal_search.sv``) and runs from ``clk`` at 500 MHz. Reset is asserted asynchronously and released through two flip-flops. ``cal_fired`` comes from the window's sampling flip-flop, which samples the replica's asynchronous fire, and the logic reads it through one more flip-flop, so the fire passes two stages before it is used. Every other flip-flop is reset by the synchronised reset, and every output comes straight from a flip-flop.
 
 The block has no search-enable input. The interlock of ``se`` against ``cal_done`` is part of the transistor ``search_ctrl``.
 
@@ -36,11 +36,11 @@ The search is a state machine with the three states below. Counts are rising edg
 State        Edges       Action
 ============ =========== ==================================================================
 START        1           ``cal_go`` is raised with code 4, the reset code
-TRIAL        5 per trial ``cal_go`` falls on the second edge, the result is used on the fifth
+TRIAL        4 per trial ``cal_go`` falls on the second edge, the result is used on the fourth
 FINISHED     1           ``cal_done`` rises, then the clock gate closes
 ============ =========== ==================================================================
 
-The search keeps the largest code known not to fire (``below``, 0 at reset) and a step bit (4, 2, then 1). A trial drives ``below`` plus the step. On the fifth edge of a trial the synchronised result is read, ``below`` takes the trial code if it did not fire, and the next trial code is set together with the next rise of ``cal_go``. After the third trial the final code is ``below`` + 2, or 7 where that would pass 7.
+The search keeps the largest code known not to fire (``below``, 0 at reset) and a step bit (4, 2, then 1). A trial drives ``below`` plus the step. On the fourth edge of a trial the synchronised result is read, ``below`` takes the trial code if it did not fire, and the next trial code is set together with the next rise of ``cal_go``. After the third trial the final code is ``below`` + 2, or 7 where that would pass 7.
 
 The counts follow from the window, as listed below, with edge 0 the edge that raises ``cal_go``.
 
@@ -50,14 +50,13 @@ Edge Event
 0    trial code set, ``cal_go`` rises
 1    the window's launch flip-flop raises ``cal_se``
 2    the window samples the replica (``cal_fired``), ``cal_go`` falls after the launch flip-flop has seen it high
-3    ``cal_se`` falls, the first synchroniser stage samples ``cal_fired``
-4    the second synchroniser stage samples
-5    the result is used, the next trial code is set and ``cal_go`` rises again
+3    ``cal_se`` falls, the logic's synchroniser stage samples ``cal_fired``
+4    the result is used, the next trial code is set and ``cal_go`` rises again
 ==== ======================================================================================
 
-``cal_go`` is therefore high for two periods, which is the least that keeps ``cal_se`` high through the sampling edge. The five edges of a trial are set by the launch, the sample and the two synchroniser stages. They leave ``cal_se`` low for three periods between trials, more than the 2 ns that a search of the array needs to restore, so no count is spent on recovery alone. The trial code is set with the rise of ``cal_go``, one period before ``cal_se`` rises, and is never changed while ``cal_se`` is high.
+``cal_go`` is therefore high for two periods, which is the least that keeps ``cal_se`` high through the sampling edge. The four edges of a trial are set by the launch, the sample and the logic's synchroniser stage. They leave ``cal_se`` low for two periods between trials, more than the 2 ns that a search of the array needs to restore, so no count is spent on recovery alone. The trial code is set with the rise of ``cal_go``, one period before ``cal_se`` rises, and is never changed while ``cal_se`` is high.
 
-Counting the first ``clk`` edge after ``rst_n`` rises as edge 1, the reset synchroniser releases the state machine on edge 2 and ``cal_go`` of trial n rises on edge 5n - 2. The result of trial n is used on edge 5n + 3. The final code is written on edge 18 and ``cal_done`` rises on edge 19, at most 38 ns after reset release with a 2 ns clock, whatever the trials give.
+Counting the first ``clk`` edge after ``rst_n`` rises as edge 1, the reset synchroniser releases the state machine on edge 2 and ``cal_go`` of trial n rises on edge 4n - 1. The result of trial n is used on edge 4n + 3. The final code is written on edge 15 and ``cal_done`` rises on edge 16, at most 32 ns after reset release with a 2 ns clock, whatever the trials give.
 
 The final code is written exactly one period before ``cal_done`` rises, so ``search_ctrl`` never sees ``cal_done`` with a code still moving.
 
@@ -75,7 +74,7 @@ The clock gate is a latch, transparent while ``clk`` is low, followed by an AND 
 5 Window interface
 ==================
 
-The window samples ``fire_rep`` once per trial, on the delayed clock edge one period after launch, and holds ``cal_fired`` until the next trial samples. The logic reads ``cal_fired`` through its synchroniser on the fifth edge of the trial, when both stages hold that sample. ``cal_fired`` must therefore settle within one period of the delayed sampling edge. The result of the last trial is still on ``cal_fired`` when ``cal_done`` rises, but it is not the calibration result, because the last trial may miss after an earlier one fired.
+The window samples ``fire_rep`` once per trial, on the delayed clock edge one period after launch, and holds ``cal_fired`` until the next trial samples. The logic's synchroniser stage takes ``cal_fired`` on the third edge of the trial, and the state machine uses it on the fourth. ``cal_fired`` must therefore settle before the third edge, one period after the undelayed sampling edge. In the ``margin`` bench at ss (sample 1 of the sign-off run on commit 41bec08) it settled 1.18 ns after the second edge, 0.82 ns ahead of the third. The result of the last trial is still on ``cal_fired`` when ``cal_done`` rises, but it is not the calibration result, because the last trial may miss after an earlier one fired.
 
 6 Co-simulation
 ===============
@@ -98,7 +97,7 @@ The model card names the library as ``$ROOT/build/cosim/cal_search_cosim.so``. s
 7 Block bench
 =============
 
-``benches/blocks/cal_logic_tb.sp`` runs ``cal_logic`` with the transistor ``cal_window``. The clock comes from a pulse source with 60 ps edges through ``sg13g2_buf_2``, and reset from a PWL source through ``sg13g2_buf_1``, released at 9.3 ns, off the clock edges. A stand-in for the replica answers fired for codes 3 to 7 only. It decodes the code with ``sg13g2_a21o_1`` and gates ``cal_se`` with it in an ``sg13g2_and2_1``, so the window samples a fire edge one gate after launch. ``cal_se``, the code outputs and ``cal_done`` carry 10 fF each. The expected trials are code 4 (fired), code 2 (missed) and code 3 (fired), which give code 4 with ``cal_done`` on edge 19.
+``benches/blocks/cal_logic_tb.sp`` runs ``cal_logic`` with the transistor ``cal_window``. The clock comes from a pulse source with 60 ps edges through ``sg13g2_buf_2``, and reset from a PWL source through ``sg13g2_buf_1``, released at 9.3 ns, off the clock edges. A stand-in for the replica answers fired for codes 3 to 7 only. It decodes the code with ``sg13g2_a21o_1`` and gates ``cal_se`` with it in an ``sg13g2_and2_1``, so the window samples a fire edge one gate after launch. ``cal_se``, the code outputs and ``cal_done`` carry 10 fF each. The expected trials are code 4 (fired), code 2 (missed) and code 3 (fired), which give code 4 with ``cal_done`` on edge 16 (31.9 ns after the release in the run of ``make block-cal_logic``).
 
 The bench prints the figures below.
 

@@ -16,11 +16,12 @@ module cal_search (
     // cal_go must still be high when that second edge reaches the launch flop.
     localparam int unsigned GO_CYCLES    = 2;
 
-    // The window's result appears after the sampling edge (edge 2) and passes
-    // two synchroniser stages (edges 3 and 4), so edge 5 is the first that can
-    // use it. cal_se has then been low for three periods, more than the two
+    // The window's sampling flip-flop is the first synchroniser stage. Its
+    // result settles about one nanosecond after the sampling edge (edge 2) and
+    // passes the second stage on edge 3, so edge 4 is the first that can use
+    // it. cal_se has then been low for two periods, more than the two
     // nanoseconds that a search of the array needs to restore.
-    localparam int unsigned TRIAL_CYCLES = 5;
+    localparam int unsigned TRIAL_CYCLES = 4;
 
     localparam logic [2:0] FIRST_CODE = 3'd4;
     localparam logic [2:0] LAST_CODE  = 3'd7;
@@ -62,7 +63,7 @@ module cal_search (
     // ------------------------------------------------------------------------
 
     logic [1:0] reset_stages;
-    logic [1:0] fired_stages;
+    logic       fired_stage;
 
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) reset_stages <= 2'b00;
@@ -72,11 +73,11 @@ module cal_search (
     assign rst_sync_n = reset_stages[1];
 
     always_ff @(posedge gated_clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) fired_stages <= 2'b00;
-        else             fired_stages <= {fired_stages[0], cal_fired};
+        if (!rst_sync_n) fired_stage <= 1'b0;
+        else             fired_stage <= cal_fired;
     end
 
-    assign fired_sync = fired_stages[1];
+    assign fired_sync = fired_stage;
 
     // ------------------------------------------------------------------------
     // Successive approximation

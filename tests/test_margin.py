@@ -160,16 +160,16 @@ def calibration_waves(time, results, final):
     fired = np.zeros(time.size)
     code = np.full(time.size, codes[0])
     for trial, result in enumerate(results):
-        start = (7 + 10 * trial) * NS
+        start = (7 + 8 * trial) * NS
         go += ramp_between(time, start + 0.3 * NS, start + 0.32 * NS, 0, 1)
         go -= ramp_between(time, start + 4.3 * NS, start + 4.32 * NS, 0, 1)
         fired = np.where(time > start + 4.8 * NS, result, fired)
         if trial:
             code = np.where(time > start, codes[trial], code)
-    code = np.where(time > 37 * NS, final, code)
+    code = np.where(time > 31 * NS, final, code)
     data["cal_go"] = go * VDD
     data["cal_fired"] = fired * VDD
-    data["cal_done"] = ramp_between(time, 39.3 * NS, 39.32 * NS, 0, VDD)
+    data["cal_done"] = ramp_between(time, 33.3 * NS, 33.32 * NS, 0, VDD)
     for bit in range(3):
         data[f"code{bit}"] = (code.astype(int) >> bit & 1) * VDD
     return data

@@ -32,12 +32,12 @@ SHIFT = (schedule.RESET_RELEASE - 4.0) * 1e-9
 
 def calibration(first_fired, power_up=0):
     """cal_go, code, cal_fired and cal_done of a search in which codes from
-    first_fired up fire, with trials every 10 ns from 5 ns after the reset
+    first_fired up fire, with trials every 8 ns from 5 ns after the reset
     release, as the logic runs them."""
     go, fired, code_moves = [], [], []
     below, step, code, level = 0, 4, 4, power_up
     for trial in range(3):
-        start = (9 + 10 * trial) * 1e-9 + SHIFT
+        start = (9 + 8 * trial) * 1e-9 + SHIFT
         if code_moves or code != 4:
             code_moves.append((start, code))
         go += [(start + 0.3e-9, 1), (start + 4.3e-9, 0)]
@@ -48,7 +48,7 @@ def calibration(first_fired, power_up=0):
         below = below if result else below | step
         step >>= 1
         code = below | step if step else min(below + 2, 7)
-    code_moves.append((39e-9 + SHIFT, code))
+    code_moves.append((33e-9 + SHIFT, code))
     return go, fired, code_moves
 
 
@@ -64,7 +64,7 @@ def make_waves(delays=None, results=None, first_fired=3, power_up=0, done=True, 
     if final is not None:
         code_moves[-1] = (code_moves[-1][0], final)
     signals["cal_go"] = stepped(go)
-    signals["cal_done"] = stepped([(41.3e-9 + SHIFT, 1)]) if done else stepped([])
+    signals["cal_done"] = stepped([(35.3e-9 + SHIFT, 1)]) if done else stepped([])
     signals["cal_fired"] = stepped(fired, start=power_up)
     for bit in range(3):
         moves, level = [], 1 if bit == 2 else 0
@@ -167,10 +167,10 @@ def test_window_low_after_the_last_trial_is_not_an_error():
 
 def test_a_fourth_trial_is_an_error():
     data = make_waves(first_fired=3)
-    edges = np.array([34.99e-9, 35.01e-9, 36.99e-9, 37.01e-9]) + SHIFT
+    edges = np.array([30.99e-9, 31.01e-9, 32.99e-9, 33.01e-9]) + SHIFT
     grid = np.union1d(data["time"], edges)
     data = {name: np.interp(grid, data["time"], values) for name, values in data.items()}
-    pulse = (grid > 35e-9 + SHIFT) & (grid < 37e-9 + SHIFT)
+    pulse = (grid > 31e-9 + SHIFT) & (grid < 33e-9 + SHIFT)
     data["cal_go"] = np.where(pulse, VDD, data["cal_go"])
     assert pattern.figures(data, OPERATIONS, VDD)["errors"] == 1
 

@@ -10,10 +10,12 @@
 * Supply and boost enable
 * ----------------------------------------------------------------------------
 
-* The supply ramps as at power-up and cal_done is low until 40 ns, as during
-* reset and calibration.
+* The supply ramps as at power-up and cal_done is low until t_done. The first
+* run holds the boost for 300 ns to find the level that it settles to, the
+* second drops it at 40 ns, the least reset hold at power-up.
+.param t_done=300n
 vsup vdd 0 pwl(0 0 0.2n 0 2.2n {vdd})
-vsrc_done done_src 0 pwl(0 0 40n 0 40.05n {vdd})
+vsrc_done done_src 0 pwl(0 0 {t_done} 0 {t_done+50p} {vdd})
 rdone done_src cal_done 1k
 cdone cal_done 0 2f
 
@@ -69,6 +71,22 @@ xmx16 sn vb ml 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 .control
 set num_threads=1
 save v(vb) v(vdd) i(vsup) v(cal_done)
+
+* settled boost level, and start-up as the last time vb is more than 5 mV
+* from it before the row kicks at 60 ns
+tran 0.05n 300n 0 0.5n uic
+meas tran vb_final find v(vb) at=299n
+let band = 0.005
+let vlow = vb_final - band
+let vhigh = vb_final + band
+let outside = (v(vb) lt vlow) or (v(vb) gt vhigh)
+meas tran settle when outside=0.5 fall=last td=2.2n to=59n
+let settle_ns = settle * 1e9
+echo "settle_ns = $&settle_ns"
+set final_level = "$&vb_final"
+
+alterparam t_done=40n
+reset
 tran 0.05n 92n 0 0.2n uic
 
 * step at the hand-over from boost to the operating chain, 19.5 ns after
@@ -76,12 +94,7 @@ tran 0.05n 92n 0 0.2n uic
 meas tran vb_boost find v(vb) at=39.5n
 meas tran vb_run   find v(vb) at=59.5n
 let handover_mv = (vb_run - vb_boost) * 1000
-
-* start-up: last time vb is more than 5 mV from its boost level
-let band = 0.005
-let vlow = vb_boost - band
-meas tran settle when v(vb)=$&vlow rise=last td=2.2n to=39.5n
-let settle_ns = settle * 1e9
+let boost_short_mv = ($final_level - vb_boost) * 1000
 
 * kick of seventeen matching rows, and drift over three match and miss pairs
 meas tran vb_high max v(vb) from=60n to=92n
@@ -97,7 +110,7 @@ let i_bias_ua = -i_run * 1e6
 
 echo "vb_run = $&vb_run"
 echo "handover_mv = $&handover_mv"
-echo "settle_ns = $&settle_ns"
+echo "boost_short_mv = $&boost_short_mv"
 echo "kick_up_mv = $&kick_up_mv"
 echo "kick_down_mv = $&kick_down_mv"
 echo "drift_mv = $&drift_mv"

@@ -36,6 +36,10 @@ Attempts 3 to 6 were made on the ``margin`` deck of samples 1 and 2 of the 6b70e
 5. ``method=trap`` with ``xtrtol=20``: 406 and 418 CPU seconds with six runs on the machine; latch-enable margins 325.8 and 298.9 ps (+10.2 and +5.7 ps), miss margins within 0.1 mV. The ``pattern`` deck at ss with the same setting (and its own ``reltol=1e-3``) gave a search delay of 2.842 ns against 2.705 ns.
 6. Settings changed in the middle of the run: trap with ``xtrtol=20`` up to 39.5 ns, gear with ``trtol=7`` over the two searches, then trap again. The searches took 273 time points against 491, and the figures were those of attempt 5, so the change made by ``option`` before ``resume`` did not reach the step control.
 
+7. ``reltol=1e-3`` for the whole deck again, with the 0.6/0.13 um cells and the 800 fF replica fixture (samples 1, 9, 15 and 18 of the 41bec08 run, gear and trap): no run stopped, and the time fell to 318 to 328 CPU seconds (gear) and 267 to 273 (trap) with eight runs on the machine. The codes stayed, the miss margins moved by up to 1.4 mV, but the latch-enable margins rose by 12 to 21 ps with either method.
+8. Calibration trials of four clock edges instead of five, with one synchroniser flip-flop in the logic after the window's sampling flip-flop, which the plan asks for (design review, section 6), and the ``margin`` searches 6 ns earlier: 3053 to 3173 accepted time points against 3353, and 427 to 453 CPU seconds a sample with seven simulations on the machine (samples 1, 2, 3, 9 and 16, after the bias change in the design note on the clamp bias start-up). The ``pattern`` run at ss took 471.7 CPU seconds and the ``energy`` run at tt 335.1 at the same time.
+9. A ``margin`` bench in two transients, calibration at ``reltol=1e-3`` and the searches at ``1e-4`` after a reset at the code found, was reviewed and not built (design review, section 6): it would save about 100 CPU seconds a sample, and attempt 8 showed that a sample near a code boundary follows small changes, so a calibration at ``1e-3`` could pick another code.
+
 Every setting that saves much time moves the latch-enable margin by more than the 6 ps that kept ``reltol=1e-4`` before, or stops a run, so the ``margin`` deck stays at gear, ``reltol=1e-4`` and ``xtrtol=7``.
 
 Result

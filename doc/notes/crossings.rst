@@ -88,7 +88,7 @@ Neither miss was mended here. The structure of ``prio_enc`` needs a four-level r
 3 Core benches at the crossings
 ===============================
 
-The one-row energy bench and the clamp bias bench were run at the five crossings other than ``ss`` by ``make crossings-core``, with the clamped sense path, the 0.6/0.13 um compare devices and the 0.4/1 um segment units (schematic). Their figures are listed below. The slow row is the bench's second matching row, never cut and carrying 400 fF, whose line rises 4.9 to 6 times slower at the trip; its trip level less the missing row's highest line is the miss margin. The row bench finds its code by the calibration rule at each crossing. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
+The one-row energy bench and the clamp bias bench were run at the five crossings other than ``ss`` by ``make crossings-core``, with the clamped sense path, the 0.6/0.13 um compare devices, the 0.4/1 um segment units and the clamp bias of 24 boost copies (schematic). Their figures are listed below, and ``vb`` is the level that the bias reaches with its boost held for 300 ns. The slow row is the bench's second matching row, never cut and carrying 400 fF, whose line rises 4.9 to 6 times slower at the trip; its trip level less the missing row's highest line is the miss margin. The row bench finds its code by the calibration rule at each crossing. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -107,63 +107,63 @@ The one-row energy bench and the clamp bias bench were run at the five crossings
      - Bias current (uA)
    * - ``ss_hot``
      - 4
-     - 1161
-     - 71
-     - 0.316
-     - 0.071
-     - 0.205
-     - 134
-     - 99.5
-     - 0.731
-     - 35.3
-     - 2.7
-   * - ``ff_cold``
-     - 2
-     - 807
-     - 56
-     - 0.370
-     - 0.064
-     - 0.260
-     - 196
-     - 99.7
-     - 0.801
-     - 37.4
-     - 3.0
-   * - ``ff_hot_low``
-     - 3
-     - 1030
-     - 79
-     - 0.328
+     - 1242
+     - 67
+     - 0.336
      - 0.071
      - 0.223
      - 152
      - 99.6
-     - 0.668
-     - 34.4
-     - 3.2
+     - 0.750
+     - 17.0
+     - 2.5
+   * - ``ff_cold``
+     - 2
+     - 864
+     - 59
+     - 0.396
+     - 0.064
+     - 0.286
+     - 222
+     - 99.7
+     - 0.828
+     - 21.6
+     - 2.8
+   * - ``ff_hot_low``
+     - 3
+     - 1082
+     - 82
+     - 0.344
+     - 0.071
+     - 0.239
+     - 167
+     - 99.6
+     - 0.686
+     - 16.0
+     - 3.1
    * - ``sf_cold``
      - 3
-     - 892
-     - 47
-     - 0.275
+     - 972
+     - 53
+     - 0.302
      - 0.074
-     - 0.162
-     - 88
-     - 99.4
-     - 0.739
-     - 37.7
-     - 1.9
+     - 0.190
+     - 116
+     - 99.5
+     - 0.769
+     - 22.4
+     - 1.8
    * - ``fs_cold``
      - 3
-     - 1070
-     - 69
-     - 0.292
+     - 1161
+     - 75
+     - 0.317
      - 0.054
-     - 0.183
-     - 129
+     - 0.210
+     - 156
      - 99.6
-     - 0.708
-     - 37.6
-     - 2.1
+     - 0.736
+     - 22.4
+     - 1.9
 
-Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias within the 40 ns of reset that the datasheet requires. The least margin against the slow row is at ``sf_cold`` (88 mV, nominal devices), under the 100 mV that the specification asks at ss with mismatch. The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.
+Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias to within 5 mV of its level within the 40 ns of reset that the datasheet requires (22.4 ns at most). The least margin against the slow row is at ``sf_cold`` (116 mV, nominal devices). With the eight-copy bias, measured against its own value at 39.5 ns, the same runs had given 88 mV there, because the row bench then searched with the bias still short of its level (design note on the clamp bias start-up). The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.
