@@ -38,56 +38,56 @@ vsrc_rst_n  src_rst_n  0 pwl(0 0 2.0n 0 2.05n {vdd})
 * trip level is read as a line that approached it slowly would meet it.
 vsrc_se     src_se     0 pwl(0 0 34n 0 34.05n {vdd} 36.5n {vdd} 36.55n 0
 +                            38.5n 0 38.55n {vdd} 41n {vdd} 41.05n 0
-+                            42.5n 0 42.55n {vdd} 50n {vdd} 50.05n 0
-+                            52.5n 0 52.55n {vdd} 60n {vdd} 60.05n 0)
++                            42.5n 0 42.55n {vdd} 51n {vdd} 51.05n 0
++                            53.5n 0 53.55n {vdd} 62n {vdd} 62.05n 0)
 
 vsrc_key0 src_key0 0 pwl(0 {vdd*key0_0} 37.5n {vdd*key0_0} 37.55n {vdd*key0_1}
-+ 51.5n {vdd*key0_1} 51.55n {vdd*key0_0})
++ 52.5n {vdd*key0_1} 52.55n {vdd*key0_0})
 xdrv_key0 key0 src_key0 vbench 0 sg13g2_buf_1
 vsrc_key1 src_key1 0 pwl(0 {vdd*key1_0} 37.5n {vdd*key1_0} 37.55n {vdd*key1_1}
-+ 51.5n {vdd*key1_1} 51.55n {vdd*key1_0})
++ 52.5n {vdd*key1_1} 52.55n {vdd*key1_0})
 xdrv_key1 key1 src_key1 vbench 0 sg13g2_buf_1
 vsrc_key2 src_key2 0 pwl(0 {vdd*key2_0} 37.5n {vdd*key2_0} 37.55n {vdd*key2_1}
-+ 51.5n {vdd*key2_1} 51.55n {vdd*key2_0})
++ 52.5n {vdd*key2_1} 52.55n {vdd*key2_0})
 xdrv_key2 key2 src_key2 vbench 0 sg13g2_buf_1
 vsrc_key3 src_key3 0 pwl(0 {vdd*key3_0} 37.5n {vdd*key3_0} 37.55n {vdd*key3_1}
-+ 51.5n {vdd*key3_1} 51.55n {vdd*key3_0})
++ 52.5n {vdd*key3_1} 52.55n {vdd*key3_0})
 xdrv_key3 key3 src_key3 vbench 0 sg13g2_buf_1
 vsrc_key4 src_key4 0 pwl(0 {vdd*key4_0} 37.5n {vdd*key4_0} 37.55n {vdd*key4_1}
-+ 51.5n {vdd*key4_1} 51.55n {vdd*key4_0})
++ 52.5n {vdd*key4_1} 52.55n {vdd*key4_0})
 xdrv_key4 key4 src_key4 vbench 0 sg13g2_buf_1
 vsrc_key5 src_key5 0 pwl(0 {vdd*key5_0} 37.5n {vdd*key5_0} 37.55n {vdd*key5_1}
-+ 51.5n {vdd*key5_1} 51.55n {vdd*key5_0})
++ 52.5n {vdd*key5_1} 52.55n {vdd*key5_0})
 xdrv_key5 key5 src_key5 vbench 0 sg13g2_buf_1
 vsrc_key6 src_key6 0 pwl(0 {vdd*key6_0} 37.5n {vdd*key6_0} 37.55n {vdd*key6_1}
-+ 51.5n {vdd*key6_1} 51.55n {vdd*key6_0})
++ 52.5n {vdd*key6_1} 52.55n {vdd*key6_0})
 xdrv_key6 key6 src_key6 vbench 0 sg13g2_buf_1
 vsrc_key7 src_key7 0 pwl(0 {vdd*key7_0} 37.5n {vdd*key7_0} 37.55n {vdd*key7_1}
-+ 51.5n {vdd*key7_1} 51.55n {vdd*key7_0})
++ 52.5n {vdd*key7_1} 52.55n {vdd*key7_0})
 xdrv_key7 key7 src_key7 vbench 0 sg13g2_buf_1
 vsrc_key8 src_key8 0 pwl(0 {vdd*key8_0} 37.5n {vdd*key8_0} 37.55n {vdd*key8_1}
-+ 51.5n {vdd*key8_1} 51.55n {vdd*key8_0})
++ 52.5n {vdd*key8_1} 52.55n {vdd*key8_0})
 xdrv_key8 key8 src_key8 vbench 0 sg13g2_buf_1
 vsrc_key9 src_key9 0 pwl(0 {vdd*key9_0} 37.5n {vdd*key9_0} 37.55n {vdd*key9_1}
-+ 51.5n {vdd*key9_1} 51.55n {vdd*key9_0})
++ 52.5n {vdd*key9_1} 52.55n {vdd*key9_0})
 xdrv_key9 key9 src_key9 vbench 0 sg13g2_buf_1
 vsrc_key10 src_key10 0 pwl(0 {vdd*key10_0} 37.5n {vdd*key10_0} 37.55n {vdd*key10_1}
-+ 51.5n {vdd*key10_1} 51.55n {vdd*key10_0})
++ 52.5n {vdd*key10_1} 52.55n {vdd*key10_0})
 xdrv_key10 key10 src_key10 vbench 0 sg13g2_buf_1
 vsrc_key11 src_key11 0 pwl(0 {vdd*key11_0} 37.5n {vdd*key11_0} 37.55n {vdd*key11_1}
-+ 51.5n {vdd*key11_1} 51.55n {vdd*key11_0})
++ 52.5n {vdd*key11_1} 52.55n {vdd*key11_0})
 xdrv_key11 key11 src_key11 vbench 0 sg13g2_buf_1
 vsrc_key12 src_key12 0 pwl(0 {vdd*key12_0} 37.5n {vdd*key12_0} 37.55n {vdd*key12_1}
-+ 51.5n {vdd*key12_1} 51.55n {vdd*key12_0})
++ 52.5n {vdd*key12_1} 52.55n {vdd*key12_0})
 xdrv_key12 key12 src_key12 vbench 0 sg13g2_buf_1
 vsrc_key13 src_key13 0 pwl(0 {vdd*key13_0} 37.5n {vdd*key13_0} 37.55n {vdd*key13_1}
-+ 51.5n {vdd*key13_1} 51.55n {vdd*key13_0})
++ 52.5n {vdd*key13_1} 52.55n {vdd*key13_0})
 xdrv_key13 key13 src_key13 vbench 0 sg13g2_buf_1
 vsrc_key14 src_key14 0 pwl(0 {vdd*key14_0} 37.5n {vdd*key14_0} 37.55n {vdd*key14_1}
-+ 51.5n {vdd*key14_1} 51.55n {vdd*key14_0})
++ 52.5n {vdd*key14_1} 52.55n {vdd*key14_0})
 xdrv_key14 key14 src_key14 vbench 0 sg13g2_buf_1
 vsrc_key15 src_key15 0 pwl(0 {vdd*key15_0} 37.5n {vdd*key15_0} 37.55n {vdd*key15_1}
-+ 51.5n {vdd*key15_1} 51.55n {vdd*key15_0})
++ 52.5n {vdd*key15_1} 52.55n {vdd*key15_0})
 xdrv_key15 key15 src_key15 vbench 0 sg13g2_buf_1
 xdrv_clk    clk        src_clk   src_clk_en vbench 0 sg13g2_and2_1
 xdrv_rst_n  rst_n      src_rst_n  vbench 0 sg13g2_buf_1
@@ -168,9 +168,9 @@ cload_cal_done  cal_done  0 10f
 * switches, so the fixture is no part of the macro: off, each leaves 1 Tohm
 * on the line.
 .model fixture_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
-vfix_on  fix_on  0 pwl(0 0 42.2n 0 42.25n {vdd} 50.9n {vdd} 50.95n 0
-+                      52.2n 0 52.25n {vdd})
-vfix_off fix_off 0 pwl(0 0 51n 0 51.05n {vdd} 52n {vdd} 52.05n 0)
+vfix_on  fix_on  0 pwl(0 0 42.2n 0 42.25n {vdd} 51.9n {vdd} 51.95n 0
++                      53.2n 0 53.25n {vdd})
+vfix_off fix_off 0 pwl(0 0 52n 0 52.05n {vdd} 53n {vdd} 53.05n 0)
 sfix_0 xmacro.xrow0.ml fix_0 fix_on 0 fixture_switch
 cfix_0 fix_0 0 400f
 sdis_0 fix_0 0 fix_off 0 fixture_switch
@@ -250,7 +250,7 @@ save vdd cal_go cal_fired cal_done code0 code1 code2 fix_on
 + xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1
 + xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1
 + xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
-tran 20p 60n 0 100p uic
+tran 20p 62n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata margin.dat vdd cal_go cal_fired cal_done code0 code1 code2 fix_on

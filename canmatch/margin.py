@@ -16,7 +16,7 @@ CASE_FILE = "tests/cases/margin.txt"
 # fixture's capacitors on the lines; the slow searches take the keys in the
 # other order
 SEARCH_WINDOWS = [(33.5e-9, 37.5e-9), (37.5e-9, 42.0e-9)]
-SLOW_WINDOWS = [(52.0e-9, 60.0e-9), (42.0e-9, 51.5e-9)]
+SLOW_WINDOWS = [(53.0e-9, 62.0e-9), (42.0e-9, 52.5e-9)]
 CALIBRATION_END = 34.0e-9
 
 # a slow search's line must rise at least this many times slower at the trip
