@@ -98,11 +98,11 @@ A write drives ``wd`` onto every bit-line pair and raises the word line selected
 
 After ``rst_n`` is released through a two-stage synchroniser, the calibration logic searches the codes by successive approximation: code 4 first, then 2 or 6, then the code left between the bounds, three trials in all. Because a stronger code never fires later, this finds the same code as trying 1 to 7 in turn. For each trial the logic sets the code and raises ``cal_go`` for two periods, the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The window's sampling flip-flop and one flip-flop of the logic synchronise the result, and the next trial starts four periods after the last. The smallest code that fired is kept plus one step (7 stays 7, and 7 is kept when no code fired). The final code is written one cycle before ``cal_done`` rises, 16 clock edges (32 ns at 500 MHz) after the release, and the logic then stops its own clock.
 
-The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with 24 times its operating current, while ``cal_done`` is low, and settles to within 5 mV of its level in at most 30.3 ns from the start of a 2 ns supply ramp at the five corners (``make block-ml_bias``, slowest at ss). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, which holds the same level, and ``vb`` moves by less than 2 mV.
+The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with 24 times its operating current, while ``cal_done`` is low, and settles to within 5 mV of its level in at most 30.5 ns from the start of a 2 ns supply ramp at the five corners and the five crossings (``make block-ml_bias``, ``make crossings-core``, slowest at ss). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, which holds the same level, and ``vb`` falls by 2.8 to 5.3 mV over the next 20 ns.
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
-The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.30 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.44 ns and a miss level of 0.088 V at 1.32 V and -40 C (3.18 ns and 1.35 ns with the eight-copy bias, 3.20 ns and a miss level of 0.155 V with the 0.3/0.13 um devices). Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.28 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.43 ns and a miss level of 0.088 V at 1.32 V and -40 C (3.18 ns and 1.35 ns with the eight-copy bias, 3.20 ns and a miss level of 0.155 V with the 0.3/0.13 um devices). Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
 
 3.4 Special input cases
 -----------------------
@@ -181,7 +181,7 @@ In the ``rst_n`` runs the key of the next search was applied during the calibrat
 
 Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (0.22 to 0.34 V over the corners), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
 
-``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with 24 times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. Both ends of every boost branch open within about 50 ps of each other when ``cal_done`` rises, so the hand-over moves ``vb`` by less than 2 mV. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
+``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with 24 times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. Both ends of every boost branch open within about 50 ps of each other when ``cal_done`` rises, so the hand-over lowers ``vb`` by 3 to 6 mV. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -194,40 +194,40 @@ Each row's sense amplifier (``ml_sense``) charges its match line from three bina
      - Kick, 17 rows matching (mV)
      - Drift over three match and miss pairs (mV)
    * - tt
-     - 0.791
+     - 0.790
      - 2.7
-     - 19.2
-     - 0.7
-     - 46.9
-     - -6.3
+     - 19.4
+     - -4.1
+     - 46.8
+     - -5.2
    * - ss
      - 0.778
      - 1.4
-     - 30.3
-     - 1.1
-     - 38.7
-     - -4.0
+     - 30.5
+     - -3.1
+     - 38.6
+     - -3.5
    * - ff
-     - 0.808
-     - 5.4
-     - 11.7
-     - 1.4
-     - 57.1
-     - -9.3
+     - 0.806
+     - 5.5
+     - 11.4
+     - -4.2
+     - 57.0
+     - -7.4
    * - sf
-     - 0.735
-     - 2.7
-     - 16.7
-     - -0.9
+     - 0.733
+     - 2.8
+     - 16.9
+     - -5.3
      - 41.5
-     - -5.5
+     - -4.4
    * - fs
-     - 0.701
-     - 2.9
-     - 16.6
-     - -0.3
-     - 42.8
-     - -6.4
+     - 0.699
+     - 3.0
+     - 16.4
+     - -4.6
+     - 42.7
+     - -5.4
 
 ``vb`` is the level that the bias reaches with its boost held for 300 ns. The start-up is counted from the start of a 2 ns supply ramp, with ``cal_done`` low, to the last time ``vb`` lies more than 5 mV from that level. The hand-over is the move of ``vb`` over the 19.5 ns after ``cal_done`` rises at 40 ns. The kick is the rise of ``vb`` while 17 clamp devices see their sense nodes go to the supply and their lines to 0.32 V at 200 MHz. It delays the replica, and so every row, by about 2.7 ps per mV in a search where most words match.
 
@@ -340,7 +340,7 @@ The ``margin`` bench at ss gave values in 19 of its 20 samples. In sample 15 the
 
 The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio and the miss margin are not met; the design notes on match-line energy and on the miss margin give the attempts and the analysis.
 
-The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle. Each phase's budget is that of the previous design (10.0, 3.0, 2.0 and 2.7 fC of 17.7 fC) scaled to the row budget that the present baseline leaves. The ratio is 0.727: the canmatch array draws 658.7 fJ and the baseline array 906.0 fJ, both on cells with 0.6/0.13 um compare devices.
+The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle. Each phase's budget is that of the previous design (10.0, 3.0, 2.0 and 2.7 fC of 17.7 fC) scaled to the row budget that the present baseline leaves. The ratio is 0.776: the canmatch array draws 702.9 fJ and the baseline array 906.0 fJ, both on cells with 0.6/0.13 um compare devices, with the clamp bias at its settled level.
 
 .. list-table::
    :header-rows: 1
@@ -350,28 +350,28 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
      - Measured (fC)
    * - one missing row, up to the replica's fire
      - 15.0
-     - 18.9
+     - 21.2
    * - one missing row, from the fire to its cut
      - 4.5
-     - 5.5
+     - 5.4
    * - one missing row, from the cut to the fall of ``se``
      - 3.0
      - 2.8
    * - one missing row, closing
-     - 4.1
+     - 4.0
      - 3.0
    * - one missing row, in all
-     - 26.6
-     - 30.2
+     - 26.5
+     - 32.5
    * - replica row
-     - 50.5
-     - 50.5
+     - 52.7
+     - 52.7
    * - clamp bias, one 5 ns cycle
-     - 14.6
-     - 14.6
+     - 13.5
+     - 13.5
    * - 16 rows, replica and bias
-     - 491
-     - 549
+     - 490
+     - 586
    * - baseline array
      -
      - 755
@@ -401,78 +401,78 @@ The one-row energy bench (``make block-row_energy``, schematic) compares one mis
      - Lowest ``c1`` (%)
    * - tt
      - 3
-     - 998
-     - 67
-     - 0.364
+     - 984
+     - 79
+     - 0.355
      - 0.067
-     - 0.273
-     - 0.247
-     - 5.5
-     - 180
-     - 34.9
-     - 50.5
-     - 48.6
-     - 0.717
+     - 0.269
+     - 0.241
+     - 9.1
+     - 174
+     - 34.5
+     - 49.9
+     - 48.7
+     - 0.708
      - 99.6
    * - ss
      - 3
-     - 1202
-     - 79
-     - 0.292
+     - 1185
+     - 81
+     - 0.288
      - 0.058
-     - 0.216
-     - 0.189
+     - 0.212
+     - 0.184
      - 4.7
-     - 130
-     - 28.8
-     - 41.3
+     - 126
+     - 28.5
+     - 41.0
      - 40.9
-     - 0.704
+     - 0.696
      - 99.5
    * - ff
      - 3
-     - 849
-     - 66
-     - 0.428
+     - 837
+     - 65
+     - 0.422
      - 0.091
-     - 0.328
-     - 0.308
+     - 0.319
+     - 0.302
      - 6.7
-     - 217
-     - 40.8
-     - 60.4
-     - 54.3
-     - 0.751
+     - 212
+     - 40.4
+     - 60.0
+     - 54.0
+     - 0.748
      - 99.7
    * - sf
-     - 4
-     - 962
-     - 66
-     - 0.332
-     - 0.093
-     - 0.239
-     - 0.216
-     - 7.3
-     - 124
-     - 32.0
-     - 44.5
-     - 44.0
-     - 0.726
+     - 3
+     - 1153
+     - 73
+     - 0.331
+     - 0.073
+     - 0.248
+     - 0.220
+     - 5.4
+     - 147
+     - 30.9
+     - 44.6
+     - 43.9
+     - 0.705
      - 99.5
    * - fs
      - 4
-     - 1165
-     - 93
-     - 0.346
+     - 1146
+     - 91
+     - 0.341
      - 0.068
-     - 0.261
-     - 0.236
+     - 0.255
+     - 0.231
      - 5.9
-     - 168
-     - 31.6
-     - 45.3
+     - 163
+     - 31.2
+     - 44.9
      - 43.1
-     - 0.732
+     - 0.724
      - 99.7
 
 The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. With the code forced one and two steps above the one kept, the missing row's lowest ``c1`` stayed at 99.1 % of the supply or more at ss and sf (runs made with the eight-copy bias, whose lower level at the search made this case harder, and not repeated). The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
@@ -496,7 +496,7 @@ The same bench and the bias bench were run at the five crossings of the ranges (
    * - tt
      - 3
      - 0
-     - 1.79
+     - 1.77
      - 2.505
      - 2.494
      - 1.22
@@ -504,15 +504,15 @@ The same bench and the bias bench were run at the five crossings of the ranges (
    * - ss
      - 4
      - 0
-     - 2.51
-     - 2.509
-     - 2.489
+     - 2.50
+     - 2.508
+     - 2.490
      - 0.47
-     - 0.071
+     - 0.070
    * - ff
      - 2
      - 0
-     - 1.54
+     - 1.53
      - 2.503
      - 2.496
      - 1.66
@@ -520,17 +520,17 @@ The same bench and the bias bench were run at the five crossings of the ranges (
    * - sf
      - 3
      - 0
-     - 2.19
-     - 2.507
+     - 2.17
+     - 2.508
      - 2.492
      - 1.08
      - 0.073
    * - fs
      - 4
      - 0
-     - 2.27
+     - 2.25
      - 2.503
-     - 2.496
+     - 2.495
      - 0.83
      - 0.068
 

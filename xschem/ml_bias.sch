@@ -32,12 +32,12 @@ C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RB w=0.5e-6 l=28e-6 model=rhigh body=vss s
 C {lab_pin.sym} 0 -30 0 0 {name=l11 lab=nref}
 C {lab_pin.sym} 0 30 0 0 {name=l12 lab=nd}
 T {about 0.23 V of Vref at tt, sized for 100 mV of miss margin at ss} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 20 170 0 0 {name=l14 lab=nd}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
-T {always on, copy of the boost switch; 0.5 um keeps the drain charge that the boost branches draw from vb at hand-over near 1 mV} 60 180 0 0 0.2 0.2 {}
+T {always on, copy of the boost switch} 60 180 0 0 0.2 0.2 {}
 T {boost chain, 24 copies, on while cal_done is low, settles vb within 5 mV in 30 ns at ss and -40 C} 1000 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPB l=0.13u w=0.5u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -600 0 0 {name=l17 lab=done_d}
@@ -59,12 +59,12 @@ C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RBB w=0.5e-6 l=28e-6 model=rhigh body=v
 C {lab_pin.sym} 1000 -30 0 0 {name=l27 lab=nrefb}
 C {lab_pin.sym} 1000 30 0 0 {name=l28 lab=ndb}
 T {24 copies of RB} 1060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MSB l=0.13u w=0.5u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MSB l=0.13u w=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l29 lab=done_b}
 C {lab_pin.sym} 1020 170 0 0 {name=l30 lab=ndb}
 C {lab_pin.sym} 1020 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l32 lab=vss}
-T {24 copies of MSN} 1060 180 0 0 0.2 0.2 {}
+T {24 copies of MSN; 1 um keeps the hand-over within 6 mV, with 0.5 um the off branches' bottom node floated and the ff pattern run stopped} 1060 180 0 0 0.2 0.2 {}
 T {boost enable} 2000 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -600 0 0 {name=l33 lab=cal_done}

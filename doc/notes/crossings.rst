@@ -107,63 +107,63 @@ The one-row energy bench and the clamp bias bench were run at the five crossings
      - Bias current (uA)
    * - ``ss_hot``
      - 4
-     - 1242
-     - 67
-     - 0.336
+     - 1225
+     - 66
+     - 0.332
      - 0.071
-     - 0.223
-     - 152
-     - 99.6
-     - 0.750
-     - 17.0
-     - 2.5
+     - 0.218
+     - 147
+     - 99.5
+     - 0.748
+     - 17.3
+     - 2.6
    * - ``ff_cold``
      - 2
-     - 864
-     - 59
-     - 0.396
+     - 852
+     - 58
+     - 0.391
      - 0.064
-     - 0.286
-     - 222
+     - 0.281
+     - 217
      - 99.7
-     - 0.828
-     - 21.6
+     - 0.827
+     - 21.3
      - 2.8
    * - ``ff_hot_low``
      - 3
-     - 1082
-     - 82
-     - 0.344
+     - 1064
+     - 85
+     - 0.337
      - 0.071
-     - 0.239
-     - 167
+     - 0.234
+     - 162
      - 99.6
-     - 0.686
-     - 16.0
-     - 3.1
+     - 0.684
+     - 16.2
+     - 3.2
    * - ``sf_cold``
      - 3
-     - 972
-     - 53
-     - 0.302
+     - 960
+     - 51
+     - 0.298
      - 0.074
-     - 0.190
-     - 116
-     - 99.5
-     - 0.769
-     - 22.4
+     - 0.185
+     - 111
+     - 99.4
+     - 0.768
+     - 22.7
      - 1.8
    * - ``fs_cold``
      - 3
-     - 1161
-     - 75
-     - 0.317
+     - 1147
+     - 72
+     - 0.314
      - 0.054
-     - 0.210
-     - 156
+     - 0.205
+     - 151
      - 99.6
-     - 0.736
+     - 0.735
      - 22.4
-     - 1.9
+     - 2.0
 
-Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias to within 5 mV of its level within the 40 ns of reset that the datasheet requires (22.4 ns at most). The least margin against the slow row is at ``sf_cold`` (116 mV, nominal devices). With the eight-copy bias, measured against its own value at 39.5 ns, the same runs had given 88 mV there, because the row bench then searched with the bias still short of its level (design note on the clamp bias start-up). The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.
+Every crossing fires, holds the missing row's ``c1`` at 99 % of the supply or more, and settles the bias to within 5 mV of its level within the 40 ns of reset that the datasheet requires (22.7 ns at most). The least margin against the slow row is at ``sf_cold`` (111 mV, nominal devices). With the eight-copy bias, measured against its own value at 39.5 ns, the same runs had given 88 mV there, because the row bench then searched with the bias still short of its level (design note on the clamp bias start-up). The periphery tables of section 2 were made with the first sense path and have not been repeated, and ``laen_buffer`` still misses its 150 ps at ``ss``, ``ss_hot`` and ``fs_cold`` there, which is listed as open.

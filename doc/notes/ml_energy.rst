@@ -72,3 +72,8 @@ After the compare stacks were widened
 -------------------------------------
 
 The miss margin later needed a stronger one-bit-miss stack (design note on the miss margin against the trip level of a slow line): the compare devices went from 0.3/0.13 um to 0.6/0.13 um and the segment unit from 0.3/1 um to 0.4/1 um. That was not an attempt at this row, but it moves it. The ``energy`` bench at tt (code 3) then gave a ratio of 0.727: the 16 rows, the replica and the bias drew 658.7 fJ against 906.0 fJ for the baseline array, which uses the same cells. A missing row drew 30.2 fC (18.9 fC up to the replica's fire, 5.5 fC to its cut, 2.8 fC to the fall of ``se`` and 3.0 fC closing), the replica 50.5 fC and the bias 14.6 fC. The ratio fell because the baseline's lines, which swing rail to rail, gained more charge from the wider devices than the canmatch lines, which stop near their trip level; the canmatch array itself draws 12 % more than before (585.6 fJ). The limit now leaves 26.6 fC a row, against 30.2 fC measured, so the row stays unmet, with 0.727 as its best figure.
+
+After the clamp bias was made to settle
+---------------------------------------
+
+The clamp bias was then found to settle far later than its bench had reported (design note on the clamp bias start-up), and its boost chain was made three times stronger. The ``energy`` bench now starts ``vb`` at its settled level at tt (0.791 V) and keeps the boost on for 10 ns before the search, as before, so the search runs at the level that the macro holds in use. The run of ``signoff sim signoff/canmatch.toml energy --corner tt`` (code 3, schematic) then gave a ratio of 0.776: 702.9 fJ against 906.0 fJ. A missing row drew 32.5 fC (21.2 fC up to the replica's fire, 5.4 fC to its cut, 2.8 fC to the fall of ``se`` and 3.0 fC closing), the replica 52.7 fC and the bias 13.5 fC, with the replica firing 1.198 ns after ``en``. The figure of 0.727 had been read with ``vb`` short of its level, so the clamp tripped lower and every row was cut earlier than it is in use. The limit leaves 26.5 fC a row against the 32.5 fC measured, and the row stays unmet with 0.776.
