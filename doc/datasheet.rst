@@ -179,9 +179,9 @@ In the ``rst_n`` runs the key of the next search was applied during the calibrat
 3.6 Sense amplifier and clamp bias
 ----------------------------------
 
-Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (0.22 to 0.34 V over the corners), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
+Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (the trip level at search speed is 0.21 to 0.32 V at the five corners, section 5.2), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
 
-``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with 24 times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. Both ends of every boost branch open within about 50 ps of each other when ``cal_done`` rises, so the hand-over lowers ``vb`` by 3 to 6 mV. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
+``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with 24 times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. When ``cal_done`` rises the bottom switches of the boost branches open first (0.15 ns after it at ss) and the top switches 0.18 ns later, so the hand-over lowers ``vb`` by 3 to 6 mV. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Bac
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 41bec08, which ended in ``SIGNOFF OPEN``.
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 0fefe62, which ended in ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -303,44 +303,44 @@ The rows of the specification are listed below with their figures. Every figure 
    * - tt
      - 3
      - 0
-     - 1.76
-     - 0.46
+     - 1.80
+     - 0.47
      - ``energy``, code 3
-     - ratio 0.727
+     - ratio 0.771
    * - ss
      - 3
      - 0
-     - 2.70
+     - 2.73
      - 0.37
      - ``margin``, 20 samples
      - see below
    * - ff
      - 2
      - 0
-     - 1.50
+     - 1.51
      - 0.60
      - ``array``, ``leakage``
      - see below
    * - sf
      - 3
      - 0
-     - 2.17
+     - 2.19
      - 0.38
      -
      -
    * - fs
      - 4
      - 0
-     - 2.25
-     - 0.38
+     - 2.28
+     - 0.39
      -
      -
 
-The ``margin`` bench at ss gave values in 19 of its 20 samples. In sample 15 the replica, whose slow-search fixture then carried the same 400 fF as each row's, cut row 0 in the second slow search before it tripped, so the sample gave no value and the run failed; the fixture now puts 800 fF on the replica's line, and sample 15 rerun alone with it gave 155 ps and 105.2 mV at code 3, while sample 1 rerun the same way kept its latch-enable margin and read its miss margin 0.6 mV lower (design note on the miss margin). Over the 19 samples the worst latch-enable margin was 229 ps (sample 18, up to 375 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.9 to 5.1 times slower than the search, which lay 26 to 28 mV under the trip at search speed. Samples 9 and 16 kept code 4, because their code-2 trial missed the window, and gave 90.3 mV with a miss level of 77 mV; the 17 samples at code 3 gave 97.5 to 115.9 mV. The row is not met and is listed. No missing row came near a false match: on the one-row bench the missing row's ``c1`` stayed above 99 % of the supply at the calibrated code at every corner and crossing, and above 99.1 % one and two codes above it at ss and sf. The ``array`` bench at ff (code 2) gave a peak of 0.426 V on a matching line and a highest line of 0.113 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.327 V in the same search, with the missing rows' ``c1`` above 98.4 % of the supply. The ``leakage`` bench at ff gave 10.08 uA.
+The ``margin`` bench at ss gave values in all 20 samples. The worst latch-enable margin was 198 ps (sample 9, up to 434 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.87 to 5.15 times slower than the search, which lay 28.6 to 32.1 mV under the trip at search speed. Ten samples kept code 3 and gave 105.2 to 123.9 mV; the other ten kept code 4, because their code-2 trial missed the window, and gave 92.2 to 101.5 mV with miss levels of 73.5 to 77.3 mV. The worst was 92.2 mV (sample 14), and the row is not met and is listed. With the clamp bias at its settled level the nominal ss corner lies on the boundary between codes 3 and 4: the one-row bench and ``pattern`` keep code 3, the calibration rule on the macro bench keeps code 4. No missing row came near a false match: on the one-row bench the missing row's ``c1`` stayed above 99 % of the supply at the calibrated code at every corner and crossing. The ``array`` bench at ff (code 2) gave a peak of 0.448 V on a matching line and a highest line of 0.113 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.345 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 9.91 uA.
 
 The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio and the miss margin are not met; the design notes on match-line energy and on the miss margin give the attempts and the analysis.
 
-The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle. Each phase's budget is that of the previous design (10.0, 3.0, 2.0 and 2.7 fC of 17.7 fC) scaled to the row budget that the present baseline leaves. The ratio is 0.776: the canmatch array draws 702.9 fJ and the baseline array 906.0 fJ, both on cells with 0.6/0.13 um compare devices, with the clamp bias at its settled level.
+The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle. Each phase's budget is that of the previous design (10.0, 3.0, 2.0 and 2.7 fC of 17.7 fC) scaled to the row budget that the present baseline leaves. The ratio is 0.771: the canmatch array draws 698.6 fJ and the baseline array 906.0 fJ, both on cells with 0.6/0.13 um compare devices, with the clamp bias at its settled level.
 
 .. list-table::
    :header-rows: 1
@@ -350,10 +350,10 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
      - Measured (fC)
    * - one missing row, up to the replica's fire
      - 15.0
-     - 21.2
+     - 20.9
    * - one missing row, from the fire to its cut
      - 4.5
-     - 5.4
+     - 5.5
    * - one missing row, from the cut to the fall of ``se``
      - 3.0
      - 2.8
@@ -362,16 +362,16 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
      - 3.0
    * - one missing row, in all
      - 26.5
-     - 32.5
+     - 32.2
    * - replica row
-     - 52.7
-     - 52.7
+     - 52.5
+     - 52.5
    * - clamp bias, one 5 ns cycle
-     - 13.5
-     - 13.5
+     - 13.7
+     - 13.7
    * - 16 rows, replica and bias
      - 490
-     - 586
+     - 582
    * - baseline array
      -
      - 755

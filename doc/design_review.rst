@@ -257,7 +257,7 @@ The miss margin read at the calibrated code came out under the plan's reading (s
      - The one-row bench gave a nominal margin of 99 mV at ss with the new cells, under the limit before mismatch, and it disagreed with the 20-sample bench
      - One reading in both benches: each prints the trip level at search speed and on a line at least four times slower, and the ``margin`` bench, the binding run, keeps the lower; the next lever is named in the design note on the miss margin (a 6/0.13 um clamp device, with its cost)
      - ``margin`` at ss, 20 samples; ``make block-row_energy``
-     - built; the ``margin`` bench is the binding run, and the row is unmet: in the run on commit 41bec08 samples 9 and 16 kept code 4 and gave 90.3 mV, and the 17 samples at code 3 gave 97.5 to 115.9 mV
+     - built; the ``margin`` bench is the binding run, and the row is unmet: in the run on commit 0fefe62, with the clamp bias at its settled level, the ten samples that kept code 4 gave 92.2 to 101.5 mV and the ten at code 3 gave 105.2 to 123.9 mV
    * - MR2
      - serious
      - The trip level read at search speed lies above the level that a missing line creeping upwards meets, so the margin is flattered
@@ -269,7 +269,7 @@ The miss margin read at the calibrated code came out under the plan's reading (s
      - Wider cells could slow every code, so calibration would keep a code more at sf or ss and the miss level would rise by a third
      - Fire times compared old and new: the code-2 trial fires 1269 ps after ``en`` at ss (1326 ps before) and 1493 ps at sf (1460 ps), against the 1.55 ns that the 2.0 ns window leaves after the 0.45 ns budget of ``se`` to ``en``; codes two steps above calibration run at ss and sf
      - one-row bench with its trial fire times printed and with the code forced one and two steps up; ``pattern`` at every corner
-     - run on the schematic: every corner keeps its code on the one-row bench, and with the code one and two steps up the missing row's ``c1`` stays at 99.1 % of vdd or more at ss and sf; but in the ``margin`` run samples 9 and 16 kept code 4 at ss, their miss level rose to 77 mV and their miss margin fell to 90.3 mV, so the case that this finding named happens and the row is listed as unmet; the extracted core is not drawn yet
+     - run on the schematic: every corner keeps its code on the one-row bench, and with the code one and two steps up the missing row's ``c1`` stays at 99.1 % of vdd or more at ss and sf; but in the ``margin`` run samples kept code 4 at ss (two in the run on commit 41bec08, ten in the run on commit 0fefe62 once the clamp bias reached its settled level), their miss level rose to about 75 mV and their miss margin fell to 92.2 mV at worst, so the case that this finding named happens and the row is listed as unmet; the extracted core is not drawn yet
    * - MR4
      - moderate
      - The row ratio falls because the baseline row, on the same cells, draws more; the charge of a missing row rises, and the search lines carry twice the gate load

@@ -71,7 +71,7 @@ C {lab_pin.sym} 1980 -600 0 0 {name=l33 lab=cal_done}
 C {lab_pin.sym} 2020 -630 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 2020 -570 0 0 {name=l35 lab=done_b}
 C {lab_pin.sym} 2020 -600 0 0 {name=l36 lab=vdd}
-T {inverter, fast enough that both ends of every boost branch open within about 50 ps} 2060 -620 0 0 0.2 0.2 {}
+T {inverter, opens the bottom switches 0.15 ns after cal_done at ss} 2060 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=l37 lab=cal_done}
 C {lab_pin.sym} 2020 -430 0 0 {name=l38 lab=done_b}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 2380 -600 0 0 {name=l43 lab=done_b}
 C {lab_pin.sym} 2420 -630 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 2420 -570 0 0 {name=l45 lab=done_d}
 C {lab_pin.sym} 2420 -600 0 0 {name=l46 lab=vdd}
-T {second inverter, opens MPB just after MSB} 2460 -620 0 0 0.2 0.2 {}
+T {second inverter, opens MPB 0.18 ns after MSB at ss} 2460 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=l47 lab=done_b}
 C {lab_pin.sym} 2420 -430 0 0 {name=l48 lab=done_d}

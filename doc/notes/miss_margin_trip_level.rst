@@ -42,3 +42,12 @@ Result
 In the CI run on commit 41bec08 (``margin``, ss, schematic) 19 of the 20 samples gave values. The 17 samples that kept code 3 gave miss margins of 97.5 to 115.9 mV against the slow line's trip level, which lay 26 to 28 mV under the reading at search speed (slowdown 4.9 to 5.1). In samples 9 and 16 the code-2 trial did not fire in time, calibration kept code 4, the miss level rose to 77 mV against about 62 mV, and the margin was 90.3 mV. The row is therefore not met and is listed in ``signoff/pending``. This is the case that the review of the change named (MR3): with the present unit the code-2 trial at ss fires close to the end of its window, so mismatch in the replica can move a sample to the next code, and the guard step then adds a third to the current. The levers left are a unit sized so that ss sits further from a code boundary, or a guard that adds less than a whole code, each of which moves the other corners and the energy row.
 
 In sample 15 the second slow search cut row 0 before it tripped, because the fixture then put the same 400 fF on the replica's line as on each row's, which shrank the replica's extra load to about 1 %; the sample gave no value and the run failed. The fixture now puts 800 fF on the replica's line, so the replica does not fire before ``se`` falls in a slow search. Sample 15 was rerun alone with that deck (``ngspice -b`` on a copy of its run folder, read by ``python3 -m canmatch.margin``): code 3, latch-enable margin 155 ps and miss margin 105.2 mV. Sample 1 rerun the same way kept its latch-enable margin (315.5 ps) and read its miss margin 0.6 mV lower (107.7 mV). The whole CI has not been run again.
+
+After the four-edge trial and the settled bias
+----------------------------------------------
+
+Two later changes moved the figures: the calibration trial of four clock edges (design review, section 6), and the clamp bias, whose start-up had been read against its own level and which now reaches its settled level before the first trial and falls by 3 to 6 mV at the hand-over (design note on the clamp bias start-up). The ``margin`` bench now starts ``vb`` at the settled level at ss (0.778 V). The change of ``ml_bias`` also changes the order of the mismatch draws, so each sample number is a new draw.
+
+In the CI run on commit 0fefe62 (``margin``, ss, 20 samples, schematic) every sample gave values. Ten samples kept code 3 and gave 105.2 to 123.9 mV; ten kept code 4 and gave 92.2 to 101.5 mV, with miss levels of 73.5 to 77.3 mV against about 62 mV at code 3. The worst was 92.2 mV (sample 14), so the row stays unmet. The trip levels on the slow line are 0.165 to 0.182 V. The settled bias also moved the nominal ss corner onto the boundary between codes 3 and 4: the one-row bench and ``pattern`` keep code 3 there, and the calibration rule on the macro bench keeps code 4, so half of the samples now take the stronger code. The hand-over fall of the bias costs about 4 mV: the same 20 seeds with 0.5 um boost switches, whose hand-over was +1 mV at ss, gave 96.6 mV worst in the CI run on commit 722bacf, which stopped for another reason (the design note on the clamp bias start-up).
+
+The levers named above still stand: a segment unit sized so that ss sits clear of the code boundary, or a guard smaller than a whole code. Each moves every corner's code and the energy row, and neither was tried in this revision.

@@ -76,4 +76,4 @@ The miss margin later needed a stronger one-bit-miss stack (design note on the m
 After the clamp bias was made to settle
 ---------------------------------------
 
-The clamp bias was then found to settle far later than its bench had reported (design note on the clamp bias start-up), and its boost chain was made three times stronger. The ``energy`` bench now starts ``vb`` at its settled level at tt (0.791 V) and keeps the boost on for 10 ns before the search, as before, so the search runs at the level that the macro holds in use. The run of ``signoff sim signoff/canmatch.toml energy --corner tt`` (code 3, schematic) then gave a ratio of 0.776: 702.9 fJ against 906.0 fJ. A missing row drew 32.5 fC (21.2 fC up to the replica's fire, 5.4 fC to its cut, 2.8 fC to the fall of ``se`` and 3.0 fC closing), the replica 52.7 fC and the bias 13.5 fC, with the replica firing 1.198 ns after ``en``. The figure of 0.727 had been read with ``vb`` short of its level, so the clamp tripped lower and every row was cut earlier than it is in use. The limit leaves 26.5 fC a row against the 32.5 fC measured, and the row stays unmet with 0.776.
+The clamp bias was then found to settle far later than its bench had reported (design note on the clamp bias start-up), and its boost chain was made three times stronger. The ``energy`` bench now starts ``vb`` at its settled level at tt (0.791 V) and keeps the boost on for 10 ns before the search, as before, so the search runs at the level that the macro holds in use. The CI run on commit 0fefe62 (``energy`` at tt, code 3, schematic) then gave a ratio of 0.771: 698.6 fJ against 906.0 fJ. A missing row drew 32.2 fC (20.9 fC up to the replica's fire, 5.5 fC to its cut, 2.8 fC to the fall of ``se`` and 3.0 fC closing), the replica 52.5 fC and the bias 13.7 fC, with the replica firing 1.186 ns after ``en``. The figure of 0.727 had been read with ``vb`` short of its level, so the clamp tripped lower and every row was cut earlier than it is in use. The limit leaves 26.5 fC a row against the 32.2 fC measured, and the row stays unmet with 0.771.

@@ -27,26 +27,26 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
 
 The table below gives the rows of the specification with the run that made each figure. Every figure comes from the schematic (xschem leaf cells and hand-written SPICE levels, estimated wire loads), since the core is not drawn yet. Rows that are not met or not built, and parts not built yet, are listed in `signoff/pending`.
 
-The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 41bec08 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF FAIL` and exit 1: in `margin` sample 15 the replica, whose slow-search fixture carried no more capacitance than a row's, cut row 0 before it tripped, so the sample gave no value. The fixture was mended afterwards (twice the rows' capacitance on the replica's line) and sample 15 was rerun alone with the mended deck (`ngspice -b` on a copy of its run folder): 155 ps and 105.2 mV at code 3, while sample 1 rerun the same way kept its latch-enable margin and read its miss margin 0.6 mV lower. The whole CI has not been run again on the mended bench. The margin figures below are of the 19 samples that gave values.
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 0fefe62 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF OPEN` and exit 0: every failure is on the pending list.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | pattern_tt | 0 errors | 0 | tt | pattern, code 3 | met, schematic |
 | pattern_corners | 0 errors | 0 at tt, ss, ff, sf, fs | all | pattern, codes 3, 3, 2, 3, 4 | met, schematic; asks for the extracted core, not drawn yet |
-| search_delay | at most 3.0 ns | 1.76 (tt), 2.70 (ss), 1.50 (ff), 2.17 (sf), 2.25 (fs) ns | all | pattern | met, schematic; asks for the extracted core, not drawn yet |
-| ml_energy | at most 0.65 | 0.727 | tt | energy, code 3 | unmet after three recorded attempts, pending |
-| search_power | at most 1.0 mW | 0.46 mW | tt | pattern | met, schematic |
-| le_margin | at least 80 ps | 229 ps, worst of the 19 samples that gave values; sample 15, rerun alone with the mended fixture, 155 ps | ss | margin, codes 3 and 4 | met, schematic; asks for the extracted core, not drawn yet |
-| miss_margin | at least 100 mV | 90.3 mV, worst of the 19 samples that gave values (samples 9 and 16 kept code 4); 97.5 to 115.9 mV in the 17 samples at code 3 (sample 15, rerun alone with the mended fixture, 105.2 mV at code 3); each row's trip read on a line at least 4.9 times slower at the calibrated code | ss | margin | unmet, schematic, pending |
+| search_delay | at most 3.0 ns | 1.80 (tt), 2.73 (ss), 1.51 (ff), 2.19 (sf), 2.28 (fs) ns | all | pattern | met, schematic; asks for the extracted core, not drawn yet |
+| ml_energy | at most 0.65 | 0.771 | tt | energy, code 3 | unmet after three recorded attempts, pending |
+| search_power | at most 1.0 mW | 0.47 mW | tt | pattern | met, schematic |
+| le_margin | at least 80 ps | 198 ps, worst of 20 samples | ss | margin, codes 3 and 4 | met, schematic; asks for the extracted core, not drawn yet |
+| miss_margin | at least 100 mV | 92.2 mV, worst of 20 samples; the ten samples at code 4 gave 92.2 to 101.5 mV, the ten at code 3 105.2 to 123.9 mV; each row's trip read on a line at least 4.87 times slower at the calibrated code | ss | margin | unmet, schematic, pending |
 | model_delay | at most 15 % | model not built | all | | pending |
 | logic_bench, logic_reset | 0 | benches not built | | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0 | flow not built | | | pending |
-| standby_leakage (stretch) | at most 2 uA | 10.08 uA | ff | leakage, code 7 | unmet, printed |
-| ml_peak (stretch) | at most 0.75 V | 0.426 V | ff | array, code 2 | met, schematic |
+| standby_leakage (stretch) | at most 2 uA | 9.91 uA | ff | leakage, code 7 | unmet, printed |
+| ml_peak (stretch) | at most 0.75 V | 0.448 V | ff | array, code 2 | met, schematic |
 
-The CI run took 44 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 299.3 CPU minutes: margin 20 runs, 227.2 minutes, the longest 12.0; pattern 5 runs, 57.3 minutes, the longest 12.3; energy 7.4; array 6.2; leakage 1.3. That is over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and it is listed in `signoff/pending`. The settings tried to shorten the margin samples, and why none is used, are in the design note on the CPU time of the CI run.
+The CI run took 34 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 219.4 CPU minutes: margin 20 runs, 174.4 minutes, the longest 9.5; pattern 5 runs, 33.1 minutes, the longest 7.2; array 6.1; energy 4.6; leakage 1.3. That is over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and it is listed in `signoff/pending`. The same workload took up to a quarter longer at another hour of the same day, so these figures move from run to run. The settings and changes tried to shorten the runs are in the design note on the CPU time of the CI run.
 
-In this revision the compare devices of the cell went from 0.3 to 0.6 um and the segment unit from 0.3/1 to 0.4/1 um, after the miss margin read at the calibrated code (and then on a slow line) came out under the limit. The margin bench now reads each row's trip level at the calibrated code, at search speed and on a line slowed by a bench fixture, and keeps the lower. The energy ratio fell from 0.919 to 0.727 with the wider cells, because the baseline array on the same cells gains more. The design notes on the miss margin and on match-line energy give the attempts and the analysis, and the design review keeps the findings of the review of this change (section 5).
+In this revision a calibration trial takes four clock edges instead of five: the logic reads the window's result through one flip-flop of its own, after the window's sampling flip-flop, and calibration ends 32 ns after reset release. The clamp bias was found to settle far later than its bench had reported, because the bench compared the bias with its own value at the end of the boost; held for 300 ns its boost showed a start-up of 77 ns at ss. Its boost chain now has 24 copies instead of eight, with faster switching, and settles within 5 mV in 30.5 ns at ss, and every array bench starts the bias at its settled level. With the bias at that level the energy ratio reads 0.771 instead of 0.727, and the nominal ss corner sits on the boundary of codes 3 and 4, so half of the margin samples calibrate to code 4 and the miss margin reads 92.2 mV. The design notes on the clamp bias start-up, the miss margin, match-line energy and the CPU time of the CI run give the runs, and the design review keeps the findings of the review of the trial change and of a margin bench in two transients, which was not built (section 6).
 
 ## Use
 
