@@ -23,7 +23,7 @@ CLOCK_PERIOD = 2.0
 # for cal_done), so cal_done rises just after the edge at 75 ns.
 RESET_RELEASE = 44.0
 
-# The writes fill the array from the end of the reset hold and while
+# The writes fill the array over the last 11.5 ns of the reset hold and while
 # calibration runs. A write drives only the bit lines and one word line, and
 # a trial reads only the replica row.
 WRITE_START = 32.5
