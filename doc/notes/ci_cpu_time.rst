@@ -45,4 +45,4 @@ Every setting that saves much time moves the latch-enable margin by more than th
 Result
 ------
 
-The CI run on commit 41bec08 took 299.3 bench CPU minutes. The CI run on commit 0fefe62, with the four-edge trial, the shorter ``margin`` timeline and the sign-off command's own choice of cores, took 219.4: 174.4 in the 20 ``margin`` samples (the longest 9.5), 33.1 in the five ``pattern`` runs (the longest 7.2), 4.6 in ``energy``, 6.1 in ``array`` and 1.3 in ``leakage``, and 2023 s of wall time in all. The same workload does not take the same CPU time from one run to the next on this machine: the first 14 ns of one ``margin`` sample took 118.7 s of analysis at 10:10 and 147.5 s at 11:41 of the same day with the machine otherwise idle, and the ``pattern`` runs took 53.7 CPU minutes in the run on commit 722bacf against 33.1 in the next run with the same ``pattern`` deck and one bias device changed. The whole run is still over 200 CPU minutes and stays in ``signoff/pending``. What remains is the calibration ahead of each sample's searches (60 % of its time points in sample 9), which the bench needs because each sample must find its own code through the transistor window, and which attempt 9 would halve only by letting a sample near a code boundary change its code.
+The CI run on commit 41bec08 took 299.3 bench CPU minutes. The CI run on commit 0fefe62, with the four-edge trial, the shorter ``margin`` timeline and the sign-off command's own choice of cores, took 219.4: 174.4 in the 20 ``margin`` samples (the longest 9.5), 33.1 in the five ``pattern`` runs (the longest 7.2), 4.6 in ``energy``, 6.1 in ``array`` and 1.3 in ``leakage``, and 2023 s of wall time in all. The same workload does not take the same CPU time from one run to the next on this machine: the first 14 ns of one ``margin`` sample took 118.7 s of analysis at 10:10 and 147.5 s at 11:41 of the same day with the machine otherwise idle, and the ``pattern`` runs took 53.7 CPU minutes in the run on commit 722bacf against 33.1 in the next run with the same ``pattern`` deck and one bias device changed. A CI run on commit a96908a an hour later, with the same benches and figures, took 299.3 bench CPU minutes (margin 229.3, the longest 12.1; pattern 53.4) and 2685 s of wall time. The whole run is over 200 CPU minutes in both and stays in ``signoff/pending``. What remains is the calibration ahead of each sample's searches (60 % of its time points in sample 9), which the bench needs because each sample must find its own code through the transistor window, and which attempt 9 would halve only by letting a sample near a code boundary change its code.

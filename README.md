@@ -44,7 +44,7 @@ The figures come from the sign-off run of `bash .ci/run` on a fresh clone of com
 | standby_leakage (stretch) | at most 2 uA | 9.91 uA | ff | leakage, code 7 | unmet, printed |
 | ml_peak (stretch) | at most 0.75 V | 0.448 V | ff | array, code 2 | met, schematic |
 
-The CI run took 34 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 219.4 CPU minutes: margin 20 runs, 174.4 minutes, the longest 9.5; pattern 5 runs, 33.1 minutes, the longest 7.2; array 6.1; energy 4.6; leakage 1.3. That is over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and it is listed in `signoff/pending`. The same workload took up to a quarter longer at another hour of the same day, so these figures move from run to run. The settings and changes tried to shorten the runs are in the design note on the CPU time of the CI run.
+The CI run took 34 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 219.4 CPU minutes: margin 20 runs, 174.4 minutes, the longest 9.5; pattern 5 runs, 33.1 minutes, the longest 7.2; array 6.1; energy 4.6; leakage 1.3. A second run of `bash .ci/run` on a fresh clone of commit a96908a, which changes only a comment and a design note, gave every figure above unchanged, `SIGNOFF OPEN` and exit 0, but took 45 minutes and 299.3 bench CPU minutes (margin 229.3, the longest 12.1; pattern 53.4, the longest 11.6; array 7.9; energy 7.2; leakage 1.5). Both are over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and the row is listed in `signoff/pending`. The same simulations take this much more or less CPU time from one hour to the next on this machine. The settings and changes tried to shorten the runs are in the design note on the CPU time of the CI run.
 
 In this revision a calibration trial takes four clock edges instead of five: the logic reads the window's result through one flip-flop of its own, after the window's sampling flip-flop, and calibration ends 32 ns after reset release. The clamp bias was found to settle far later than its bench had reported, because the bench compared the bias with its own value at the end of the boost; held for 300 ns its boost showed a start-up of 77 ns at ss. Its boost chain now has 24 copies instead of eight, with faster switching, and settles within 5 mV in 30.5 ns at ss, and every array bench starts the bias at its settled level. With the bias at that level the energy ratio reads 0.771 instead of 0.727, and the nominal ss corner sits on the boundary of codes 3 and 4, so half of the margin samples calibrate to code 4 and the miss margin reads 92.2 mV. The design notes on the clamp bias start-up, the miss margin, match-line energy and the CPU time of the CI run give the runs, and the design review keeps the findings of the review of the trial change and of a margin bench in two transients, which was not built (section 6).
 
