@@ -24,10 +24,19 @@ vbench vbench 0 {vdd}
 * phase 0 is a calibration trial at code, phase 1 the measured search
 .param code=4 phase=0
 
-* The clamp bias starts near its operating point and settles in its boost
-* mode for t0 before the trial or the search, as it would during reset.
+* The clamp bias starts at its settled level at ff, because its start-up
+* takes about 0.4 us there.
 .param t0=10n
-.ic v(xmacro.vb)=0.808 v(xmacro.xbias.xcd.1)=0.808
+.ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
+.param vb_start=0.806 t_hold=2n
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before any
+* trial or search, and is then switched off (1 Tohm).
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vb xmacro.vb hold_vb hold_on_vb 0 hold_switch
 
 vsrc_clk   src_clk   0 pulse(0 {vdd} {t0+0.975n} 50p 50p 0.95n 2n)
 vsrc_go    src_go    0 pwl(0 0 {t0+2.3n} 0 {t0+2.35n} {vdd*(1-phase)})
@@ -199,11 +208,13 @@ echo "trim_fired = $&fired"
 
 alterparam code = $&code
 alterparam phase = 1
+rusage traniter accept
 reset
 tran 20p 17n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata array.dat vdd xmacro.en xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
+rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 

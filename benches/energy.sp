@@ -24,12 +24,19 @@
 * The supplies are on from the start and every transient starts from uic.
 * An operating point with the supply at zero does not converge at -40 C,
 * and the stored words come from .ic.
-* Rows of each array have their own supply, so their energy is read alone.
-vdd    vdd   0 {vdd}
-vrows  vrows 0 {vdd}
-vrep   vrep  0 {vdd}
-vbias  vbias 0 {vdd}
-vbase  vbase 0 {vdd}
+* The rows of each array and the drivers of the nets their sensing needs
+* have supplies of their own, so each charge is read alone. Both copies of
+* search_ctrl also drive their own search lines, and that share is taken out
+* as the difference of vctrl and vbctrl.
+vdd    vdd    0 {vdd}
+vrows  vrows  0 {vdd}
+vrep   vrep   0 {vdd}
+vbias  vbias  0 {vdd}
+vctrl  vctrl  0 {vdd}
+vlaen  vlaen  0 {vdd}
+vbase  vbase  0 {vdd}
+vbctrl vbctrl 0 {vdd}
+vbpre  vbpre  0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -87,11 +94,20 @@ xdrv_key15 key15 src_key15 vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 xctrl se 0 cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
-+ code_b2 code_b1 code_b0 vdd 0 search_ctrl
-xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
++ code_b2 code_b1 code_b0 vctrl 0 search_ctrl
+xlaen fire_rep se_i repf_b laen vlaen 0 laen_buffer
 xwin  clk cal_go fire_rep cal_se cal_fired vdd 0 cal_window
-xbias vb cal_done vbias 0 ml_bias
-.ic v(vb)=0.791 v(xbias.xcd.1)=0.791 v(xrep.xcore.xsense.x)={vdd}
+xbias vb vbias 0 ml_bias
+.ic v(vb)={vb_start} v(xbias.xcd.1)={vb_start} v(xrep.xcore.xsense.x)={vdd}
+.param vb_start=0.789 t_hold=2n
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before any
+* trial or search, and is then switched off (1 Tohm).
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vb vb hold_vb hold_on_vb 0 hold_switch
 cwire_se_i     se_i     0 10f
 cwire_en       en       0 8f
 cwire_en_b     en_b     0 8f
@@ -309,8 +325,13 @@ vblb15 blb15 0 0
 * Same key, search-line drivers and control. The precharge is off from se_i
 * rising, before the search lines rise, until the dummy line has fallen, so it
 * never fights a cell stack.
-xbctrl se 0 0 vdd bse_i bdsl bdsl ben ben_b code2 code1 code0
-+ bcode_b2 bcode_b1 bcode_b0 vdd 0 search_ctrl
+* The baseline needs no en, so this copy's dsl_far is tied high and its en
+* path stays idle. vbctrl then carries only the search-line and dummy-line
+* share of search_ctrl, and the whole en and en_b driver counts on the
+* canmatch side.
+xbctrl se 0 0 vdd bse_i bdsl vdd ben ben_b code2 code1 code0
++ bcode_b2 bcode_b1 bcode_b0 vbctrl 0 search_ctrl
+cwire_bse_i bse_i 0 10f
 xbdum0 bdsl 0 0 vdd 0 replica_cell
 xbdum1 bdsl 0 0 vdd 0 replica_cell
 xbdum2 bdsl 0 0 vdd 0 replica_cell
@@ -329,8 +350,8 @@ xbdum14 bdsl 0 0 vdd 0 replica_cell
 xbdum15 bdsl 0 0 vdd 0 replica_cell
 xbdum16 bdsl 0 0 vdd 0 replica_cell
 cwire_bdsl bdsl 0 8f
-xbpre_or  bpre_a bse_i bdsl vdd 0 sg13g2_or2_1
-xbpre_buf bpre   bpre_a     vdd 0 sg13g2_buf_4
+xbpre_or  bpre_a bse_i bdsl vbpre 0 sg13g2_or2_1
+xbpre_buf bpre   bpre_a     vbpre 0 sg13g2_buf_4
 xbsl0 key0 bse_i bsl0 bslb0 vdd 0 sl_driver
 cwire_bsl0 bsl0 0 8f
 cwire_bslb0 bslb0 0 8f
@@ -572,12 +593,14 @@ echo "trim_fired = $&fired"
 
 alterparam code = $&code
 alterparam phase = 1
+rusage traniter accept
 reset
 tran 20p 18n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 let gp0 = v(xrow0.xcore.xsense.gp)
-wrdata energy.dat vrows i(vrows) i(vrep) i(vbias) i(vbase) se fire_rep gp0
+wrdata energy.dat vrows i(vrows) i(vrep) i(vbias) i(vctrl) i(vlaen) i(vbase) i(vbctrl) i(vbpre) se fire_rep gp0
+rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 

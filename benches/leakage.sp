@@ -23,10 +23,19 @@ vbench vbench 0 {vdd}
 
 * Code 7 is the worst case: every segment node sits at vdd behind its cut
 * gated PMOS. The calibration logic is not in this bench, and its five kit
-* output buffers are left out of the figure. The clamp bias starts near its
-* level and settles in its boost mode for the first 5 ns, as during reset.
+* output buffers are left out of the figure. The clamp bias starts at its
+* settled level at ff, because its start-up takes about 0.4 us there.
 .param code=7
-.ic v(xmacro.vb)=0.808 v(xmacro.xbias.xcd.1)=0.808
+.param vb_start=0.806 t_hold=2n
+.ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before any
+* trial or search, and is then switched off (1 Tohm).
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vb xmacro.vb hold_vb hold_on_vb 0 hold_switch
 
 vsrc_clk   src_clk   0 0
 vsrc_go    src_go    0 0
@@ -150,10 +159,12 @@ vl_dec   vl_dec   0 {vdd}
 vl_bl    vl_bl    0 {vdd}
 vl_prio  vl_prio  0 {vdd}
 vl_high  l_high   0 {vdd}
-vl_done  l_done   0 pwl(0 0 5n 0 5.05n {vdd})
 
-xl_bias vl_vb l_done vl_bias 0 ml_bias
-.ic v(vl_vb)=0.808 v(xl_bias.xcd.1)=0.808
+xl_bias vl_vb vl_bias 0 ml_bias
+.ic v(vl_vb)={vb_start} v(xl_bias.xcd.1)={vb_start}
+vhold_vl_vb hold_vl_vb 0 {vb_start}
+vhold_on_vl_vb hold_on_vl_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vl_vb vl_vb hold_vl_vb hold_on_vl_vb 0 hold_switch
 xl_row 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + l_high l_high l_high l_high l_high l_high l_high l_high
@@ -224,6 +235,7 @@ echo "i_wl_decoder_ua = $&i_wl_decoder_ua"
 echo "i_bl_drivers_ua = $&i_bl_drivers_ua"
 echo "i_prio_enc_ua = $&i_prio_enc_ua"
 echo "i_blocks_ua = $&i_blocks_ua"
+rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 

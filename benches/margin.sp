@@ -1,6 +1,6 @@
 * margin bench: latch-enable and miss margins of one mismatch sample
 * ----------------------------------------------------------------------------
-* margin.sp : calibration, two searches and two slow searches at the code
+* margin.sp : calibration, two searches and sixteen slow searches
 * ----------------------------------------------------------------------------
 
 .include $ROOT/netlist/ml_core.spice
@@ -10,6 +10,7 @@
 .include $ROOT/netlist/canmatch_analog.spice
 .include $ROOT/netlist/cal_logic.spice
 .include $ROOT/build/cases/margin_data.spice
+.include $ROOT/build/cases/margin_sources.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and inputs
@@ -22,72 +23,50 @@
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
+* The run is made twice. In the first every input waits until t_live, past
+* its end, while the clamp bias settles from its nominal level to the level
+* of this sample's devices; no source has a corner there, so the steps are
+* long. The run itself then starts from that level with t_live at zero.
 * Calibration runs first through the window and the Verilator logic, as
-* after reset. The bench clock is gated off once cal_done has risen. The clamp
-* bias starts at its level at ss, so the short reset here stands in for the
-* 40 ns of start-up that the pattern bench runs from power-up.
-.ic v(xmacro.vb)=0.778 v(xmacro.xbias.xcd.1)=0.778
-vsrc_clk    src_clk    0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-vsrc_clk_en src_clk_en 0 pwl(0 {vdd} 34.4n {vdd} 34.45n 0)
-vsrc_rst_n  src_rst_n  0 pwl(0 0 2.0n 0 2.05n {vdd})
+* after reset, and the bench clock is gated off once cal_done has risen.
+.param t_live=2u vb_start=0.777
+.ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
+.param t_hold=1.5n
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before any
+* trial or search, and is then switched off (1 Tohm).
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vb xmacro.vb hold_vb hold_on_vb 0 hold_switch
+vsrc_clk    src_clk    0 pulse(0 {vdd} {t_live+0.975n} 50p 50p 0.95n 2n)
+vsrc_clk_en src_clk_en 0 pwl(0 {vdd} {t_live+34.4n} {vdd} {t_live+34.45n} 0)
+vsrc_rst_n  src_rst_n  0 pwl(0 0 {t_live+2.0n} 0 {t_live+2.05n} {vdd})
 
-* The two searches at the calibrated code take 34 to 42 ns. Each row matches
-* in one and misses by one bit in the other. Two slow searches at the same
-* code follow, with a bench capacitor switched onto every match line and the
-* replica's, so each line rises at least four times slower and each row's
-* trip level is read as a line that approached it slowly would meet it.
-vsrc_se     src_se     0 pwl(0 0 34n 0 34.05n {vdd} 36.5n {vdd} 36.55n 0
-+                            38.5n 0 38.55n {vdd} 41n {vdd} 41.05n 0
-+                            42.5n 0 42.55n {vdd} 51n {vdd} 51.05n 0
-+                            53.5n 0 53.55n {vdd} 62n {vdd} 62.05n 0)
+* The two searches at the calibrated code take 34 to 42 ns, and each row
+* matches in one and misses by one bit in the other. Two slow searches
+* follow, one for each word, with a bench capacitor switched onto every
+* matching line and twice as much onto the replica's, so each line rises at
+* least four times slower and its trip level is read as a line that
+* approached it slowly would meet it. se, the keys and that fixture are
+* generated from the case, and the fixture is no part of the macro.
 
-vsrc_key0 src_key0 0 pwl(0 {vdd*key0_0} 37.5n {vdd*key0_0} 37.55n {vdd*key0_1}
-+ 52.5n {vdd*key0_1} 52.55n {vdd*key0_0})
 xdrv_key0 key0 src_key0 vbench 0 sg13g2_buf_1
-vsrc_key1 src_key1 0 pwl(0 {vdd*key1_0} 37.5n {vdd*key1_0} 37.55n {vdd*key1_1}
-+ 52.5n {vdd*key1_1} 52.55n {vdd*key1_0})
 xdrv_key1 key1 src_key1 vbench 0 sg13g2_buf_1
-vsrc_key2 src_key2 0 pwl(0 {vdd*key2_0} 37.5n {vdd*key2_0} 37.55n {vdd*key2_1}
-+ 52.5n {vdd*key2_1} 52.55n {vdd*key2_0})
 xdrv_key2 key2 src_key2 vbench 0 sg13g2_buf_1
-vsrc_key3 src_key3 0 pwl(0 {vdd*key3_0} 37.5n {vdd*key3_0} 37.55n {vdd*key3_1}
-+ 52.5n {vdd*key3_1} 52.55n {vdd*key3_0})
 xdrv_key3 key3 src_key3 vbench 0 sg13g2_buf_1
-vsrc_key4 src_key4 0 pwl(0 {vdd*key4_0} 37.5n {vdd*key4_0} 37.55n {vdd*key4_1}
-+ 52.5n {vdd*key4_1} 52.55n {vdd*key4_0})
 xdrv_key4 key4 src_key4 vbench 0 sg13g2_buf_1
-vsrc_key5 src_key5 0 pwl(0 {vdd*key5_0} 37.5n {vdd*key5_0} 37.55n {vdd*key5_1}
-+ 52.5n {vdd*key5_1} 52.55n {vdd*key5_0})
 xdrv_key5 key5 src_key5 vbench 0 sg13g2_buf_1
-vsrc_key6 src_key6 0 pwl(0 {vdd*key6_0} 37.5n {vdd*key6_0} 37.55n {vdd*key6_1}
-+ 52.5n {vdd*key6_1} 52.55n {vdd*key6_0})
 xdrv_key6 key6 src_key6 vbench 0 sg13g2_buf_1
-vsrc_key7 src_key7 0 pwl(0 {vdd*key7_0} 37.5n {vdd*key7_0} 37.55n {vdd*key7_1}
-+ 52.5n {vdd*key7_1} 52.55n {vdd*key7_0})
 xdrv_key7 key7 src_key7 vbench 0 sg13g2_buf_1
-vsrc_key8 src_key8 0 pwl(0 {vdd*key8_0} 37.5n {vdd*key8_0} 37.55n {vdd*key8_1}
-+ 52.5n {vdd*key8_1} 52.55n {vdd*key8_0})
 xdrv_key8 key8 src_key8 vbench 0 sg13g2_buf_1
-vsrc_key9 src_key9 0 pwl(0 {vdd*key9_0} 37.5n {vdd*key9_0} 37.55n {vdd*key9_1}
-+ 52.5n {vdd*key9_1} 52.55n {vdd*key9_0})
 xdrv_key9 key9 src_key9 vbench 0 sg13g2_buf_1
-vsrc_key10 src_key10 0 pwl(0 {vdd*key10_0} 37.5n {vdd*key10_0} 37.55n {vdd*key10_1}
-+ 52.5n {vdd*key10_1} 52.55n {vdd*key10_0})
 xdrv_key10 key10 src_key10 vbench 0 sg13g2_buf_1
-vsrc_key11 src_key11 0 pwl(0 {vdd*key11_0} 37.5n {vdd*key11_0} 37.55n {vdd*key11_1}
-+ 52.5n {vdd*key11_1} 52.55n {vdd*key11_0})
 xdrv_key11 key11 src_key11 vbench 0 sg13g2_buf_1
-vsrc_key12 src_key12 0 pwl(0 {vdd*key12_0} 37.5n {vdd*key12_0} 37.55n {vdd*key12_1}
-+ 52.5n {vdd*key12_1} 52.55n {vdd*key12_0})
 xdrv_key12 key12 src_key12 vbench 0 sg13g2_buf_1
-vsrc_key13 src_key13 0 pwl(0 {vdd*key13_0} 37.5n {vdd*key13_0} 37.55n {vdd*key13_1}
-+ 52.5n {vdd*key13_1} 52.55n {vdd*key13_0})
 xdrv_key13 key13 src_key13 vbench 0 sg13g2_buf_1
-vsrc_key14 src_key14 0 pwl(0 {vdd*key14_0} 37.5n {vdd*key14_0} 37.55n {vdd*key14_1}
-+ 52.5n {vdd*key14_1} 52.55n {vdd*key14_0})
 xdrv_key14 key14 src_key14 vbench 0 sg13g2_buf_1
-vsrc_key15 src_key15 0 pwl(0 {vdd*key15_0} 37.5n {vdd*key15_0} 37.55n {vdd*key15_1}
-+ 52.5n {vdd*key15_1} 52.55n {vdd*key15_0})
 xdrv_key15 key15 src_key15 vbench 0 sg13g2_buf_1
 xdrv_clk    clk        src_clk   src_clk_en vbench 0 sg13g2_and2_1
 xdrv_rst_n  rst_n      src_rst_n  vbench 0 sg13g2_buf_1
@@ -157,73 +136,6 @@ cload_code0     code0     0 10f
 cload_cal_done  cal_done  0 10f
 
 * ----------------------------------------------------------------------------
-* Slow-ramp fixture
-* ----------------------------------------------------------------------------
-
-* 400 fF on each of the 16 match lines and 800 fF on the replica's, connected
-* only for the two slow searches and emptied between them. With the same
-* capacitance on its line the replica's extra load shrinks to about 1 %, and
-* a slow row can then be cut before it trips; with twice the rows' it does
-* not fire before se falls, so no row is cut in the slow searches. Ideal
-* switches, so the fixture is no part of the macro: off, each leaves 1 Tohm
-* on the line.
-.model fixture_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
-vfix_on  fix_on  0 pwl(0 0 42.2n 0 42.25n {vdd} 51.9n {vdd} 51.95n 0
-+                      53.2n 0 53.25n {vdd})
-vfix_off fix_off 0 pwl(0 0 52n 0 52.05n {vdd} 53n {vdd} 53.05n 0)
-sfix_0 xmacro.xrow0.ml fix_0 fix_on 0 fixture_switch
-cfix_0 fix_0 0 400f
-sdis_0 fix_0 0 fix_off 0 fixture_switch
-sfix_1 xmacro.xrow1.ml fix_1 fix_on 0 fixture_switch
-cfix_1 fix_1 0 400f
-sdis_1 fix_1 0 fix_off 0 fixture_switch
-sfix_2 xmacro.xrow2.ml fix_2 fix_on 0 fixture_switch
-cfix_2 fix_2 0 400f
-sdis_2 fix_2 0 fix_off 0 fixture_switch
-sfix_3 xmacro.xrow3.ml fix_3 fix_on 0 fixture_switch
-cfix_3 fix_3 0 400f
-sdis_3 fix_3 0 fix_off 0 fixture_switch
-sfix_4 xmacro.xrow4.ml fix_4 fix_on 0 fixture_switch
-cfix_4 fix_4 0 400f
-sdis_4 fix_4 0 fix_off 0 fixture_switch
-sfix_5 xmacro.xrow5.ml fix_5 fix_on 0 fixture_switch
-cfix_5 fix_5 0 400f
-sdis_5 fix_5 0 fix_off 0 fixture_switch
-sfix_6 xmacro.xrow6.ml fix_6 fix_on 0 fixture_switch
-cfix_6 fix_6 0 400f
-sdis_6 fix_6 0 fix_off 0 fixture_switch
-sfix_7 xmacro.xrow7.ml fix_7 fix_on 0 fixture_switch
-cfix_7 fix_7 0 400f
-sdis_7 fix_7 0 fix_off 0 fixture_switch
-sfix_8 xmacro.xrow8.ml fix_8 fix_on 0 fixture_switch
-cfix_8 fix_8 0 400f
-sdis_8 fix_8 0 fix_off 0 fixture_switch
-sfix_9 xmacro.xrow9.ml fix_9 fix_on 0 fixture_switch
-cfix_9 fix_9 0 400f
-sdis_9 fix_9 0 fix_off 0 fixture_switch
-sfix_10 xmacro.xrow10.ml fix_10 fix_on 0 fixture_switch
-cfix_10 fix_10 0 400f
-sdis_10 fix_10 0 fix_off 0 fixture_switch
-sfix_11 xmacro.xrow11.ml fix_11 fix_on 0 fixture_switch
-cfix_11 fix_11 0 400f
-sdis_11 fix_11 0 fix_off 0 fixture_switch
-sfix_12 xmacro.xrow12.ml fix_12 fix_on 0 fixture_switch
-cfix_12 fix_12 0 400f
-sdis_12 fix_12 0 fix_off 0 fixture_switch
-sfix_13 xmacro.xrow13.ml fix_13 fix_on 0 fixture_switch
-cfix_13 fix_13 0 400f
-sdis_13 fix_13 0 fix_off 0 fixture_switch
-sfix_14 xmacro.xrow14.ml fix_14 fix_on 0 fixture_switch
-cfix_14 fix_14 0 400f
-sdis_14 fix_14 0 fix_off 0 fixture_switch
-sfix_15 xmacro.xrow15.ml fix_15 fix_on 0 fixture_switch
-cfix_15 fix_15 0 400f
-sdis_15 fix_15 0 fix_off 0 fixture_switch
-sfix_rep xmacro.xrep.ml fix_rep fix_on 0 fixture_switch
-cfix_rep fix_rep 0 800f
-sdis_rep fix_rep 0 fix_off 0 fixture_switch
-
-* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
@@ -232,8 +144,8 @@ sdis_rep fix_rep 0 fix_off 0 fixture_switch
 .options klu xtrtol=7
 
 .control
-save vdd cal_go cal_fired cal_done code0 code1 code2 fix_on
-+ xmacro.en xmacro.laen xmacro.repf_b
+save vdd cal_go cal_fired cal_done code0 code1 code2 fix_on_rep
++ xmacro.en xmacro.laen xmacro.repf_b xmacro.vb
 + xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1
 + xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1
 + xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1
@@ -250,11 +162,25 @@ save vdd cal_go cal_fired cal_done code0 code1 code2 fix_on
 + xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1
 + xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1
 + xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
-tran 20p 62n 0 100p uic
+
+* bias of this sample, settled with the inputs held
+set stop_time = $&t_stop
+tran 2n 1500n 0 10n uic
+meas tran vb_settled find v(xmacro.vb) at=1499n
+meas tran vb_early find v(xmacro.vb) at=1200n
+let bias_creep_uv = (vb_settled - vb_early) * 1e6
+echo "bias_settled_v = $&vb_settled"
+echo "bias_creep_uv = $&bias_creep_uv"
+rusage traniter accept
+alterparam vb_start = $&vb_settled
+alterparam t_live = 0
+reset
+
+tran 20p $stop_time 0 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata margin.dat vdd cal_go cal_fired cal_done code0 code1 code2 fix_on
-+ xmacro.en xmacro.laen xmacro.repf_b
+wrdata margin.dat vdd cal_go cal_fired cal_done code0 code1 code2 fix_on_rep
++ xmacro.en xmacro.laen xmacro.repf_b xmacro.vb
 + xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1
 + xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1
 + xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1
@@ -271,6 +197,7 @@ wrdata margin.dat vdd cal_go cal_fired cal_done code0 code1 code2 fix_on
 + xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1
 + xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1
 + xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
+rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 

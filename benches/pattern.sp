@@ -16,10 +16,25 @@
 * ----------------------------------------------------------------------------
 
 * The macro supply ramps through 0.2 ohm, and the bench drivers have their
-* own supply so that the macro power is read alone.
-vsup    vsup_src   0 pwl(0 0 0.2n 0 2.2n {vdd})
+* own supply so that the macro power is read alone. The first stretch of the
+* run powers the macro up and holds reset while the clamp bias starts, with
+* every input still until t_live, past its end. The second starts with the
+* supplies on, vb at the level that the first reached, and t_live at zero.
+.param t_live=10u ramp=1 vb_start=0
+.ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
+.param t_hold=5n
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before reset is
+* released, and is then switched off (1 Tohm). The first stretch starts vb
+* from zero at power-up and has no hold.
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd*(1-ramp)} {t_hold} {vdd*(1-ramp)} {t_hold+50p} 0)
+shold_vb xmacro.vb hold_vb hold_on_vb 0 hold_switch
+vsup    vsup_src   0 pwl(0 {vdd*(1-ramp)} 0.2n {vdd*(1-ramp)} 2.2n {vdd})
 rsup    vsup_src   vdd 0.2
-vbench  vbench_src 0 pwl(0 0 0.2n 0 2.2n {vdd})
+vbench  vbench_src 0 pwl(0 {vdd*(1-ramp)} 0.2n {vdd*(1-ramp)} 2.2n {vdd})
 rbench  vbench_src vbench 0.2
 
 * ----------------------------------------------------------------------------
@@ -119,12 +134,28 @@ cload_cal_done cal_done 0 10f
 .options klu xtrtol=7 reltol=1e-3
 
 .control
-tran 50p $&t_stop 0 100p uic
+set stop_time = $&t_stop
+set settle_time = $&t_settle
+let held_at = t_settle - 1e-9
+
+* power-up and the first stretch of the reset hold
+tran 1n $settle_time 0 10n uic
+meas tran vb_held find v(xmacro.vb) at=$&held_at
+echo "vb_held_v = $&vb_held"
+rusage traniter accept
+alterparam vb_start = $&vb_held
+alterparam t_live = 0
+alterparam ramp = 0
+reset
+
+* rest of the hold, calibration, writes and searches
+tran 50p $stop_time 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.dat vdd i(vsup) se we cal_go cal_done cal_fired hit addr0 addr1 addr2 addr3
 + match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15 code0 code1 code2
+rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc
 

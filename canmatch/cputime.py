@@ -12,6 +12,13 @@ LOG_FILE = "run.log"
 MARK = "ngspice CPU seconds:"
 LINE = re.compile(r"^ngspice CPU seconds: ([0-9]+(?:\.[0-9]*)?)\s*$")
 
+# Counts that the decks print with 'rusage traniter accept' before each reset
+# and at the end. ngspice adds them up until a reset, so every printed block
+# closes one stretch of the run and the blocks are summed.
+COUNTS = {"points": "Accepted timepoints", "iterations": "Transient iterations"}
+COUNT_START = re.compile(r"^(Accepted timepoints|Transient iterations)\s*=")
+COUNT_LINE = re.compile(r"^(Accepted timepoints|Transient iterations)\s*=\s*(\S+)\s*$")
+
 
 class TimeError(ValueError):
     pass
@@ -53,13 +60,17 @@ def find_ancestor(name):
 # Run folders
 # ----------------------------------------------------------------------------
 
-def read_seconds(log):
-    """CPU seconds printed by the deck, the last such line of its log."""
+def read_log(log):
     try:
         with open(log, errors="replace") as handle:
-            lines = [line.strip() for line in handle if line.startswith(MARK)]
+            return handle.read().splitlines()
     except OSError as error:
         raise TimeError(f"cannot read {log}: {error}") from None
+
+
+def read_seconds(log, lines=None):
+    """CPU seconds printed by the deck, the last such line of its log."""
+    lines = [line.strip() for line in (read_log(log) if lines is None else lines) if line.startswith(MARK)]
     if not lines:
         raise TimeError(f"{log} has no '{MARK}' line")
     found = LINE.match(lines[-1])
@@ -68,8 +79,43 @@ def read_seconds(log):
     return float(found.group(1))
 
 
+def read_counts(log, lines=None):
+    """Accepted time points and transient iterations of a run, summed over its blocks."""
+    totals = {key: 0 for key in COUNTS}
+    blocks = {key: 0 for key in COUNTS}
+    names = {label: key for key, label in COUNTS.items()}
+    for line in read_log(log) if lines is None else lines:
+        line = line.strip()
+        if not COUNT_START.match(line):
+            continue
+        found = COUNT_LINE.match(line)
+        if not found or not found.group(2).isdigit():
+            raise TimeError(f"{log}: cannot read '{line}'")
+        key = names[found.group(1)]
+        totals[key] += int(found.group(2))
+        blocks[key] += 1
+    if not blocks["points"] or blocks["points"] != blocks["iterations"]:
+        raise TimeError(f"{log} has {blocks['points']} time-point and {blocks['iterations']} iteration counts")
+    return totals
+
+
+class Run:
+    """CPU seconds, accepted time points and transient iterations of one run."""
+
+    def __init__(self, seconds, points, iterations):
+        self.seconds = seconds
+        self.points = points
+        self.iterations = iterations
+
+
+def read_run(log):
+    lines = read_log(log)
+    counts = read_counts(log, lines)
+    return Run(read_seconds(log, lines), counts["points"], counts["iterations"])
+
+
 def run_times(root, benches=None):
-    """CPU seconds of every run folder under root/spec, by bench name.
+    """Runs of every run folder under root/spec, by bench name.
 
     Every folder under a bench is a run and must hold its time. With benches
     given, each of them must have at least one run.
@@ -83,7 +129,7 @@ def run_times(root, benches=None):
             continue
         runs = sorted(os.listdir(os.path.join(spec, bench)))
         folders = [os.path.join(spec, bench, run) for run in runs]
-        times[bench] = [read_seconds(os.path.join(folder, LOG_FILE))
+        times[bench] = [read_run(os.path.join(folder, LOG_FILE))
                         for folder in folders if os.path.isdir(folder)]
     for bench in benches or []:
         if not times.get(bench):
@@ -101,12 +147,17 @@ def config_benches(path):
 
 
 def report(times):
-    lines = [f"{'bench':<10} {'runs':>5} {'total min':>10} {'longest min':>12}"]
-    for bench, seconds in sorted(times.items()):
-        longest = max(seconds) if seconds else 0.0
-        lines.append(f"{bench:<10} {len(seconds):>5} {sum(seconds) / 60:>10.1f} {longest / 60:>12.1f}")
-    total = sum(sum(seconds) for seconds in times.values())
-    lines.append(f"{'all':<10} {sum(len(s) for s in times.values()):>5} {total / 60:>10.1f}")
+    lines = [f"{'bench':<10} {'runs':>5} {'total min':>10} {'longest min':>12} {'points':>10} "
+             f"{'longest points':>15} {'iterations':>11}"]
+    for bench, runs in sorted(times.items()):
+        longest = max(runs, key=lambda run: run.seconds) if runs else Run(0.0, 0, 0)
+        lines.append(f"{bench:<10} {len(runs):>5} {sum(run.seconds for run in runs) / 60:>10.1f} "
+                     f"{longest.seconds / 60:>12.1f} {sum(run.points for run in runs):>10} "
+                     f"{longest.points:>15} {sum(run.iterations for run in runs):>11}")
+    every = [run for runs in times.values() for run in runs]
+    lines.append(f"{'all':<10} {len(every):>5} {sum(run.seconds for run in every) / 60:>10.1f} "
+                 f"{'':>12} {sum(run.points for run in every):>10} {'':>15} "
+                 f"{sum(run.iterations for run in every):>11}")
     return "\n".join(lines)
 
 

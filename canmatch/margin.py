@@ -6,18 +6,15 @@ import sys
 
 import numpy as np
 
-from . import bench_main, cases, pattern, waves
+from . import bench_main, cases, margin_plan, pattern, waves
 
 DATA_FILE = "margin.dat"
 CASE_FILE = "tests/cases/margin.txt"
 
 # windows of the two searches at the calibrated code, s, each ending where
-# the key changes, and of the two slow searches at the same code with the
-# fixture's capacitors on the lines; the slow searches take the keys in the
-# other order
-SEARCH_WINDOWS = [(33.5e-9, 37.5e-9), (37.5e-9, 42.0e-9)]
-SLOW_WINDOWS = [(53.0e-9, 62.0e-9), (42.0e-9, 52.5e-9)]
-CALIBRATION_END = 34.0e-9
+# the key changes
+SEARCH_WINDOWS = [(start * 1e-9, end * 1e-9) for start, end in margin_plan.SEARCH_WINDOWS]
+CALIBRATION_END = margin_plan.CALIBRATION_END * 1e-9
 
 # a slow search's line must rise at least this many times slower at the trip
 # than the same row's line in the search at speed
@@ -28,6 +25,21 @@ SLOPE_SPAN = 100e-12
 
 # the threshold is read where c1 has fallen to this share of vdd
 TRIP_SHARE = 0.9
+
+BIAS = "xmacro.vb"
+
+
+class Trip:
+    """A row's line level, its slope and the rise of vb at the row's trip."""
+
+    def __init__(self, level, slope, lift):
+        self.level = level
+        self.slope = slope
+        self.lift = lift
+
+    @property
+    def corrected(self):
+        return self.level - self.lift
 
 
 def c1_name(row):
@@ -49,14 +61,16 @@ def split_rows(operations):
 
 
 def trip_points(data, windows, layout, vdd, required=True):
-    """Match-line voltage and slope of each row where its own c1 falls to 90%
-    of vdd, in the search of windows where the row matches.
+    """Match-line voltage, slope and rise of vb of each row where its own c1
+    falls to 90% of vdd, in the search of windows where the row matches.
 
     With the clamp the trip level is vb less the clamp's gate-source voltage
     at the segment current, so it is read at the code that the missing rows
-    also carry. A row that never trips is left out unless required.
+    also carry, and vb is read beside it from the rise of en. A row that
+    never trips is left out unless required.
     """
     time = data["time"]
+    vb = waves.vector(data, BIAS)
     found = {}
     for (start, end), (matching, _) in zip(windows, layout):
         begin = waves.first_crossing(time, waves.vector(data, "xmacro.en"), vdd / 2, start, end, "rise")
@@ -69,31 +83,58 @@ def trip_points(data, windows, layout, vdd, required=True):
             at = float(trips[0])
             ml = waves.vector(data, ml_name(row))
             level = waves.level_at(time, ml, at)
-            found[row] = (level, (level - waves.level_at(time, ml, at - SLOPE_SPAN)) / SLOPE_SPAN)
+            slope = (level - waves.level_at(time, ml, at - SLOPE_SPAN)) / SLOPE_SPAN
+            lift = waves.level_at(time, vb, at) - waves.level_at(time, vb, begin)
+            found[row] = Trip(level, slope, lift)
     return found
 
 
-def thresholds(data, layout, vdd):
+def slow_layout(operations, data):
+    """Windows, s, and rows of the slow searches, as many as the fixture
+    control of the replica shows: one for each word, or one for each row."""
+    time = waves.vector(data, "time")
+    control = waves.vector(data, "fix_on_rep")
+    level = 0.5 * float(np.max(control))
+    count = waves.crossings(time, control, level, 0.0, float(time[-1]), "rise").size if level > 0 else 0
+    plans = {len(plan.slow): plan for plan in (margin_plan.MarginPlan(operations, one_hit)
+                                               for one_hit in (False, True))}
+    if count not in plans:
+        raise waves.WaveError(f"{count} slow searches in the data, expected one of {sorted(plans)}")
+    plan = plans[count]
+    windows = [(search.window[0] * 1e-9, search.window[1] * 1e-9) for search in plan.slow]
+    return windows, [(search.rows, []) for search in plan.slow]
+
+
+def thresholds(data, layout, vdd, slow_searches):
     """Trip level of each row: the lower of its reading in the search at speed
-    and in the slow search, with the least ratio of the two slopes.
+    and in its slow search, each less the rise of vb since en rose, with the
+    least ratio of the two slopes.
 
     A line that charges fast has risen further by the time c1 has fallen, so
     the slow reading is the one that a missing line creeping up would meet.
+    The matching lines of a search lift vb through the clamp gates, and the
+    trip level follows vb with a slope below one, so taking the whole rise
+    off gives the level of a search with one hit or none, or slightly less.
     A row that never fires at speed keeps its slow reading, and its lateness
     shows in the latch-enable margin. A row that never trips in its slow
     search, or a slow search that is not slow enough, fails the run.
     """
     fast = trip_points(data, SEARCH_WINDOWS, layout, vdd, required=False)
-    slow = trip_points(data, SLOW_WINDOWS, layout, vdd)
+    slow = trip_points(data, *slow_searches, vdd)
     rows = [row for row in slow if row in fast]
     if not rows:
         raise waves.WaveError("no matching row tripped in the searches at speed")
-    slowdown = min(fast[row][1] / slow[row][1] for row in rows)
+    slowdown = min(fast[row].slope / slow[row].slope for row in rows)
     if slowdown < SLOWDOWN_MIN:
         raise waves.WaveError(f"the slow searches are only {slowdown:.2f} times slower than the searches")
-    trip = {row: min(level, fast[row][0]) if row in fast else level for row, (level, _) in slow.items()}
-    shift = max(fast[row][0] - slow[row][0] for row in rows)
-    return trip, slowdown, shift
+    trip = {}
+    for row, reading in slow.items():
+        trip[row] = reading.corrected
+        if row in fast:
+            trip[row] = min(trip[row], fast[row].corrected)
+    shift = max(fast[row].level - slow[row].level for row in rows)
+    lift = max(reading.lift for reading in slow.values())
+    return trip, slowdown, shift, lift
 
 
 def search_margins(search, layout, vdd):
@@ -142,7 +183,7 @@ def figures(search, operations, vdd, data=None):
         raise cases.CaseError("the margin case needs exactly two searches")
     if set(layout[0][0]) != set(layout[1][1]):
         raise cases.CaseError("each row must match in one search and miss in the other")
-    trip, slowdown, shift = thresholds(search, layout, vdd)
+    trip, slowdown, shift, lift = thresholds(search, layout, vdd, slow_layout(operations, search))
     enable, levels = search_margins(search, layout, vdd)
     misses = {row: trip[row] - level for row, level in levels.items()}
     results = {
@@ -153,6 +194,7 @@ def figures(search, operations, vdd, data=None):
         "miss_margin_row": min(misses, key=misses.get),
         "slow_ratio": slowdown,
         "trip_shift_mv": shift * 1e3,
+        "slow_lift_mv": lift * 1e3,
     }
     if data is not None:
         results["code"], results["trim_fired"] = calibration(data, vdd)

@@ -16,12 +16,18 @@ RAMP_START = 0.2
 RAMP_END = 2.2
 CLOCK_PERIOD = 2.0
 
-# Reset is held for the 40 ns that the clamp bias needs to settle after the
-# supply ramp, the least that the datasheet allows, and released on a falling
-# clock edge. Calibration then takes the same 16 rising edges whatever the
-# trials give (two of reset synchroniser, one start, three trials of four, one
-# for cal_done), so cal_done rises just after the edge at 75 ns.
+# Reset is held for the least time that the datasheet allows after the
+# supply reaches 1.08 V, so that the clamp bias has come within 2 mV of its
+# level, and released on a falling clock edge. The bench runs that hold in
+# two stretches: up to SETTLE_END with every input still and long time
+# steps, then, from the bias level reached there, the last RESET_RELEASE
+# less RAMP_END of it with the clock running. Calibration then takes the
+# same 16 rising edges whatever the trials give (two of reset synchroniser,
+# one start, three trials of four, one for cal_done), so cal_done rises just
+# after the edge at 75 ns.
+RESET_HOLD = 700.0
 RESET_RELEASE = 44.0
+SETTLE_END = RESET_HOLD - (RESET_RELEASE - RAMP_END)
 
 # The writes fill the array over the last 11.5 ns of the reset hold and while
 # calibration runs. A write drives only the bit lines and one word line, and
@@ -127,13 +133,17 @@ def pwl_points(steps):
 def spice_sources(schedule):
     lines = cases.generated_header("pattern_sources.spice", "input PWL sources of the pattern bench",
                                    "canmatch.schedule from the case file")
+    # every corner waits for t_live, which the bench sets past the first
+    # stretch of the reset hold and to zero for the second
     for name, steps in schedule.waves().items():
-        points = [f"{time:.4f}n {{{level}*vdd}}" for time, level in pwl_points(steps)]
+        points = [f"{{t_live+{time:.4f}e-9}} {{{level}*vdd}}" if time else f"0 {{{level}*vdd}}"
+                  for time, level in pwl_points(steps)]
         lines.append(f"vsrc_{name} src_{name} 0 pwl(")
         for start in range(0, len(points), 6):
             lines.append("+ " + " ".join(points[start:start + 6]))
         lines.append("+ )")
     lines.append(f".csparam t_stop={schedule.stop:.1f}n")
+    lines.append(f".csparam t_settle={SETTLE_END:.1f}n")
     return "\n".join(lines) + "\n"
 
 

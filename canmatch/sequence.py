@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from . import cases, icdata
 
 EDGE = 0.05
-# the first search waits for the clamp bias, settled by t_bias = 12 ns in
-# the macro harness
+# the first search waits for the macro to settle from its initial state,
+# t_bias = 12 ns in the macro harness
 FIRST_RISE = 15.0
 HIGH = 2.5
 LOW = 2.5
@@ -21,8 +21,9 @@ WRITE_SETUP = 0.5
 # the result of a search is read this long before the next se rise
 SAMPLE_LEAD = 0.1
 
-# rst_n rises here after the supply and the clamp bias have settled, and the
-# searches after a reset wait this long for calibration
+# rst_n rises here after the supply and the macro have settled, the clamp
+# bias starting at its level, and the searches after a reset wait this long
+# for calibration
 RESET_RELEASE = 15.0
 CALIBRATION = 44.0
 
@@ -147,18 +148,23 @@ def storage_lines(at):
     return lines
 
 
-def pwl(start, moves):
-    """PWL of a logic input with EDGE transitions, levels scaled by vdd."""
+def pwl(start, moves, delay=None):
+    """PWL of a logic input with EDGE transitions, levels scaled by vdd. With
+    delay, the name of a parameter, every corner is delayed by it."""
     level = {0: "0", 1: "{vdd}"}
+
+    def time(at):
+        return f"{{{delay}+{at:.3f}e-9}}" if delay else f"{at:.3f}n"
+
     points = [f"0 {level[start]}"]
     current = start
     for at, value in sorted(moves):
         if value == current:
             continue
-        points.append(f"{at:.3f}n {level[current]} {at + EDGE:.3f}n {level[value]}")
+        points.append(f"{time(at)} {level[current]} {time(at + EDGE)} {level[value]}")
         current = value
     if len(points) == 1:
-        points.append(f"1n {level[start]}")
+        points.append(f"{{{delay}+1e-9}} {level[start]}" if delay else f"1n {level[start]}")
     return "pwl(" + " ".join(points) + ")"
 
 

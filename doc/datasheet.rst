@@ -46,7 +46,7 @@ The pins are listed in the table below. Inputs other than ``clk`` are asynchrono
    * - ``clk``
      - in
      - 1
-     - calibration clock, 500 MHz, from reset until ``cal_done``
+     - calibration clock, 500 to 525 MHz, from 40 ns before ``rst_n`` rises until ``cal_done``
    * - ``rst_n``
      - in
      - 1
@@ -98,11 +98,13 @@ A write drives ``wd`` onto every bit-line pair and raises the word line selected
 
 After ``rst_n`` is released through a two-stage synchroniser, the calibration logic searches the codes by successive approximation: code 4 first, then 2 or 6, then the code left between the bounds, three trials in all. Because a stronger code never fires later, this finds the same code as trying 1 to 7 in turn. For each trial the logic sets the code and raises ``cal_go`` for two periods, the window launches a trial search on the next ``clk`` edge and samples the replica one period later, on a clock delayed by a copy of its launch path. The window is 2.0 ns from the trial search enable at the search control to the sample. The window's sampling flip-flop and one flip-flop of the logic synchronise the result, and the next trial starts four periods after the last. The smallest code that fired is kept plus one step (7 stays 7, and 7 is kept when no code fired). The final code is written one cycle before ``cal_done`` rises, 16 clock edges (32 ns at 500 MHz) after the release, and the logic then stops its own clock.
 
-The clamp bias of the sense amplifiers must have settled before the first trial. It runs in a boost mode, with 24 times its operating current, while ``cal_done`` is low, and settles to within 5 mV of its level in at most 30.5 ns from the start of a 2 ns supply ramp at the five corners and the five crossings (``make block-ml_bias``, ``make crossings-core``, slowest at ss). ``rst_n`` must therefore be held low for at least 40 ns after ``vdd`` reaches 1.08 V at power-up. A reset while the supply is steady needs only the synchroniser, because the bias is already settled. When ``cal_done`` rises the bias returns to its operating chain, which holds the same level, and ``vb`` falls by 2.8 to 5.3 mV over the next 20 ns.
+The clamp bias of the sense amplifiers must have settled before the first trial. It is one chain that is always on, so calibration and searches use the same devices and the same level. From the start of a 2 ns supply ramp it comes within 2 mV of its level in at most 0.53 us at the five corners and the five crossings (``make block-ml_bias`` and the ``ml_bias`` runs of ``make crossings-core``, schematic, slowest at ss). ``rst_n`` must therefore be held low for at least 0.7 us after ``vdd`` reaches 1.08 V at power-up. ``clk`` need not run during that hold, because the logic is held in reset without it, but it must run from at least 40 ns before ``rst_n`` rises. A reset while the supply is steady needs only the synchroniser, because the bias is already settled.
+
+``clk`` must run at 500 to 525 MHz during calibration. The window is one clock period, so a slower clock would let a weaker code fire than the rule of 2.0 ns allows (at ss, 1.08 V and 105 C a clock of 250 MHz keeps code 2, which searches in more than 3.0 ns there), and a faster clock raises the code, which costs energy and miss margin on rows that miss by one bit. Adjacent codes fire at times that differ by more than the 4.8 % by which the window shortens at 525 MHz, at every code that the corners reach, so within the limits the code is at most one step above the code found at 500 MHz, as it is between mismatch samples at one corner (at ss and 105 C, code 5 against 4). The runs at both limits (``make clock-limits``) are given in the design note "Calibration window set by the bench clock".
 
 The code is fixed between resets. The macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
-The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.28 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.43 ns and a miss level of 0.088 V at 1.32 V and -40 C (3.18 ns and 1.35 ns with the eight-copy bias, 3.20 ns and a miss level of 0.155 V with the 0.3/0.13 um devices). Every search gave the right result. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
+The rule comes from searches with the code frozen at one end of the ranges (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.28 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.43 ns and a miss level of 0.088 V at 1.32 V and -40 C. Every search gave the right result. These runs were made with the clamp bias of 24 boost copies, whose level the present bias keeps, and were not repeated with the present bias. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and the largest drift that the rule allows (1.20 V, 32.5 C) gave 2.38 ns. They have not been repeated with the clamp, so the limits of the rule stand on the first design until they are.
 
 3.4 Special input cases
 -----------------------
@@ -116,18 +118,14 @@ The macro's answer to each input sequence outside normal use is listed below. No
      - Result
    * - ``se`` raised before ``cal_done``
      - ignored; the search enable follows the calibration trials until ``cal_done``
-   * - ``se`` held high across the rise of
-     - no search starts; ``se`` must be seen low with ``cal_done`` high before a rising
-   * - ``cal_done``
-     - edge starts a search
+   * - ``se`` held high across the rise of ``cal_done``
+     - no search starts; ``se`` must be seen low with ``cal_done`` high before a rising edge starts a search
    * - ``se`` raised while ``we`` is high
      - no search starts while ``we`` is high, and the latches keep the last result
    * - ``se`` high for less than 2.5 ns
      - not allowed; the replica may not have fired, and the latches then keep the last result
-   * - ``match``, ``hit``, ``addr`` before the
-     - the result of the last calibration trial, which searched the stored words for the
-   * - first search
-     - key on the pins
+   * - ``match``, ``hit``, ``addr`` before the first search
+     - the result of the last calibration trial, which searched the stored words for the key on the pins
 
 3.5 Mode changes
 ----------------
@@ -138,7 +136,7 @@ A write or a reset may arrive while a search is under way. Neither changes a sto
 
 ``rst_n`` asserted during a search clears ``cal_done`` within 0.25 ns, and ``se_i`` follows the calibration side and falls within 1.2 ns. A search whose latches opened before that completes, otherwise the latches keep the previous result. After ``rst_n`` is released the calibration runs again, and every trial is a search of the stored words for the key on the pins. When ``cal_done`` rises, ``match``, ``hit`` and ``addr`` show the result of the last trial for the key held on the pins at that time, and ``code`` holds the new code. ``se`` must then be seen low with ``cal_done`` high before a search starts.
 
-The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro with the clamped sense path, with the words set by ``.ic``. The ``we`` runs raise ``cal_done`` once the bias has settled and use the code found at the same corner by the calibration rule (4 at ss, 2 at ff). With the first sense path (commit 920bb6b, code 5 at ss) the ``we`` run at ss kept the previous result, because its latches had not opened when ``se_i`` fell. The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
+The runs below were made by ``make write-mode`` and ``make reset-mode`` on the schematic of the whole macro with the clamped sense path, with the words set by ``.ic``. The ``we`` runs raise ``cal_done`` once the bias has settled and use the code found at the same corner by the calibration rule (4 at ss, 2 at ff). The ``rst_n`` runs include the calibration logic in Verilator and calibrate after power-up and again after the reset. The write is to word 9, with the key of the cut search as data, 1.0 ns after ``se`` rises (``we`` high for 0.8 ns). ``rst_n`` falls 1.0 ns after ``se`` rises and is held low for 2.0 ns.
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +172,14 @@ The runs below were made by ``make write-mode`` and ``make reset-mode`` on the s
      - none
      - 32.2 ns
 
-In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff). These runs (``make write-mode reset-mode``) were repeated with the 0.6/0.13 um compare devices, the 0.4/1 um segment units, the clamp bias of 24 boost copies and the calibration trial of four clock edges, and gave the results and times above.
+In the ``rst_n`` runs the key of the next search was applied during the calibration, and the last trial found it. The code found again was the same as before the reset (3 at ss, 2 at ff). These runs (``make write-mode reset-mode``) were made with the clamp bias of 24 boost copies, whose level the present bias keeps, and have not been repeated with the present bias.
 
 3.6 Sense amplifier and clamp bias
 ----------------------------------
 
 Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (the trip level at search speed is 0.21 to 0.32 V at the five corners, section 5.2), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
 
-``vb`` comes from ``ml_bias``: a kit rhigh resistor from the supply, a diode-connected NMOS of the clamp's length and a second rhigh resistor to ground. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. A copy of the chain with 24 times its current is switched in while ``cal_done`` is low, so the bias settles during reset and calibration, and a 1 pF MIM capacitor holds ``vb`` against the kick of the 17 clamp gates when every row matches. When ``cal_done`` rises the bottom switches of the boost branches open first (0.15 ns after it at ss) and the top switches 0.18 ns later, so the hand-over lowers ``vb`` by 3 to 6 mV. The bias draws its operating current at all times. Its figures from ``make block-ml_bias`` (schematic) are listed below.
+``vb`` comes from ``ml_bias``: a kit ``rhigh`` resistor from the supply, a diode-connected NMOS of the clamp's length and a second ``rhigh`` resistor to ground, with an always-on switch at each end. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. The chain is always on, and calibration and searches use the same devices. The diode is four devices of 0.5/0.13 um, which keeps the spread of the level small (3.4 mV standard deviation over 20 seeds at ss) and the start-up short. A 3.1 pF MIM capacitor, placed over the array, holds ``vb`` against the kick of the clamp gates when rows match. In a run of back-to-back matching searches the chain keeps the mean of ``vb`` at its idle level, so between searches ``vb`` lies about half a kick below it. Its figures from ``make block-ml_bias``, the ``ml_bias`` runs of ``make crossings-core`` and ``make block-ml_bias_mismatch`` (schematic) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -189,47 +187,49 @@ Each row's sense amplifier (``ml_sense``) charges its match line from three bina
    * - Corner
      - ``vb`` (V)
      - Current (uA)
-     - Start-up to 5 mV (ns)
+     - Start-up to 2 mV (ns)
      - Hand-over (mV)
+     - Sag after 64 matching searches (mV)
      - Kick, 17 rows matching (mV)
-     - Drift over three match and miss pairs (mV)
    * - tt
-     - 0.790
-     - 2.7
-     - 19.4
-     - -4.1
-     - 46.8
-     - -5.2
+     - 0.789
+     - 11.5
+     - 330
+     - 0.00
+     - 9.0
+     - 17.2
    * - ss
-     - 0.778
-     - 1.4
-     - 30.5
-     - -3.1
-     - 38.6
-     - -3.5
+     - 0.777
+     - 5.8
+     - 534
+     - 0.11
+     - 7.2
+     - 13.9
    * - ff
      - 0.806
-     - 5.5
-     - 11.4
-     - -4.2
-     - 57.0
-     - -7.4
+     - 22.9
+     - 187
+     - 0.00
+     - 11.2
+     - 21.3
    * - sf
      - 0.733
-     - 2.8
-     - 16.9
-     - -5.3
-     - 41.5
-     - -4.4
+     - 11.6
+     - 283
+     - 0.00
+     - 8.1
+     - 15.2
    * - fs
      - 0.699
-     - 3.0
-     - 16.4
-     - -4.6
-     - 42.7
-     - -5.4
+     - 12.6
+     - 278
+     - 0.00
+     - 8.3
+     - 15.7
 
-``vb`` is the level that the bias reaches with its boost held for 300 ns. The start-up is counted from the start of a 2 ns supply ramp, with ``cal_done`` low, to the last time ``vb`` lies more than 5 mV from that level. The hand-over is the move of ``vb`` over the 19.5 ns after ``cal_done`` rises at 40 ns. The kick is the rise of ``vb`` while 17 clamp devices see their sense nodes go to the supply and their lines to 0.32 V at 200 MHz. It delays the replica, and so every row, by about 2.7 ps per mV in a search where most words match.
+The start-up is counted from the start of a 2 ns supply ramp to the last time ``vb`` lies more than 2 mV from its settled level, and is at most 391 ns at the five crossings. The hand-over is the move of ``vb`` from the first calibration trial to the first search after calibration, with reset released 0.7 us after the supply, and over 20 mismatch seeds at ss it lies between 0.11 and 0.12 mV. The sag is the largest fall of ``vb`` below its idle level at the start of any of 64 back-to-back matching searches at 200 MHz on a fixture of 17 clamp devices, and the kick is the rise of ``vb`` within one such search.
+
+The sag enters the miss margin. After a burst of searches in which every row matches, a search with one hit or none meets thresholds lower by up to the sag (7.2 mV at ss), so the miss margin of section 5.1 must carry it. A run of searches with one hit each sags by about a ninth as much, because two clamps (the matching row's and the replica's) lift ``vb`` instead of 17. The design note "Clamp bias with one level for calibration and search" gives the earlier design's figures and the choice of the capacitor.
 
 4 Timing
 ========
@@ -272,11 +272,11 @@ The timing requirements and characteristics are listed below. Write figures come
      - 
      - the search interlock re-arms
    * - ``clk`` frequency during calibration
-     - 
      - 500 MHz
-     - 
+     - 525 MHz
+     - the calibration window is one period
    * - ``rst_n`` low at power-up
-     - 40 ns
+     - 0.7 us
      - 
      - from ``vdd`` at 1.08 V, for the clamp bias
 
@@ -379,7 +379,7 @@ The charge of a search at tt is split below, from the ``energy`` bench, against 
 5.2 Block benches
 -----------------
 
-The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The search starts 42 ns after the supply, once the clamp bias has settled. A second matching row, never cut, with an enable of its own and 400 fF of bench capacitance on its line, reads the trip level on a line that rises several times slower (the slowdown column, at the trip); the run fails if it is less than four times slower. Its figures are listed below, with the cells of 0.6/0.13 um compare devices, 0.4/1 um segment units and the clamp bias of 24 boost copies. Each trip level is the line's voltage where the row's ``c1`` has fallen to 90 % of the supply; the miss margin is the slow row's trip level less the missing row's highest line. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
+The one-row energy bench (``make block-row_energy``, schematic) compares one missing canmatch row with one missing precharge-high row on the same search line, at the code that the calibration rule keeps against the 1.55 ns left of the window after ``se`` to ``en``. Fourteen more sense amplifiers load ``repf_b``, ``laen``, ``en``, ``en_b``, ``vb`` and the code lines as the array does. The clamp bias starts at its settled level at the corner, and the search starts 42 ns after the supply. A second matching row, never cut, with an enable and a search line of its own and 400 fF of bench capacitance on its line, searches 8 ns after the main search has closed and reads the trip level on a line that rises several times slower (the slowdown column, at the trip); the run fails if it is less than four times slower. Its figures are listed below, with the cells of 0.6/0.13 um compare devices, 0.4/1 um segment units and the one-chain clamp bias. Each trip level is the line's voltage where the row's ``c1`` has fallen to 90 % of the supply; the miss margin is the slow row's trip level less the missing row's highest line. The lowest ``c1`` is that of the missing row during the search, as a share of the supply.
 
 .. list-table::
    :header-rows: 1
@@ -401,81 +401,81 @@ The one-row energy bench (``make block-row_energy``, schematic) compares one mis
      - Lowest ``c1`` (%)
    * - tt
      - 3
-     - 984
-     - 79
-     - 0.355
+     - 987
+     - 67
+     - 0.357
      - 0.067
-     - 0.269
-     - 0.241
-     - 9.1
-     - 174
-     - 34.5
-     - 49.9
-     - 48.7
-     - 0.708
-     - 99.6
+     - 0.265
+     - 0.243
+     - 5.9
+     - 176
+     - 34.6
+     - 50.2
+     - 49.2
+     - 0.703
+     - 99.7
    * - ss
      - 3
-     - 1185
-     - 81
-     - 0.288
+     - 1215
+     - 75
+     - 0.287
      - 0.058
-     - 0.212
-     - 0.184
-     - 4.7
-     - 126
-     - 28.5
-     - 41.0
-     - 40.9
-     - 0.696
+     - 0.211
+     - 0.185
+     - 4.9
+     - 127
+     - 29.0
+     - 41.5
+     - 41.5
+     - 0.697
      - 99.5
    * - ff
      - 3
      - 837
-     - 65
-     - 0.422
-     - 0.091
-     - 0.319
-     - 0.302
+     - 63
+     - 0.421
+     - 0.090
+     - 0.313
+     - 0.300
      - 6.7
-     - 212
+     - 210
      - 40.4
-     - 60.0
-     - 54.0
-     - 0.748
-     - 99.7
+     - 59.9
+     - 54.4
+     - 0.741
+     - 99.6
    * - sf
-     - 3
-     - 1153
-     - 73
-     - 0.331
-     - 0.073
-     - 0.248
-     - 0.220
-     - 5.4
-     - 147
-     - 30.9
-     - 44.6
-     - 43.9
-     - 0.705
-     - 99.5
+     - 4
+     - 961
+     - 64
+     - 0.327
+     - 0.092
+     - 0.236
+     - 0.212
+     - 6.0
+     - 119
+     - 31.9
+     - 44.5
+     - 44.4
+     - 0.719
+     - 99.4
    * - fs
      - 4
-     - 1146
-     - 91
+     - 1169
+     - 88
      - 0.341
      - 0.068
-     - 0.255
-     - 0.231
-     - 5.9
-     - 163
-     - 31.2
-     - 44.9
-     - 43.1
-     - 0.724
+     - 0.253
+     - 0.233
+     - 6.2
+     - 165
+     - 31.7
+     - 45.4
+     - 43.6
+     - 0.726
      - 99.7
 
-The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. With the code forced one and two steps above the one kept, the missing row's lowest ``c1`` stayed at 99.1 % of the supply or more at ss and sf (runs made with the eight-copy bias, whose lower level at the search made this case harder, and not repeated). The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
+The same bench and the bias bench were run at the five crossings of the ranges (``make crossings-core``), with the results in the design note on crossings. The one-row bench's crossing runs were made with the clamp bias of 24 boost copies and have not been repeated with the present bias. With the code forced one and two steps above the one kept, the missing row's lowest ``c1`` stayed at 99.1 % of the supply or more at ss and sf. Those runs were made with an earlier clamp bias (eight boost copies) whose lower level at the search made this case harder, and were not repeated. The periphery and timing blocks have datasheets of their own, with their delays at ss and fs, the calibration window at the five corners and the crossings: see "Periphery leaf cells" and "Search timing and calibration window".
 
 5.3 ``se`` pulse limits
 -----------------------
@@ -534,12 +534,32 @@ The same bench and the bias bench were run at the five crossings of the ranges (
      - 0.83
      - 0.068
 
-The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.47 ns before ``en`` (0.46 ns with the eight-copy bias and 0.50 ns with the 0.3/0.13 um compare devices). With the first sense path (commit 920bb6b) that slack was 0.09 ns at ss, because the replica's line was restored later from its higher peak. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
+The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.47 ns before ``en``. These runs were made with the clamp bias of 24 boost copies and have not been repeated with the present bias. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
 
 6 Area
 ======
 
-The core is not drawn yet, so no area is given. The area will be taken from the drawn ``ml_core`` and the cell pitch once the layout exists.
+The core is not drawn yet, so no area of the macro is given. It will be taken from the drawn ``ml_core`` and the cell pitch once the layout exists.
+
+The clamp bias is the one block whose size is set by area rather than by speed, and its device areas from the schematic (width times length of each device body, not a layout) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Area (um2)
+   * - resistors
+     - ``rhigh`` 2 x 49 um and 2 x 29.3 um
+     - 157
+   * - MIM capacitor
+     - ``cap_cmim`` 46 x 46 um, 3.1 pF, placed over the array
+     - 2116
+   * - transistors
+     - diode 4 x 0.5/0.13 um, switches 4 x 0.5/0.13 um and 4 x 1/0.13 um
+     - 1
+
+The MIM capacitor lies in the top metal stack, over the 256 cells (about 2150 um2 of cell area), so it adds no area of its own.
 
 7 Verification
 ==============
@@ -553,17 +573,17 @@ Each row of the specification has a bench, run by ``signoff run`` in CI at the c
      - Circuit and stimulus
      - Figures
    * - ``pattern``
-     - whole macro with the calibration logic in Verilator, supply ramp, reset held 40 ns for the clamp bias, calibration during the 16 writes, 8 searches at 200 MHz from the case file, ``se`` held high across the rise of ``cal_done``
+     - whole macro with the calibration logic in Verilator, supply ramp, reset held 0.7 us for the clamp bias (in two stretches, the first with every input still), calibration during the 16 writes, 8 searches at 200 MHz from the case file, ``se`` held high across the rise of ``cal_done``
      - ``errors``, ``t_search_ns``, ``p_search_mw``, ``code``
    * - ``array``
      - whole macro without the logic, words set by ``.ic``, code found by bisection through the transistor window, one search with the even words matching
      - ``ml_peak_v``, ``early_miss_v`` (highest line of a missing row in the first 0.5 ns after ``en``), ``threshold_min_v``, ``early_margin_mv``, ``miss_c1_min_share``, ``code``
    * - ``margin``
-     - whole macro with the calibration logic, one transient per mismatch sample: calibration through the window, two searches at the code found, and two slow searches at the same code with a bench fixture of 400 fF switched onto every line and the replica's, for each row's trip level on a slow line
-     - ``le_margin_ps``, ``miss_margin_mv``, ``threshold_min_v``, ``miss_level_max_v``, ``miss_margin_row``, ``slow_ratio``, ``trip_shift_mv``, ``code``
+     - whole macro with the calibration logic, per mismatch sample: the clamp bias settled to the sample's own level with every input still, then calibration through the window, two searches at the code found, and two slow searches at the same code, one for each word, with a bench fixture of 400 fF switched onto every matching line and 800 fF onto the replica's; each row's trip level is read on its slow line less the rise of ``vb`` since ``en`` rose, which gives the level of a search with one hit or slightly less
+     - ``le_margin_ps``, ``miss_margin_mv``, ``threshold_min_v``, ``miss_level_max_v``, ``miss_margin_row``, ``slow_ratio``, ``trip_shift_mv``, ``slow_lift_mv``, ``code``
    * - ``energy``
-     - 16 rows, the replica and the clamp bias on supplies of their own, 16 precharge-high rows on another, each array with its own search control and line drivers, one search cycle of 5 ns
-     - ``ml_ratio``, the charge of a row by phase, of the replica and of the bias, ``code``
+     - 16 rows, the replica, the clamp bias, ``search_ctrl`` and ``laen_buffer`` on supplies of their own, 16 precharge-high rows and their precharge driver on others, each array with its own search control and line drivers, one search cycle of 5 ns
+     - ``ml_ratio``, the charge by net and by phase, ``code``
    * - ``leakage``
      - whole macro without the logic, idle at code 7, clock stopped, current averaged over the last 10 ns of a 40 ns transient, with one idle copy of each block on a supply of its own
      - ``i_standby_ua`` and the current of each block

@@ -351,3 +351,141 @@ To bring the CI run nearer its 200 CPU minutes, two changes were planned: a cali
      - State limits for codes, margins and ``vb``
      - the four-edge runs
      - for the four-edge trial the comparison was made on five samples against the five-edge runs of the same decks: latch-enable margins within 3 ps where the code stayed, and miss margins 3.6 to 3.8 mV lower on samples 1 and 15; with the eight-copy bias then in place the calibration was 6 ns shorter, so ``vb`` had settled less before the searches (design note on the clamp bias start-up), which is of the right size, but no run separated that from the change of logic
+
+7 Review of the landed clamped design
+=====================================
+
+Three fresh readers took the landed design (clamped sense node, shared clamp bias with a boost while ``cal_done`` was low, successive-approximation calibration, widened compare stacks) with its benches and notes, and each hunted one kind of fault: the circuit in ordinary operation, the limits and mode changes, and the benches' cost and documents. Their figures came from their own runs on the schematic. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - RV6
+     - serious
+     - The ``energy`` bench left the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen`` uncounted; with them the ratio at tt was about 1.02 instead of 0.771
+     - ``search_ctrl``, ``laen_buffer`` and the baseline's precharge driver on supplies of their own; the drivers of the nets that only the rows' sensing needs count with the rows, less the search-line and dummy-line share that the baseline's own ``search_ctrl`` gives; the charge printed by net and by phase
+     - ``energy`` at tt
+     - built; the baseline's copy of ``search_ctrl`` has its ``en`` path idle, so the whole ``en`` and ``en_b`` driver counts with the rows (1.121 with the bias of 24 boost copies, against 1.001 when that copy's ``en`` path also switched); with the one-chain bias the ratio is 1.161 (``signoff sim`` at tt); the design note on match-line energy gives the split and the levers
+   * - RV7
+     - serious
+     - Calibration ran on the 24-copy boost and every search on one small chain, so the level differed by mismatch: over 20 seeds at ss the step was -18.4 to +6.1 mV 0.7 us after the release
+     - One always-on chain of four copies at the same current density, no ``cal_done`` port, so calibration and search use the same devices; the ``margin`` bench settles the bias to each sample's own level before calibration
+     - ``make block-ml_bias_mismatch`` (20 seeds at ss); ``margin`` at ss, 20 samples
+     - built; the step from the first trial to the first search is 0.11 to 0.12 mV over the 20 seeds
+   * - RV8
+     - serious
+     - ``vb`` sagged 15 to 24 mV below idle under back-to-back matching searches, and the datasheet quoted a few millivolts
+     - The sag is half the kick, not the chain's output resistance (review finding BR1), so the capacitor was raised from 1 pF to 3.1 pF, the most that fits over the array; the datasheet gives the sag as a budget of the miss margin
+     - ``make block-ml_bias``, 64 matching searches at 200 MHz at five corners and the crossings
+     - built; 7.2, 9.0 and 11.2 mV at ss, tt and ff (17.9, 23.3 and 29.1 mV with the earlier bias in the same testbench)
+   * - RV9
+     - serious
+     - The window is one clock period and only a maximum of 500 MHz was given; at ss, 1.08 V and 105 C a 250 MHz clock kept code 2 and searched in 3.40 ns
+     - ``clk`` during calibration 500 to 525 MHz; 500 MHz is the least, because a longer window passes weaker codes than the rule of 2.0 ns (review finding BR6)
+     - ``make clock-limits`` at ss, ss at 105 C and ff
+     - built; at ss and 105 C the code is 4 at 500 MHz and 5 at 525 MHz (2.71 and 2.58 ns), at ss and ff it stays at 4 and 2 (2.53 and 1.53 ns), 0 errors in every run
+   * - RV10
+     - moderate
+     - The slow searches that read the trip levels had eight matching rows each, which lifted ``vb`` 12 to 14 mV and the readings with it
+     - Each trip reading less the rise of ``vb`` from the rise of ``en`` to the trip; the trip level follows ``vb`` with a slope below one, so the corrected reading is that of a search with one hit, or slightly lower. Sixteen slow searches with one matching row each, the plan's own fix, more than doubled a sample's time points (review finding BR2) and are kept as a check outside CI (``make margin-one-hit``)
+     - ``margin`` at ss, 20 samples; ``make margin-one-hit`` on 2 samples
+     - built; on samples 1 and 2 the corrected miss margins were 0.41 and 0.38 mV under those of the one-hit searches with the same correction (94.11 against 94.51 mV, 112.66 against 113.04 mV), and about 1.8 mV under them without it; the rise of ``vb`` was 4.8 mV in the searches for each word and 1.2 to 1.4 mV in the one-hit searches
+   * - RV11
+     - moderate
+     - The boost took about 890 um2 of ``rhigh`` and a 676 um2 MIM, against about 2150 um2 of cells, and the datasheet gave no area
+     - Short wide resistors (157 um2), the MIM placed over the array, and the area table of the datasheet
+     - datasheet section 6
+     - built
+   * - RV12
+     - serious
+     - A clean CI run took 386.9 bench CPU minutes, and runs came within a few minutes of their time limits; on a shared machine two ``pattern`` runs and 11 ``margin`` samples timed out
+     - Each time limit at about three times the longest run measured in a CI run (``pattern`` and ``margin`` 50 minutes, ``energy`` 30, ``array`` 25, ``leakage`` 6), and the CPU table printing each bench's accepted time points and iterations; ``method=trap``, ``reltol=1e-3`` and a bench clock without breakpoints tried on the ``margin`` bench
+     - the CPU table that CI prints; the design note on the CPU time of the CI run
+     - built; ``method=trap`` kept the codes and margins within 1.03 ps and 0.04 mV on two samples and is not used until all 20 have been compared; ``reltol=1e-3`` changed a code and the sine clock moved the latch-enable margin by 6 ps
+   * - RV13
+     - minor
+     - Documents out of step with the runs: ``doc/logic.rst`` section 7, the design note on the pattern time step, a wrapped table of the datasheet's section 3.4, figures of older designs in the datasheet, and the one-row bench's slow row reading its trip on the main search's close
+     - Reruns and rewrites; history moved to the design notes; the slow row of the one-row bench has a search line of its own and searches after the main search has closed
+     - ``make block-cal_logic`` (31.88 ns); ``make block-row_energy``
+     - built; the slow row's trip level at tt moved from 0.2409 to 0.2405 V with the earlier bias
+   * - RV14
+     - minor
+     - Match lines float while the search lines fall, and go to about -0.25 V until ``en_b`` rises
+     - None in this revision; the energy note estimates the lever of turning the initialise devices on before the search lines fall (about 0.4 fC a row, measured on a copy of the ``energy`` deck)
+     - ``energy`` split by phase
+     - open, a lever for the energy redesign
+
+8 Review of the one-level bias and the margin bench
+===================================================
+
+The repairs of section 7 changed the plan in three places: the clamp bias as one always-on chain of N copies of the former one, the ``margin`` bench reading each trip level in a search with one matching row, and the limits of the calibration clock. A fresh reviewer, who had only the requirements and the changed plan, reviewed them before they were built, by hand and with small simulations of a stand-in row. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - BR1
+     - serious
+     - A stronger chain does not cut the burst sag: at 1 pF, four and eight copies both left ``vb`` about 15 mV under idle at ss, because the sag is the mean of the kick and the chain's time constant is several search periods; read 20 ns after the burst it showed only 3 to 7 mV
+     - Choose N from start-up, spread and energy; cut the sag with capacitance; read the sag at every search start, trip instant and latch enable inside the burst
+     - ``make block-ml_bias``
+     - built; N = 4, 3.1 pF; the worst is at the start of a search (7.2 mV at ss), 3.3 mV at the trip instants, and ``vb`` lies above idle at latch enable
+   * - BR2
+     - serious
+     - Sixteen one-hit slow searches would take 10 to 20 CPU minutes a sample, 200 to 400 for the ``margin`` bench alone
+     - Keep two slow searches and correct each reading by the rise of ``vb``; check the correction against one-hit searches on 2 seeds outside CI
+     - ``margin`` CPU time in CI; ``make margin-one-hit``
+     - built; a sample with sixteen one-hit slow searches took 8405 and 8470 accepted time points (1462 and 1490 CPU seconds with seven simulations on the machine) against 3191 and 3218 (644 and 623 s) for the bench with two
+   * - BR3
+     - moderate
+     - A search with one hit right after a burst of multi-hit searches starts with ``vb`` low, and its missing rows meet a lower threshold than the bench reads
+     - The sag is given in the datasheet as a budget of the miss margin, and the capacitor was sized to bring it from 15 to 24 mV down to 7 to 11 mV
+     - datasheet section 3.6
+     - budget stated; no ``margin`` sequence with a burst ahead of the searches was built
+   * - BR4
+     - moderate
+     - The plan understated the bias energy: 11.5 uA at tt is 69 fJ a search, not 16
+     - The ``energy`` bench counts the bias over one 5 ns cycle, and the datasheet gives its share
+     - ``energy`` at tt
+     - built; the bias draws 11.5 uA at tt, 69 fJ of a search
+   * - BR5
+     - moderate
+     - Ideal switches and bench capacitors sit on the match lines, between the cells and the sense amplifier, while the counted miss margin is read
+     - The ground switches of the one-hit plan are used only in the check outside CI; the slow-ramp fixture of 400 and 800 fF stays in the ``margin`` bench, open (1 Tohm) during the searches at speed, because no other reading gives the threshold that a slowly rising missing line meets at the calibrated code; rewriting 16 distinct words through the write port was not built
+     - ``margin`` netlist; ``make margin-one-hit``
+     - fixture kept and stated in the datasheet
+   * - BR6
+     - moderate
+     - With the window one period, any clock under 500 MHz passes a weaker code than the rule of 2.0 ns, and at a corner on a code boundary no tolerance keeps the code
+     - 500 MHz is the least frequency and 525 MHz the most; the code is shown to move by at most one step, and the runs at both limits give the search delay and results
+     - ``make clock-limits``
+     - built; 0 errors at both limits at the three corners, the code moved by one step only at ss and 105 C
+   * - BR7
+     - minor
+     - ``vb`` is the same in calibration and search only at DC: the replica's trip level in a calibration trial and in an all-match search differ by the kick
+     - Accepted; the larger capacitor cuts the kick from about 40 mV to 14 to 21 mV
+     - ``pattern`` search delay at every corner
+     - accepted; no run compares the replica's fire time in a trial and in an all-match search
+   * - BR8
+     - minor
+     - Standby: the chain draws 22.9 uA at ff and 105 C against the stretch row's 2 uA
+     - State the figure; gating the chain when the clock stops would bring back a start-up hold after every wake
+     - ``leakage`` at ff
+     - stated; the chain draws 22.9 uA at ff and 105 C
+   * - BR9
+     - minor
+     - Resistor mismatch stops scaling above four copies at a fixed width, and six time constants leave 2.2 to 2.5 mV
+     - Four copies; the reset hold taken from the simulated start-up to 2 mV plus 20 %
+     - ``make block-ml_bias`` and its crossings
+     - built; 0.53 us at ss, the slowest, so 0.7 us of reset hold

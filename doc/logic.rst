@@ -116,7 +116,7 @@ The table below gives the result, from the schematic with the kit cells as trans
 ====== ======== =============== ================ ================ ===========
 Corner ``code`` ``cal_done_ns`` ``code_lead_ns`` ``code_settled`` ``go_idle``
 ====== ======== =============== ================ ================ ===========
-tt     4        37.88           1.99             1                1
+tt     4        31.88           1.99             1                1
 ====== ======== =============== ================ ================ ===========
 
-The run of 60 ns took 28 s of CPU time on one thread.
+The run of 60 ns took 40 s of CPU time on one thread.

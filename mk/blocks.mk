@@ -41,6 +41,14 @@ block_corner_lines = '* corner $(1)' \
   '.temp $(word 3,$(BLOCK_CORNER_$(1)))' \
   '.options method=gear reltol=1e-4'
 
+# bias_level FOLDER: the level that the clamp bias settles to at the folder's
+# corner, from an operating point of the bias alone, as vb_start in
+# bias_level.spice. Benches without mismatch start vb there.
+bias_level = cp benches/blocks/bias_level.sp $(1)/ && cd $(1) && PDK=ihp-sg13g2 ngspice -b bias_level.sp \
+  > bias_level.log 2>&1 && awk '$$$$1 == "vb_level" { printf ".param vb_start=%s\n", $$$$3 }' bias_level.log \
+  > bias_level.spice && test -s bias_level.spice || { echo "no bias level in $(1)"; exit 1; }
+BIAS_LEVEL_BENCHES := row_energy
+
 # block_run BENCH, CORNER, INPUTS: the deck and its inputs are copied into
 # build/blocks/BENCH/CORNER, and the figures it prints go to figures.txt. A
 # failed measure leaves no figure and prints 'failed', so such a run fails.
@@ -51,6 +59,7 @@ $(BUILD)/blocks/$(1)/$(2)/figures.txt: benches/blocks/$(1).sp $(3) mk/blocks.mk
 	@echo 'set num_threads=1' >> $$(@D)/.spiceinit
 	@cp benches/blocks/$(1).sp $(3) $$(@D)/
 	@printf '%s\n' $(call block_corner_lines,$(2)) > $$(@D)/corner.spice
+	@$(if $(filter $(1),$(BIAS_LEVEL_BENCHES)),$(call bias_level,$$(@D)))
 	@echo "ngspice $(1) $(2)"
 	@cd $$(@D) && PDK=ihp-sg13g2 ngspice -b $(1).sp > run.log 2>&1 || { echo "ngspice failed, see $$(@D)/run.log"; exit 1; }
 	@! grep -qiE 'error|failed' $$(@D)/run.log || { grep -iE 'error|failed' $$(@D)/run.log; exit 1; }

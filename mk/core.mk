@@ -15,7 +15,7 @@ block-row_energy: $(call BLOCK_FIGURES,row_energy,tt ss ff sf fs)
 	@for corner in tt ss ff sf fs; do echo "== $$corner"; cat $(BUILD)/blocks/row_energy/$$corner/figures.txt; done
 
 # ----------------------------------------------------------------------------
-# Clamp bias: start-up, hand-over and row kick
+# Clamp bias: start-up, hand-over, burst sag and kick
 # ----------------------------------------------------------------------------
 
 .PHONY: block-ml_bias
@@ -39,5 +39,17 @@ $(foreach corner,$(CORE_CROSSINGS),\
 .PHONY: crossings-core
 crossings-core: $(call BLOCK_FIGURES,row_energy,$(CORE_CROSSINGS)) $(call BLOCK_FIGURES,ml_bias,$(CORE_CROSSINGS))
 	@for corner in $(CORE_CROSSINGS); do echo "== $$corner"; \
-	  grep -hE '^(code|fire_ps|lag_ps|row_ratio|miss_c1_share|miss_level|ml_peak|miss_sn|settle_ns|handover_mv|kick_up_mv|i_bias_ua) ' \
+	  grep -hE '^(code|fire_ps|lag_ps|row_ratio|miss_c1_share|miss_level|ml_peak|miss_sn|settle_ns|settle2_ns|handover_mv|sag_mv|kick_up_mv|i_bias_ua) ' \
 	    $(BUILD)/blocks/row_energy/$$corner/figures.txt $(BUILD)/blocks/ml_bias/$$corner/figures.txt; done
+
+# ----------------------------------------------------------------------------
+# Clamp bias: hand-over step over 20 mismatch seeds at ss
+# ----------------------------------------------------------------------------
+
+BLOCK_CORNER_ss_mismatch := ss_mismatch 1.08 -40 wcs_mismatch
+
+$(eval $(call block_run,ml_bias_mismatch,ss_mismatch,$(BIAS_INPUTS)))
+
+.PHONY: block-ml_bias_mismatch
+block-ml_bias_mismatch: $(call BLOCK_FIGURES,ml_bias_mismatch,ss_mismatch)
+	@grep -E '^(handover|settled_step|repeat)' $<

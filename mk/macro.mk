@@ -20,27 +20,31 @@ CALIBRATION_NS ?= 44
 # One run folder per bench and corner
 # ----------------------------------------------------------------------------
 
-# macro_run NAME, CORNER, DECK, PLAN, CASE, PLAN OPTIONS, CODE RUN, EXTRA INPUTS:
-# the deck runs in build/macro/NAME/CORNER with its sources made from the
-# case, the code found in build/macro/code/CODE RUN where one is named, and
-# canmatch.macro_runs prints the results (none for the code runs).
+# macro_run NAME, CORNER, DECK, PLAN, CASE, PLAN OPTIONS, CODE RUN, EXTRA INPUTS,
+# CORNER LINES: the deck runs in build/macro/NAME/CORNER with its sources made
+# from the case, the code found in build/macro/CODE RUN where one is named
+# (code/CORNER for most), any more lines of corner.spice, the clamp bias
+# starting at its settled level, and canmatch.macro_runs prints the results
+# (none for the runs of macro_code, which find a code).
 define macro_run
 $(BUILD)/macro/$(1)/$(2)/figures.txt: benches/blocks/$(3).sp $(MACRO_INPUTS) $(8) $(MACRO_SEQUENCE) \
-    canmatch/macro_runs.py $(5) mk/macro.mk mk/blocks.mk $(if $(7),$(BUILD)/macro/code/$(7)/code.spice)
+    canmatch/macro_runs.py $(5) mk/macro.mk mk/blocks.mk benches/blocks/bias_level.sp \
+    $(if $(7),$(BUILD)/macro/$(if $(findstring /,$(7)),$(7),code/$(7))/code.spice)
 	@rm -rf $$(@D) && mkdir -p $$(@D)
 	@cp $(BLOCK_SPICEINIT) $$(@D)/.spiceinit
 	@echo 'set num_threads=1' >> $$(@D)/.spiceinit
 	@cp benches/blocks/$(3).sp $(MACRO_INPUTS) $(8) $$(@D)/
-	@$(if $(7),cp $(BUILD)/macro/code/$(7)/code.spice $$(@D)/)
+	@$(if $(7),cp $(BUILD)/macro/$(if $(findstring /,$(7)),$(7),code/$(7))/code.spice $$(@D)/)
 	@printf '.include %s.spice\n' $(MACRO_CELLS) > $$(@D)/cells.spice
 	@ln -s $(CURDIR) '$$(@D)/$$$$ROOT'
 	@$(PYTHON) -m canmatch.sequence $(4) $(5) $$(@D)/sources.spice $(6)
-	@printf '%s\n' $(call block_corner_lines,$(2)) > $$(@D)/corner.spice
+	@printf '%s\n' $(call block_corner_lines,$(2)) $(9) > $$(@D)/corner.spice
+	@$(call bias_level,$$(@D))
 	@echo "ngspice $(3) $(1) $(2)"
 	@cd $$(@D) && PDK=ihp-sg13g2 /usr/bin/time -f 'cpu_s = %U' -o cpu.txt \
 	  ngspice -b $(3).sp > run.log 2>&1 || { echo "ngspice failed, see $$(@D)/run.log"; exit 1; }
 	@! grep -qiE 'error|failed' $$(@D)/run.log || { grep -iE 'error|failed' $$(@D)/run.log | head; exit 1; }
-	@$(if $(filter code,$(1)),sed -nE 's/^([a-z0-9]+\.)?(smallest|code|fired|trials) += /\2 = /p' $$(@D)/run.log > $$@.tmp,\
+	@$(if $(filter macro_code,$(3)),sed -nE 's/^([a-z0-9]+\.)?(smallest|code|fired|trials) += /\2 = /p' $$(@D)/run.log > $$@.tmp,\
 	  $(PYTHON) -m canmatch.macro_runs $(4) $(5) --dir $$(@D) --vdd $(word 2,$(BLOCK_CORNER_$(2))) $(6) \
 	  > $$(@D)/results.txt || { cat $$(@D)/results.txt; exit 1; }; grep -E '^[a-z0-9_]+ += ' $$(@D)/results.txt > $$@.tmp)
 	@test -s $$@.tmp || { echo "no figures in $$(@D)"; exit 1; }
@@ -50,7 +54,7 @@ endef
 
 # The code runs keep the code as a parameter for the runs that use it, and
 # fail where no code fired.
-$(BUILD)/macro/code/%/code.spice: $(BUILD)/macro/code/%/figures.txt
+$(BUILD)/macro/%/code.spice: $(BUILD)/macro/%/figures.txt
 	@grep -qE '^fired += 1' $< || { echo "no code fired in $(<D)"; exit 1; }
 	@awk '$$1 == "code" { printf ".param code=%d\n", $$3 }' $< > $@
 	@test -s $@

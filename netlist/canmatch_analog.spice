@@ -18,7 +18,7 @@ xctrl se we cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 + code_b2 code_b1 code_b0 vdd vss search_ctrl
 xlaen fire_rep se_i repf_b laen vdd vss laen_buffer
 xwin clk cal_go fire_rep cal_se cal_fired vdd vss cal_window
-xbias vb cal_done vdd vss ml_bias
+xbias vb vdd vss ml_bias
 
 * estimated wire loads: control nets along 17 rows of 2.8 um at 0.17 fF/um,
 * se_i across 16 columns, cal_se as copied into the window's timing path

@@ -26,10 +26,12 @@ def test_energy_main_prints_ratio(tmp_path, capsys):
     write_table(tmp_path / energy.DATA_FILE, {
         "time": time, "vrows": np.full(time.size, 1.2), "i(vrows)": -10e-6 * pulse,
         "i(vrep)": np.zeros(time.size), "i(vbias)": np.zeros(time.size),
-        "i(vbase)": -20e-6 * pulse, "se": step(3e-9) - step(5.5e-9),
+        "i(vbase)": -20e-6 * pulse, "i(vctrl)": -30e-6 * pulse, "i(vbctrl)": -25e-6 * pulse,
+        "i(vlaen)": -5e-6 * pulse, "i(vbpre)": -20e-6 * pulse, "se": step(3e-9) - step(5.5e-9),
         "fire_rep": step(4e-9), "gp0": step(4.2e-9),
     })
     assert energy.main(["--dir", str(tmp_path)]) == 0
+    # rows 10, control 30 less its baseline copy 25, laen 5, against 20 and 20
     assert abs(printed(capsys)["ml_ratio"] - 0.5) < 0.01
 
 

@@ -21,11 +21,16 @@ deck = "benches/leakage.sp"
 """
 
 
-def make_run(root, bench, run, seconds, text=None):
+def counts(points, iterations):
+    return f"Transient iterations = {iterations}\nTransient timepoints = {points}\nAccepted timepoints = {points}\n"
+
+
+def make_run(root, bench, run, seconds, text=None, points=1000, iterations=2500):
     folder = root / "spec" / bench / run
     folder.mkdir(parents=True)
     if text is None:
-        text = f"Using KLU as Direct Linear Solver\n\n{cputime.MARK} {seconds}\nTotal elapsed time (seconds) = 9999\n"
+        text = (f"Using KLU as Direct Linear Solver\n\n{counts(points, iterations)}{cputime.MARK} {seconds}\n"
+                "Total elapsed time (seconds) = 9999\n")
     (folder / cputime.LOG_FILE).write_text(text)
 
 
@@ -34,15 +39,30 @@ def test_times_are_read_from_each_log_and_summed_by_bench(tmp_path):
     make_run(tmp_path, "pattern", "ss", 1200)
     make_run(tmp_path, "leakage", "ff", 60)
     times = cputime.run_times(tmp_path)
-    assert sorted(times["pattern"]) == pytest.approx([600, 1200])
-    assert times["leakage"] == pytest.approx([60])
+    assert sorted(run.seconds for run in times["pattern"]) == pytest.approx([600, 1200])
+    assert [run.seconds for run in times["leakage"]] == pytest.approx([60])
     text = cputime.report(times)
     assert "30.0" in text and "20.0" in text and "31.0" in text
 
 
+def test_counts_of_each_block_are_summed_and_the_longest_run_named(tmp_path):
+    # two blocks: the bisection before a reset and the search after it
+    make_run(tmp_path, "array", "ff", 0, counts(300, 700) + "Transient iterations for the last time point = 3\n"
+             + counts(120, 250) + f"{cputime.MARK} 90\n")
+    make_run(tmp_path, "margin", "ss_1", 400, points=3000, iterations=9000)
+    make_run(tmp_path, "margin", "ss_2", 500, points=2000, iterations=5000)
+    times = cputime.run_times(tmp_path)
+    assert (times["array"][0].points, times["array"][0].iterations) == (420, 950)
+    rows = {line.split()[0]: line.split() for line in cputime.report(times).splitlines()[1:]}
+    # runs, total min, longest min, points, longest points, iterations
+    assert rows["margin"] == ["margin", "2", "15.0", "8.3", "5000", "2000", "14000"]
+    assert rows["array"][4:] == ["420", "420", "950"]
+    assert rows["all"] == ["all", "3", "16.5", "5420", "14950"]
+
+
 def test_last_line_of_a_log_counts(tmp_path):
-    make_run(tmp_path, "margin", "ss_1", 0, f"{cputime.MARK} 12.5\nmore\n{cputime.MARK} 140.25\n")
-    assert cputime.run_times(tmp_path)["margin"] == pytest.approx([140.25])
+    make_run(tmp_path, "margin", "ss_1", 0, f"{counts(10, 20)}{cputime.MARK} 12.5\nmore\n{cputime.MARK} 140.25\n")
+    assert cputime.run_times(tmp_path)["margin"][0].seconds == pytest.approx(140.25)
 
 
 def test_files_beside_the_benches_are_left_out(tmp_path):
@@ -52,7 +72,14 @@ def test_files_beside_the_benches_are_left_out(tmp_path):
     assert list(cputime.run_times(tmp_path)) == ["energy"]
 
 
-@pytest.mark.parametrize("text", [None, "no time here\n", f"{cputime.MARK} soon\n"])
+@pytest.mark.parametrize("text", [
+    None,
+    "no time here\n",
+    f"{counts(10, 20)}{cputime.MARK} soon\n",
+    f"{cputime.MARK} 12.5\n",
+    f"Transient iterations = 20\n{cputime.MARK} 12.5\n",
+    f"{counts(10, 20).replace('= 10', '= many')}{cputime.MARK} 12.5\n",
+])
 def test_run_without_a_readable_time_fails(tmp_path, text):
     make_run(tmp_path, "energy", "tt", 120)
     if text is None:

@@ -5,25 +5,35 @@
 import numpy as np
 import pytest
 
-from canmatch import cases, margin, waves
+from canmatch import cases, margin, margin_plan, waves
 
 VDD = 1.08
 NS = 1e-9
 OPERATIONS = cases.load(margin.CASE_FILE)
 LAYOUT = margin.split_rows(OPERATIONS)
+PLANS = {one_hit: margin_plan.MarginPlan(OPERATIONS, one_hit) for one_hit in (False, True)}
+VB = 0.78
 
 
 def ramp_between(time, t0, t1, v0, v1):
     return np.interp(time, [t0, t1], [v0, v1])
 
 
-def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1, slow_trip=None, slow_rate=0.1):
+def slow_windows(one_hit):
+    return [((search.window[0], search.window[1]), search.rows) for search in PLANS[one_hit].slow]
+
+
+def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1, slow_trip=None, slow_rate=0.1, stray=None,
+                one_hit=False, lift=0.0, pulses=None):
     """c1 falls at fire[(row, search)] ns after the search starts, 1.8 by
-    default. In the slow searches each matching row's ml rises at slow_rate
-    V/ns from 1 ns and its c1 passes 90% of vdd at slow_trip[row], 0.40 V by
-    default."""
-    fire, miss, slow_trip = fire or {}, miss or {}, slow_trip or {}
-    time = np.arange(0, max(end for _, end in margin.SLOW_WINDOWS) / NS + 1e-4, 1e-3) * NS
+    default. In its slow search each row's ml rises at slow_rate V/ns from
+    1 ns and its c1 passes 90% of vdd at slow_trip[row], 0.40 V by default,
+    while vb rises by lift V a ns from 1 ns. A row named in stray also trips
+    at 0.25 V in the slow search of the row given with it. The replica's
+    fixture control pulses once a slow search, or pulses times."""
+    fire, miss, slow_trip, stray = fire or {}, miss or {}, slow_trip or {}, stray or {}
+    windows = slow_windows(one_hit)
+    time = np.arange(0, windows[-1][0][1] + 1e-4, 1e-3) * NS
     data = {"time": time}
     repf_b = np.full(time.size, VDD)
     laen = np.zeros(time.size)
@@ -51,16 +61,27 @@ def make_search(fire=None, miss=None, cut_delay=2.0, laen_delay=2.1, slow_trip=N
             ml[row] += np.interp(time, [(s + 3.0) * NS, (s + 3.1) * NS, (s + 3.2) * NS], [0, 0.8, 0], left=0, right=0)
             # nor does the previous search's line, still high before en rises
             ml[row] += np.interp(time, [s * NS, (s + 0.5) * NS], [0.7, 0], left=0, right=0)
-    for search, (start, _) in enumerate(margin.SLOW_WINDOWS):
-        s = start / NS
+    vb = np.full(time.size, VB)
+    control = np.zeros(time.size)
+    for index, ((s, _), rows) in enumerate(windows):
+        if pulses is None or index < pulses:
+            control += ramp_between(time, (s + 0.2) * NS, (s + 0.25) * NS, 0, VDD)
+            control -= ramp_between(time, (s + 8.0) * NS, (s + 8.05) * NS, 0, VDD)
+        vb += lift * np.interp(time, [(s + 1) * NS, (s + 8) * NS, (s + 8.1) * NS], [0, 7, 0], left=0, right=0)
         en += np.interp(time, [(s + 0.99) * NS, (s + 1.01) * NS, (s + 7.5) * NS, (s + 7.52) * NS],
                         [0, VDD, VDD, 0], left=0, right=0)
-        for row in LAYOUT[search][0]:
-            ml[row] += np.interp(time, [(s + 1) * NS, (s + 1 + 0.8 / slow_rate) * NS], [0, 0.8], left=0, right=0)
-            t = s + 1 + slow_trip.get(row, 0.40) / slow_rate
-            c1[row] = np.minimum(c1[row], np.interp(time, [(t - 0.02) * NS, (t + 0.02) * NS, (t + 0.2) * NS],
-                                                    [VDD, 0.8 * VDD, 0]))
+        levels = {row: slow_trip.get(row, 0.40) for row in rows}
+        levels.update({row: 0.25 for row, other in stray.items() if other in rows})
+        for row, level in levels.items():
+            ml[row] += np.interp(time, [(s + 1) * NS, (s + 1 + 0.8 / slow_rate) * NS, (s + 8.0) * NS],
+                                 [0, 0.8, 0], left=0, right=0)
+            t = s + 1 + level / slow_rate
+            c1[row] = np.minimum(c1[row], np.interp(time, [(t - 0.02) * NS, (t + 0.02) * NS, (t + 0.2) * NS,
+                                                           (s + 8.0) * NS, (s + 8.02) * NS],
+                                                    [VDD, 0.8 * VDD, 0, 0, VDD], left=VDD, right=VDD))
     data["xmacro.en"] = en
+    data["xmacro.vb"] = vb
+    data["fix_on_rep"] = control
     data["xmacro.repf_b"] = repf_b
     data["xmacro.laen"] = laen
     for row in range(16):
@@ -134,11 +155,57 @@ def test_worst_missing_row_against_its_own_threshold(row):
     assert figures["threshold_min_v"] == pytest.approx(0.30, abs=2e-3)
 
 
+def layout_of(data):
+    return margin.slow_layout(OPERATIONS, data)
+
+
 def test_threshold_is_read_at_ninety_percent_of_vdd_in_the_matching_search():
-    trip, _, _ = margin.thresholds(make_search(slow_trip={4: 0.33, 5: 0.36}), LAYOUT, VDD)
+    data = make_search(slow_trip={4: 0.33, 5: 0.36})
+    trip, _, _, _ = margin.thresholds(data, LAYOUT, VDD, layout_of(data))
     assert trip[4] == pytest.approx(0.33, abs=2e-3)
     assert trip[5] == pytest.approx(0.36, abs=2e-3)
     assert trip[6] == pytest.approx(0.40, abs=2e-3)
+
+
+@pytest.mark.parametrize("row, other", [(2, 4), (5, 3)])
+def test_trip_in_another_rows_slow_search_is_not_read(row, other):
+    # in the one-hit form, a line that rises in another row's slow search is
+    # no reading of its own
+    data = make_search(stray={row: other}, one_hit=True)
+    trip, _, _, _ = margin.thresholds(data, LAYOUT, VDD, layout_of(data))
+    assert trip[row] == pytest.approx(0.40, abs=2e-3)
+    assert trip[other] == pytest.approx(0.40, abs=2e-3)
+
+
+@pytest.mark.parametrize("one_hit", [False, True])
+def test_form_of_the_slow_searches_is_read_from_the_fixture_control(one_hit):
+    windows, rows = layout_of(make_search(one_hit=one_hit))
+    assert len(windows) == (16 if one_hit else 2)
+    assert sorted(row for group in rows for row in group[0]) == list(range(16))
+    assert all(end < following for (_, end), (following, _) in zip(windows, windows[1:]))
+
+
+@pytest.mark.parametrize("pulses", [0, 1, 3])
+def test_unexpected_count_of_slow_searches_fails(pulses):
+    with pytest.raises(waves.WaveError):
+        layout_of(make_search(one_hit=pulses == 3, pulses=pulses))
+
+
+@pytest.mark.parametrize("lift", [0.002, 0.005])
+def test_rise_of_the_bias_is_taken_off_each_reading(lift):
+    # vb rises lift V a ns from 1 ns into the slow search and the row trips
+    # 4 ns in, so its reading is lowered by 4 * lift
+    figures = margin.figures(make_search(lift=lift), OPERATIONS, VDD)
+    assert figures["threshold_min_v"] == pytest.approx(0.40 - 4 * lift, abs=2e-3)
+    assert figures["slow_lift_mv"] == pytest.approx(4 * lift * 1e3, abs=1.5)
+    assert figures["miss_margin_mv"] == pytest.approx(250 - 4 * lift * 1e3, abs=2)
+
+
+def test_missing_bias_vector_fails():
+    data = make_search()
+    del data["xmacro.vb"]
+    with pytest.raises(waves.WaveError):
+        margin.figures(data, OPERATIONS, VDD)
 
 
 def test_case_must_swap_matching_and_missing_rows():

@@ -13,10 +13,20 @@
 * The macro and the bench drivers have supplies of their own, so the
 * macro current is read alone. Both are on from the start.
 
-* The clamp bias starts near its level at every corner and settles in its
-* boost mode, with cal_done low, for t_bias before a trial or a search.
+* The clamp bias starts at its settled level at the corner, and the rest of
+* the macro settles for t_bias before a trial or a search.
+.include bias_level.spice
 .param t_bias=12n
-.ic v(xmacro.vb)=0.74 v(xmacro.xbias.xcd.1)=0.74
+.ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
+.param t_hold=2n
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before any
+* trial or search, and is then switched off (1 Tohm).
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vb xmacro.vb hold_vb hold_on_vb 0 hold_switch
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 

@@ -1,49 +1,39 @@
 * ml_bias block testbench
 * ----------------------------------------------------------------------------
-* ml_bias.sp : start-up, hand-over and row kick of the clamp bias
+* ml_bias.sp : start-up, hand-over, burst sag and kick of the clamp bias
 * ----------------------------------------------------------------------------
 
 .include corner.spice
 .include ml_bias.spice
 
 * ----------------------------------------------------------------------------
-* Supply and boost enable
+* Supply and reset timing
 * ----------------------------------------------------------------------------
 
-* The supply ramps as at power-up and cal_done is low until t_done. The first
-* run holds the boost for 300 ns to find the level that it settles to, the
-* second drops it at 40 ns, the least reset hold at power-up.
-.param t_done=300n
+* Reset is released t_hold after vdd reaches 1.08 V. The first trial reads
+* vb 4 ns after the release and the first search after calibration can start
+* 52 ns after it.
+.param t_hold=700n
+.param t_108={0.2n + 2n*1.08/vdd}
+.param t_release={t_108 + t_hold}
+.param t_burst=3000n
+.csparam t_release={t_release}
+.csparam t_burst={t_burst}
 vsup vdd 0 pwl(0 0 0.2n 0 2.2n {vdd})
-vsrc_done done_src 0 pwl(0 0 {t_done} 0 {t_done+50p} {vdd})
-rdone done_src cal_done 1k
-cdone cal_done 0 2f
 
-xdut vb cal_done vdd 0 ml_bias
+xdut vb vdd 0 ml_bias
 cwire vb 0 8f
 
 * ----------------------------------------------------------------------------
 * Seventeen rows
 * ----------------------------------------------------------------------------
 
-* Each row is its clamp device with the sense node and match line driven as
-* in a search at 200 MHz: every row matching (sn to vdd, ml to 0.32 V), then
-* every row missing (sn to 0.15 V, ml to 0.10 V), three times each from 60 ns.
-.param tm=0.3n
-vsn sn_src 0 pwl(0 0
-+ 61.0n 0 {61.0n+tm} {vdd} 63.5n {vdd} {63.5n+tm} 0
-+ 66.0n 0 {66.0n+tm} 0.15  68.5n 0.15  {68.5n+tm} 0
-+ 71.0n 0 {71.0n+tm} {vdd} 73.5n {vdd} {73.5n+tm} 0
-+ 76.0n 0 {76.0n+tm} 0.15  78.5n 0.15  {78.5n+tm} 0
-+ 81.0n 0 {81.0n+tm} {vdd} 83.5n {vdd} {83.5n+tm} 0
-+ 86.0n 0 {86.0n+tm} 0.15  88.5n 0.15  {88.5n+tm} 0)
-vml ml_src 0 pwl(0 0
-+ 60.4n 0 61.0n 0.32 63.5n 0.32 {63.5n+tm} 0
-+ 65.4n 0 66.0n 0.10 68.5n 0.10 {68.5n+tm} 0
-+ 70.4n 0 71.0n 0.32 73.5n 0.32 {73.5n+tm} 0
-+ 75.4n 0 76.0n 0.10 78.5n 0.10 {78.5n+tm} 0
-+ 80.4n 0 81.0n 0.32 83.5n 0.32 {83.5n+tm} 0
-+ 85.4n 0 86.0n 0.10 88.5n 0.10 {88.5n+tm} 0)
+* Bench fixture: each row is its clamp device with the sense node and match
+* line driven as in a matching search at 200 MHz (ml to 0.32 V, then sn to
+* vdd), 64 searches from t_burst.
+.param searches=64
+vsn sn_src 0 pulse(0 {vdd} {t_burst+1.0n} 0.3n 0.3n 2.2n 5n {searches})
+vml ml_src 0 pulse(0 0.32  {t_burst+0.4n} 0.6n 0.3n 2.5n 5n {searches})
 rsn sn_src sn 100
 rml ml_src ml 100
 xmx0  sn vb ml 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
@@ -70,51 +60,85 @@ xmx16 sn vb ml 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
-save v(vb) v(vdd) i(vsup) v(cal_done)
+save v(vb) i(vsup)
+let t_stop = t_burst + 64 * 5e-9 + 5e-9
+tran 0.05n $&t_stop 0 0.5n uic
 
-* settled boost level, and start-up as the last time vb is more than 5 mV
-* from it before the row kicks at 60 ns
-tran 0.05n 300n 0 0.5n uic
-meas tran vb_final find v(vb) at=299n
-let band = 0.005
-let vlow = vb_final - band
-let vhigh = vb_final + band
-let outside = (v(vb) lt vlow) or (v(vb) gt vhigh)
-meas tran settle when outside=0.5 fall=last td=2.2n to=59n
-let settle_ns = settle * 1e9
+* settled level just before the burst, and start-up from the supply ramp
+let t_idle = t_burst - 0.1e-9
+let t_early = t_burst - 200e-9
+meas tran vb_final find v(vb) at=$&t_idle
+meas tran vb_early find v(vb) at=$&t_early
+let outside5 = abs(v(vb) - vb_final) gt 0.005
+let outside2 = abs(v(vb) - vb_final) gt 0.002
+meas tran last5 when outside5=0.5 fall=last to=$&t_idle
+meas tran last2 when outside2=0.5 fall=last to=$&t_idle
+let settle_ns = (last5 - 0.2e-9) * 1e9
+let settle2_ns = (last2 - 0.2e-9) * 1e9
+let idle_drift_mv = (vb_final - vb_early) * 1000
+echo "vb_final = $&vb_final"
 echo "settle_ns = $&settle_ns"
-set final_level = "$&vb_final"
+echo "settle2_ns = $&settle2_ns"
+echo "idle_drift_mv = $&idle_drift_mv"
 
-alterparam t_done=40n
-reset
-tran 0.05n 92n 0 0.2n uic
-
-* step at the hand-over from boost to the operating chain, 19.5 ns after
-* cal_done rises, when the first search after calibration can start
-meas tran vb_boost find v(vb) at=39.5n
-meas tran vb_run   find v(vb) at=59.5n
-let handover_mv = (vb_run - vb_boost) * 1000
-let boost_short_mv = ($final_level - vb_boost) * 1000
-
-* kick of seventeen matching rows, and drift over three match and miss pairs
-meas tran vb_high max v(vb) from=60n to=92n
-meas tran vb_low  min v(vb) from=60n to=92n
-meas tran vb_last find v(vb) at=90.5n
-let kick_up_mv = (vb_high - vb_run) * 1000
-let kick_down_mv = (vb_run - vb_low) * 1000
-let drift_mv = (vb_last - vb_run) * 1000
-
-* operating current
-meas tran i_run avg i(vsup) from=50n to=59.5n
-let i_bias_ua = -i_run * 1e6
-
-echo "vb_run = $&vb_run"
+* step between the first trial and the first search at the least hold
+let t_trial = t_release + 4e-9
+let t_search = t_release + 52e-9
+meas tran vb_trial find v(vb) at=$&t_trial
+meas tran vb_search find v(vb) at=$&t_search
+let handover_mv = (vb_search - vb_trial) * 1000
 echo "handover_mv = $&handover_mv"
-echo "boost_short_mv = $&boost_short_mv"
-echo "kick_up_mv = $&kick_up_mv"
-echo "kick_down_mv = $&kick_down_mv"
-echo "drift_mv = $&drift_mv"
+
+* idle current
+let t_current = t_burst - 100e-9
+meas tran i_idle avg i(vsup) from=$&t_current to=$&t_idle
+let i_bias_ua = -i_idle * 1e6
 echo "i_bias_ua = $&i_bias_ua"
+
+* kick within the first search
+let t_first_end = t_burst + 5e-9
+meas tran vb_high max v(vb) from=$&t_burst to=$&t_first_end
+let kick_up_mv = (vb_high - vb_final) * 1000
+echo "kick_up_mv = $&kick_up_mv"
+
+* Deficit against the idle level at every search start, at the trip instant
+* (lines up, sense nodes still low) and at latch enable (sense nodes high).
+set idle_level = "$&vb_final"
+set burst_start = "$&t_burst"
+linearize v(vb)
+let worst_start = 0
+let worst_trip = 0
+let worst_enable = 0
+let k = 0
+while k < 64
+  let start = ($burst_start + k * 5e-9 - 0.1e-9) / 0.05e-9
+  let trip = ($burst_start + k * 5e-9 + 1.0e-9) / 0.05e-9
+  let enable = ($burst_start + k * 5e-9 + 1.5e-9) / 0.05e-9
+  let deficit_start = ($idle_level - v(vb)[start]) * 1000
+  let deficit_trip = ($idle_level - v(vb)[trip]) * 1000
+  let deficit_enable = ($idle_level - v(vb)[enable]) * 1000
+  if deficit_start > worst_start
+    let worst_start = deficit_start
+  end
+  if deficit_trip > worst_trip
+    let worst_trip = deficit_trip
+  end
+  if deficit_enable > worst_enable
+    let worst_enable = deficit_enable
+  end
+  let k = k + 1
+end
+let sag_mv = worst_start
+if worst_trip > sag_mv
+  let sag_mv = worst_trip
+end
+if worst_enable > sag_mv
+  let sag_mv = worst_enable
+end
+echo "start_sag_mv = $&worst_start"
+echo "trip_sag_mv = $&worst_trip"
+echo "enable_sag_mv = $&worst_enable"
+echo "sag_mv = $&sag_mv"
 .endc
 
 .end

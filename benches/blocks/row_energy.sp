@@ -9,6 +9,7 @@
 .include replica_cell.spice
 .include ml_sense.spice
 .include ml_bias.spice
+.include bias_level.spice
 .include baseline_sense.spice
 .include laen_buffer.spice
 .include ml_core.spice
@@ -35,13 +36,12 @@ vload vload 0 {vdd}
 * Inputs through kit buffers
 * ----------------------------------------------------------------------------
 
-* The clamp bias starts in its boost mode, as after reset, and the search
-* begins once it has settled. All words hold ones except bit 0 of the missing
+* The clamp bias starts at its settled level at the corner, and the search
+* begins once the rest of the circuit has settled. All words hold ones except bit 0 of the missing
 * rows, written at the start. The key is all ones, so sl is the search enable
 * and slb stays low.
 .param t0=42n
 vsrc_wl   src_wl   0 pwl(0 0 0.1n 0 0.15n {vdd} 0.5n {vdd} 0.55n 0)
-vsrc_done src_done 0 pwl(0 0 {t0-2n} 0 {t0-1.95n} {vdd})
 vsrc_sl   src_sl   0 pwl(0 0 {t0+1.0n} 0 {t0+1.05n} {vdd} {t0+5.6n} {vdd} {t0+5.65n} 0)
 vsrc_en   src_en   0 pwl(0 0 {t0+1.4n} 0 {t0+1.45n} {vdd} {t0+5.4n} {vdd} {t0+5.45n} 0)
 vsrc_se   src_se   0 pwl(0 0 {t0+1.0n} 0 {t0+1.05n} {vdd} {t0+5.2n} {vdd} {t0+5.25n} 0)
@@ -49,7 +49,6 @@ vsrc_cb2  src_cb2  0 {vdd*(1-floor(code/4)%2)}
 vsrc_cb1  src_cb1  0 {vdd*(1-floor(code/2)%2)}
 vsrc_cb0  src_cb0  0 {vdd*(1-code%2)}
 xdrv_wl   wl       src_wl   vdd 0 sg13g2_buf_4
-xdrv_done cal_done src_done vdd 0 sg13g2_buf_1
 xdrv_sl   sl       src_sl   vdd 0 sg13g2_buf_4
 xdrv_en   en       src_en   vdd 0 sg13g2_buf_4
 xdrv_enb  en_b     src_en   vdd 0 sg13g2_inv_4
@@ -84,24 +83,40 @@ xrep sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + en en_b repf_b laen cb2 cb1 cb0 vb fire_rep match_rep vrep 0 replica_row
 xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
-xbias vb cal_done vbias 0 ml_bias
+xbias vb vbias 0 ml_bias
+.ic v(vb)={vb_start} v(xbias.xcd.1)={vb_start}
+.param t_hold=2n
+* From uic the 17 clamp gates take their charge from vb in the first step,
+* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold, before any
+* trial or search, and is then switched off (1 Tohm).
+.model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+vhold_vb hold_vb 0 {vb_start}
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
+shold_vb vb hold_vb hold_on_vb 0 hold_switch
 cwire_repf_b repf_b 0 8f
 cwire_laen   laen   0 8f
 cwire_vb     vb     0 8f
 
 * A second matching row reads the trip level on a slow ramp at the same code.
-* It is never cut (repf_b at vdd), has an enable of its own that stays high
-* for 12 ns, and carries a bench capacitor on its line so that its line rises
-* at least four times slower than the matching row's at the trip. Its c1 at
-* 90% of vdd gives the trip level that a missing row approaching it slowly
-* would see. It is an 18th clamp on vb.
+* It is never cut (repf_b at vdd), has an enable and a search line of its own
+* that stay high for 11 ns, and carries a bench capacitor on its line so that
+* its line rises at least four times slower than the matching row's at the
+* trip. Its c1 at 90% of vdd gives the trip level that a missing row
+* approaching it slowly would see. It is an 18th clamp on vb.
+* Its search starts at t0+8n, after the main search has closed. Run with the
+* main search, the slow row tripped on its close: the fall of sl pulled its
+* line through the compare devices, and the rise of en_b moved vb.
 .param cslow=400f
-vsrc_ens  src_ens  0 pwl(0 0 {t0+1.4n} 0 {t0+1.45n} {vdd} {t0+12.4n} {vdd} {t0+12.45n} 0)
+vsrc_ens  src_ens  0 pwl(0 0 {t0+8.4n} 0 {t0+8.45n} {vdd} {t0+19.4n} {vdd} {t0+19.45n} 0)
+vsrc_sls  src_sls  0 pwl(0 0 {t0+8.0n} 0 {t0+8.05n} {vdd} {t0+19.6n} {vdd} {t0+19.65n} 0)
 xdrv_ens  en_s     src_ens  vdd 0 sg13g2_buf_4
 xdrv_enbs en_bs    src_ens  vdd 0 sg13g2_inv_4
+xdrv_sls  sl_s     src_sls  vdd 0 sg13g2_buf_4
+cwire_sl_s sl_s 0 8f
 xslow wl bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
 + bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
-+ sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl sl
++ sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s sl_s
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + en_s en_bs vdd laen cb2 cb1 cb0 vb fire_slow match_slow vdd 0 cam_row
 cslow_ml xslow.ml 0 {cslow}
@@ -174,7 +189,7 @@ echo "code = $&code"
 
 alterparam code = $&code
 reset
-tran 20p 56n 0 100p uic
+tran 20p 62n 0 100p uic
 let vd = v(vdd)[length(v(vdd)) - 1]
 let half = 0.5 * vd
 
@@ -212,7 +227,7 @@ meas tran t_trip when v(xmatch.xcore.xsense.c1)=$&trip_share fall=1 td=40n
 meas tran trip_search find v(xmatch.ml) at=t_trip
 let t_trip_a = t_trip - 100p
 meas tran trip_search_a find v(xmatch.ml) at=$&t_trip_a
-meas tran t_trip_slow when v(xslow.xcore.xsense.c1)=$&trip_share fall=1 td=40n
+meas tran t_trip_slow when v(xslow.xcore.xsense.c1)=$&trip_share fall=1 td=50n
 meas tran trip_slow find v(xslow.ml) at=t_trip_slow
 let t_trip_slow_a = t_trip_slow - 100p
 meas tran trip_slow_a find v(xslow.ml) at=$&t_trip_slow_a

@@ -34,7 +34,7 @@ Fix
 
 The bench now runs twice: first with the boost held for 300 ns, which gives ``vb_final`` and the start-up as the last time ``vb`` lies more than 5 mV from it before the row kicks, then with ``cal_done`` rising at 40 ns as before, which gives the hand-over, the kick and the drift, and ``boost_short_mv``, the distance of ``vb`` from its final level when ``cal_done`` rises.
 
-The boost chain has 24 copies instead of eight, which brings the time constant at ss to about 5 ns. With only that change the hand-over at ss became a fall of 35 mV, which the slow start-up had hidden: the 2 um bottom switches of the boost branches stayed on for about a nanosecond after the top switches had opened, because a 0.15 um inverter drove their gates, and each branch then drew its current from ``vb`` alone, and afterwards their drains charged up from ``vb`` through the branch. The bottom switches and their always-on copy in the operating chain were made 0.5/0.13 um, the inverter 2 and 1 um, and a second inverter opens the top switches just after the bottom ones. With 0.5 um switches the CI run on commit 722bacf stopped in the ``pattern`` run at ff with "timestep too small" at 89.5 ns, after warnings of a singular matrix at the bottom node of the boost branches (``xbias.ndb``): once the branches are off that node is tied only through the off switches and the diodes, and 0.5 um left too little. The switches are now 1/0.13 um. That gives the node more junction and off-state conduction to hold it, not a driven path: once the boost is off it is still tied only through off devices. A switch placed next to ``vb``, which would leave the node tied to ground through its resistor, would cure the cause, but it changes the bias level and is not built. The ``pattern`` run at ff then gave 0 errors and 1.51 ns with no such warning, as did the same run with 2 um switches (1.50 ns). The figures of the present design are in the datasheet's bias table.
+The boost chain has 24 copies instead of eight, which brings the time constant at ss to about 5 ns. With only that change the hand-over at ss became a fall of 35 mV, which the slow start-up had hidden: the 2 um bottom switches of the boost branches stayed on for about a nanosecond after the top switches had opened, because a 0.15 um inverter drove their gates, and each branch then drew its current from ``vb`` alone, and afterwards their drains charged up from ``vb`` through the branch. The bottom switches and their always-on copy in the operating chain were made 0.5/0.13 um, the inverter 2 and 1 um, and a second inverter opens the top switches just after the bottom ones. With 0.5 um switches the CI run on commit 722bacf stopped in the ``pattern`` run at ff with "timestep too small" at 89.5 ns, after warnings of a singular matrix at the bottom node of the boost branches (``xbias.ndb``): once the branches are off that node is tied only through the off switches and the diodes, and 0.5 um left too little. The switches are now 1/0.13 um. That gives the node more junction and off-state conduction to hold it, not a driven path: once the boost is off it is still tied only through off devices. A switch placed next to ``vb``, which would leave the node tied to ground through its resistor, would cure the cause, but it changes the bias level and is not built. The ``pattern`` run at ff then gave 0 errors and 1.51 ns with no such warning, as did the same run with 2 um switches (1.50 ns). The boost was later removed, because calibration and search then ran on different levels (design note "Clamp bias with one level for calibration and search").
 
 ============================================ =============== ==================
 Design (ss, -40 C)                           Start-up (ns)   Hand-over (mV)

@@ -40,7 +40,25 @@ Attempts 3 to 6 were made on the ``margin`` deck of samples 1 and 2 of the 6b70e
 8. Calibration trials of four clock edges instead of five, with one synchroniser flip-flop in the logic after the window's sampling flip-flop, which the plan asks for (design review, section 6), and the ``margin`` searches 6 ns earlier: 3053 to 3173 accepted time points against 3353, and 427 to 453 CPU seconds a sample with seven simulations on the machine (samples 1, 2, 3, 9 and 16, after the bias change in the design note on the clamp bias start-up). The ``pattern`` run at ss took 471.7 CPU seconds and the ``energy`` run at tt 335.1 at the same time.
 9. A ``margin`` bench in two transients, calibration at ``reltol=1e-3`` and the searches at ``1e-4`` after a reset at the code found, was reviewed and not built (design review, section 6): it would save about 100 CPU seconds a sample, and attempt 8 showed that a sample near a code boundary follows small changes, so a calibration at ``1e-3`` could pick another code.
 
-Every setting that saves much time moves the latch-enable margin by more than the 6 ps that kept ``reltol=1e-4`` before, or stops a run, so the ``margin`` deck stays at gear, ``reltol=1e-4`` and ``xtrtol=7``.
+10. ``method=trap``, ``reltol=1e-3`` and a bench clock without breakpoints (a sine of 500 MHz between the rails into the bench's clock gate, in place of the pulse source) on the present ``margin`` bench: the bias of one chain, the settling stretch, the hold of ``vb`` and the two slow searches with the correction for the rise of ``vb``. Each was run on samples 1 and 2 at ss (``signoff sim signoff/canmatch.toml margin --corner ss --samples 2`` in a copy of the tree with the one change), against the same samples at the present settings. The criterion is the same codes, latch-enable margins within 2 ps and miss margins within 1 mV. The results are listed below, with the accepted time points of the run itself (after the settling stretch) and the CPU seconds with about ten simulations on the machine.
+
+=================== ====== ==== ============== ============== ======== =======
+Setting             Sample Code Latch enable   Miss margin    Points   CPU (s)
+                                (ps)           (mV)
+=================== ====== ==== ============== ============== ======== =======
+present (gear)      1      4    313.95         94.11          3213     699
+present (gear)      2      3    325.39         112.66         3208     674
+``method=trap``     1      4    312.92         94.15          2462     551
+``method=trap``     2      3    325.64         112.63         2482     524
+``reltol=1e-3``     1      4    309.97         94.61          1716     380
+``reltol=1e-3``     2      4    313.11         93.83          1739     376
+sine clock          1      4    308.37         93.99          2676     647
+sine clock          2      3    319.23         112.56         2678     612
+=================== ====== ==== ============== ============== ======== =======
+
+``reltol=1e-3`` changed the code of sample 2 and is not used. The sine clock moved the latch-enable margin by 5.6 and 6.2 ps, because the window's flip-flops see slower clock edges, and is not used. ``method=trap`` kept the codes, the latch-enable margins within 1.03 ps and the miss margins within 0.04 mV, with 23 % fewer time points and about 21 % less CPU time. The criterion asks for all 20 samples, and the other 18 were not run with it, so the CI run stays at gear. Running those 18 at both settings is the next step for the CPU budget.
+
+Up to attempt 9 every setting that saved much time moved the latch-enable margin by more than the 6 ps that kept ``reltol=1e-4`` before, or stopped a run. With attempt 10 ``method=trap`` is the one setting left that has kept the figures, on two samples, and the ``margin`` deck stays at gear, ``reltol=1e-4`` and ``xtrtol=7`` until it has been run on all 20.
 
 Result
 ------

@@ -62,3 +62,5 @@ Runs with the clamped sense path
 ================================
 
 ``make drift DRIFT_PROCESSES=ss`` was run again after the sense amplifier gained its clamp and shared bias, with the macro benches changed to let the bias settle before the trials and the searches (schematic). The code found at 1.32 V and -40 C was 2. Searching at 1.08 V and 105 C with it gave 0 errors, a search delay of 3.20 ns against 3.0 ns and a restore slack of 0.51 ns. The code found at 1.08 V and 105 C was 4, and searching at 1.32 V and -40 C with it gave 0 errors, 1.35 ns and a miss level of 0.155 V. The supply-only and temperature-only runs and the other processes were not repeated.
+
+The same run was repeated twice more with later designs. With the clamp bias of eight boost copies it gave 3.18 ns at 1.08 V and 105 C for the code found at 1.32 V and -40 C, and 1.35 ns at 1.32 V and -40 C for the code found at 1.08 V and 105 C. With the 0.6/0.13 um compare devices, the 0.4/1 um segment units and the bias of 24 boost copies (commit 0fefe62) it gave 3.28 ns with code 2, and 1.43 ns with a miss level of 0.088 V with code 4, with every result right. The bias of one always-on chain keeps the level of that design, and the run has not been repeated with it.

@@ -15,4 +15,9 @@ The run had been made faster by loosening ``reltol`` from 1e-4 to 1e-3. The kit'
 Fix
 ---
 
-``reltol`` is back at 1e-4 with ``method=gear``, the largest step is 100 ps, and the wait for calibration covers five trials instead of seven. A calibration that needs six or seven trials then ends after the first search, and the bench counts the searches it misses as errors.
+``reltol`` went back to 1e-4 with ``method=gear``, the largest step became 100 ps, and the wait for calibration was cut to five trials instead of seven. A calibration that needed six or seven trials then ended after the first search, and the bench counted the searches it missed as errors.
+
+Later state
+-----------
+
+The deck that runs now is not the one that failed. Calibration is a successive-approximation search of three trials, so its length no longer depends on the code, and the deck runs with KLU and ``xtrtol=7`` at ``reltol=1e-3`` (set in ``benches/pattern.sp`` after the sign-off line of ``method=gear reltol=1e-4``). That setting was chosen from the pairs of runs in the design note on the solver tolerance, where no ``pattern`` figure moved by more than 1 % and no run stopped at any of the five corners. The CI runs on commits c113464, 41bec08 and 0fefe62 completed the ``pattern`` bench at ``reltol=1e-3`` with 0 errors at the five corners. If a ``pattern`` run stops on a time step again, the first step is to return this deck to ``reltol=1e-4`` and record the run.

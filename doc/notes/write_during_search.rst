@@ -18,3 +18,5 @@ Fix
 A write now clears the armed latch as the end of calibration does: an inverter makes ``we_b``, one NMOS on ``we_b`` is added in series with the arming stack and one PMOS on ``we_b`` pulls ``armed_b`` high. After a write, ``se`` must be seen low before a rising edge starts a search, so a search cut by a write ends for good. The arming NMOS were widened from 0.3 um to 0.6 um to keep the re-arm short.
 
 In the same testbench at ss, ``se_i`` now stays below 8 mV after ``we`` falls, ``ena_se`` rises 376 ps after ``we`` falls when ``se`` is low, and a search whose ``se`` rises 0.5 ns after ``we`` falls sees ``se_i`` 129 ps after ``se`` instead of 119 ps. The ``search_ctrl`` testbench gives the same figures as before the change at tt, ss and fs, because the select and the ``se_i`` driver are unchanged.
+
+With the first sense path (commit 920bb6b), the whole-macro run of ``make write-mode`` at ss calibrated to code 5, and the search cut by the write kept the previous result, because its latches had not opened when ``se_i`` fell. With the clamped sense path the same run at ss uses code 4, and the datasheet gives its outputs.

@@ -10,7 +10,7 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
  key[15:0] --> sl_driver x16 --> sl/slb --------------------+--------------------+
                     ^                                       |                    |
  se ------> search_ctrl --> se_i, en, en_b, code_b[2:0] --> | 16 x cam_row       | replica_row
- cal_done --> ml_bias (clamp bias) --> vb ---------------> |                    |
+ ml_bias (clamp bias) --> vb -----------------------------> |                    |
  we ----------^   ^   ^                                     |  ml_core (ml_sense |  ml_core (2 masked
                   |   |  dummy search line                  |  + 2 cam_cell)     |  cells) + 16
  clk --> cal_window (kit flip-flops)                        |  + 14 cam_cell     |  replica_cell
@@ -46,7 +46,7 @@ The figures come from the sign-off run of `bash .ci/run` on a fresh clone of com
 
 The CI run took 34 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 219.4 CPU minutes: margin 20 runs, 174.4 minutes, the longest 9.5; pattern 5 runs, 33.1 minutes, the longest 7.2; array 6.1; energy 4.6; leakage 1.3. A second run of `bash .ci/run` on a fresh clone of commit a96908a, which changes only a comment and a design note, gave every figure above unchanged, `SIGNOFF OPEN` and exit 0, but took 45 minutes and 299.3 bench CPU minutes (margin 229.3, the longest 12.1; pattern 53.4, the longest 11.6; array 7.9; energy 7.2; leakage 1.5). Both are over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and the row is listed in `signoff/pending`. The same simulations take this much more or less CPU time from one hour to the next on this machine. The settings and changes tried to shorten the runs are in the design note on the CPU time of the CI run.
 
-In this revision a calibration trial takes four clock edges instead of five: the logic reads the window's result through one flip-flop of its own, after the window's sampling flip-flop, and calibration ends 32 ns after reset release. The clamp bias was found to settle far later than its bench had reported, because the bench compared the bias with its own value at the end of the boost; held for 300 ns its boost showed a start-up of 77 ns at ss. Its boost chain now has 24 copies instead of eight, with faster switching, and settles within 5 mV in 30.5 ns at ss, and every array bench starts the bias at its settled level. With the bias at that level the energy ratio reads 0.771 instead of 0.727, and the nominal ss corner sits on the boundary of codes 3 and 4, so half of the margin samples calibrate to code 4 and the miss margin reads 92.2 mV. The design notes on the clamp bias start-up, the miss margin, match-line energy and the CPU time of the CI run give the runs, and the design review keeps the findings of the review of the trial change and of a margin bench in two transients, which was not built (section 6).
+In this revision the clamp bias is one always-on chain (four copies of the former one, 11.5 uA at tt) with a 3.1 pF MIM capacitor over the array, so calibration and search run on the same devices and the same level; it replaces a boost of 24 copies that ran only during calibration, whose level differed from the search level by up to 18 mV over mismatch. Reset must be held 0.7 us after power-up for it. The `energy` bench counts the drivers of `en`, `en_b`, `repf_b` and `laen` with the rows, which puts the energy ratio near 1.16 instead of 0.771. The `margin` bench settles the bias to each sample's own level and reads each row's trip level less the rise of the bias in its slow search, which one-hit searches on two samples confirmed within 0.4 mV. The calibration clock is given as 500 to 525 MHz, with runs at both limits. The design notes on the one-level bias, match-line energy, the calibration clock and the CPU time of the CI run give the runs, and the design review keeps the findings of the review of the landed design and of the changed plan (sections 7 and 8).
 
 ## Use
 
@@ -57,7 +57,7 @@ make pattern        # builds netlists, the Verilator library and stimuli, then r
 bash .ci/run        # installs what it uses, runs the tests (make test) and the whole sign-off
 ```
 
-`make test` alone runs the pytest tests of the measurement code. Runs too long for CI are make targets whose results are recorded in `doc/`: `make block-row_energy` (one missing row's charge by phase at five corners), `make block-ml_bias` (start-up, hand-over and kick of the clamp bias), `make crossings` and `make crossings-core` (block benches at the crossings of the ranges), `make modes` (`we` and `rst_n` during a search), `make drift` and `make drift-axes` (code frozen at one end of the ranges), and `make se-limits` (searches at the least `se` high and low times).
+`make test` alone runs the pytest tests of the measurement code. Runs too long for CI are make targets whose results are recorded in `doc/`: `make block-row_energy` (one missing row's charge by phase at five corners), `make block-ml_bias` and `make block-ml_bias_mismatch` (start-up, hand-over, burst sag and kick of the clamp bias, and the hand-over over 20 mismatch seeds), `make clock-limits` (calibration and searches at 500 and 525 MHz), `make margin-one-hit` (the margin bench's trip levels against searches with one hit), `make crossings` and `make crossings-core` (block benches at the crossings of the ranges), `make modes` (`we` and `rst_n` during a search), `make drift` and `make drift-axes` (code frozen at one end of the ranges), and `make se-limits` (searches at the least `se` high and low times).
 
 The project needs these tools where the machine image puts them: ngspice 45 with its `vlnggen` script, xschem, Verilator, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/canmatch.toml` means the macro is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
