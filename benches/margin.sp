@@ -1,6 +1,6 @@
 * margin bench: latch-enable and miss margins of one mismatch sample
 * ----------------------------------------------------------------------------
-* margin.sp : calibration, two searches and sixteen slow searches
+* margin.sp : calibration, two searches and a slow search a word
 * ----------------------------------------------------------------------------
 
 .include $ROOT/netlist/ml_core.spice
@@ -32,8 +32,8 @@ vbench vbench 0 {vdd}
 .param t_live=2u vb_start=0.777
 .ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
 .param t_hold=1.5n
-* From uic the 17 clamp gates take their charge from vb in the first step,
-* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* From uic the clamp gates take their charge from vb in the first step,
+* which leaves vb up to 17 mV low for hundreds of nanoseconds at ss. A bench
 * source therefore holds vb at its start level until t_hold, before any
 * trial or search, and is then switched off (1 Tohm).
 .model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12

@@ -1,4 +1,4 @@
-* pattern bench: supply ramp, reset, calibration during 16 writes, 8 searches
+* pattern bench: power-up, reset, calibration during 16 writes, 8 searches
 * ----------------------------------------------------------------------------
 * pattern.sp : whole macro writing and searching the case file
 * ----------------------------------------------------------------------------
@@ -15,26 +15,28 @@
 * Supplies
 * ----------------------------------------------------------------------------
 
-* The macro supply ramps through 0.2 ohm, and the bench drivers have their
-* own supply so that the macro power is read alone. The first stretch of the
-* run powers the macro up and holds reset while the clamp bias starts, with
-* every input still until t_live, past its end. The second starts with the
-* supplies on, vb at the level that the first reached, and t_live at zero.
-.param t_live=10u ramp=1 vb_start=0
+* The macro supply is fed through 0.2 ohm, and the bench drivers have their
+* own supply so that the macro power is read alone. The run is made in two
+* stretches. The first powers the macro up from every node at 0 V, the
+* supplies on from the start, and holds reset while the clamp bias starts,
+* with every input still until t_live, past its end. A 2 ns supply ramp
+* stopped that stretch with "timestep too small" at ss and fs once the steps
+* were allowed to grow past 100 ps. The second starts with vb at the level
+* that the first reached and t_live at zero.
+.param t_live=10u first=1 vb_start=0
 .ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
 .param t_hold=5n
-* From uic the 17 clamp gates take their charge from vb in the first step,
-* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
-* source therefore holds vb at its start level until t_hold, before reset is
-* released, and is then switched off (1 Tohm). The first stretch starts vb
-* from zero at power-up and has no hold.
+* From uic the clamp gates take their charge from vb in the first step,
+* which leaves vb up to 17 mV low for hundreds of nanoseconds at ss. A bench
+* source therefore holds vb at its start level until t_hold in the second
+* stretch, before reset is released, and is then switched off (1 Tohm).
 .model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 vhold_vb hold_vb 0 {vb_start}
-vhold_on_vb hold_on_vb 0 pwl(0 {vdd*(1-ramp)} {t_hold} {vdd*(1-ramp)} {t_hold+50p} 0)
+vhold_on_vb hold_on_vb 0 pwl(0 {vdd*(1-first)} {t_hold} {vdd*(1-first)} {t_hold+50p} 0)
 shold_vb xmacro.vb hold_vb hold_on_vb 0 hold_switch
-vsup    vsup_src   0 pwl(0 {vdd*(1-ramp)} 0.2n {vdd*(1-ramp)} 2.2n {vdd})
+vsup    vsup_src   0 {vdd}
 rsup    vsup_src   vdd 0.2
-vbench  vbench_src 0 pwl(0 {vdd*(1-ramp)} 0.2n {vdd*(1-ramp)} 2.2n {vdd})
+vbench  vbench_src 0 {vdd}
 rbench  vbench_src vbench 0.2
 
 * ----------------------------------------------------------------------------
@@ -139,13 +141,13 @@ set settle_time = $&t_settle
 let held_at = t_settle - 1e-9
 
 * power-up and the first stretch of the reset hold
-tran 1n $settle_time 0 10n uic
+tran 2n $settle_time 0 10n uic
 meas tran vb_held find v(xmacro.vb) at=$&held_at
 echo "vb_held_v = $&vb_held"
 rusage traniter accept
 alterparam vb_start = $&vb_held
 alterparam t_live = 0
-alterparam ramp = 0
+alterparam first = 0
 reset
 
 * rest of the hold, calibration, writes and searches

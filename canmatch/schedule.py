@@ -12,22 +12,20 @@ from . import cases
 # ----------------------------------------------------------------------------
 
 EDGE = 0.05
-RAMP_START = 0.2
-RAMP_END = 2.2
 CLOCK_PERIOD = 2.0
 
 # Reset is held for the least time that the datasheet allows after the
-# supply reaches 1.08 V, so that the clamp bias has come within 2 mV of its
-# level, and released on a falling clock edge. The bench runs that hold in
-# two stretches: up to SETTLE_END with every input still and long time
-# steps, then, from the bias level reached there, the last RESET_RELEASE
-# less RAMP_END of it with the clock running. Calibration then takes the
-# same 16 rising edges whatever the trials give (two of reset synchroniser,
-# one start, three trials of four, one for cal_done), so cal_done rises just
-# after the edge at 75 ns.
+# supply is up, so that the clamp bias has come within 2 mV of its level,
+# and released on a falling clock edge. The bench runs that hold in two
+# stretches: up to SETTLE_END with every input still and long time steps,
+# then, from the bias level reached there, the last RESET_RELEASE of it with
+# the clock running. Calibration then takes the same 16 rising edges
+# whatever the trials give (two of reset synchroniser, one start, three
+# trials of four, one for cal_done), so cal_done rises just after the edge
+# at 75 ns of the second stretch.
 RESET_HOLD = 700.0
 RESET_RELEASE = 44.0
-SETTLE_END = RESET_HOLD - (RESET_RELEASE - RAMP_END)
+SETTLE_END = RESET_HOLD - RESET_RELEASE
 
 # The writes fill the array over the last 11.5 ns of the reset hold and while
 # calibration runs. A write drives only the bit lines and one word line, and

@@ -573,7 +573,7 @@ Each row of the specification has a bench, run by ``signoff run`` in CI at the c
      - Circuit and stimulus
      - Figures
    * - ``pattern``
-     - whole macro with the calibration logic in Verilator, supply ramp, reset held 0.7 us for the clamp bias (in two stretches, the first with every input still), calibration during the 16 writes, 8 searches at 200 MHz from the case file, ``se`` held high across the rise of ``cal_done``
+     - whole macro with the calibration logic in Verilator, power-up from every node at 0 V, reset held 0.7 us for the clamp bias (in two stretches, the first with every input still), calibration during the 16 writes, 8 searches at 200 MHz from the case file, ``se`` held high across the rise of ``cal_done``
      - ``errors``, ``t_search_ns``, ``p_search_mw``, ``code``
    * - ``array``
      - whole macro without the logic, words set by ``.ic``, code found by bisection through the transistor window, one search with the even words matching

@@ -19,8 +19,8 @@
 .param t_bias=12n
 .ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
 .param t_hold=2n
-* From uic the 17 clamp gates take their charge from vb in the first step,
-* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* From uic the clamp gates take their charge from vb in the first step,
+* which leaves vb up to 17 mV low for hundreds of nanoseconds at ss. A bench
 * source therefore holds vb at its start level until t_hold, before any
 * trial or search, and is then switched off (1 Tohm).
 .model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12

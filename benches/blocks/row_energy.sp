@@ -37,9 +37,9 @@ vload vload 0 {vdd}
 * ----------------------------------------------------------------------------
 
 * The clamp bias starts at its settled level at the corner, and the search
-* begins once the rest of the circuit has settled. All words hold ones except bit 0 of the missing
-* rows, written at the start. The key is all ones, so sl is the search enable
-* and slb stays low.
+* begins once the rest of the circuit has settled. All words hold ones
+* except bit 0 of the missing rows, written at the start. The key is all
+* ones, so sl is the search enable and slb stays low.
 .param t0=42n
 vsrc_wl   src_wl   0 pwl(0 0 0.1n 0 0.15n {vdd} 0.5n {vdd} 0.55n 0)
 vsrc_sl   src_sl   0 pwl(0 0 {t0+1.0n} 0 {t0+1.05n} {vdd} {t0+5.6n} {vdd} {t0+5.65n} 0)
@@ -86,8 +86,8 @@ xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
 xbias vb vbias 0 ml_bias
 .ic v(vb)={vb_start} v(xbias.xcd.1)={vb_start}
 .param t_hold=2n
-* From uic the 17 clamp gates take their charge from vb in the first step,
-* which leaves vb about 17 mV low for hundreds of nanoseconds at ss. A bench
+* From uic the clamp gates take their charge from vb in the first step,
+* which leaves vb up to 17 mV low for hundreds of nanoseconds at ss. A bench
 * source therefore holds vb at its start level until t_hold, before any
 * trial or search, and is then switched off (1 Tohm).
 .model hold_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12

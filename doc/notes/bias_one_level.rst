@@ -56,7 +56,7 @@ Over the 20 seeds at ss the hand-over step is 0.11 to 0.12 mV, and ``vb`` moves 
 
 The sag is a budget of the miss margin. After a burst of matching searches at 200 MHz, a search with one hit or none starts with ``vb`` up to 7.2 mV under its idle level at ss, and its missing rows meet a threshold lower by up to that much. In a search with one hit, two clamps lift ``vb`` (the matching row's and the replica's), so a run of such searches sags by about a ninth of the figures above.
 
-The ``pattern`` bench runs the reset hold in two stretches, because at its largest step of 100 ps a quiet hold of 0.7 us costs about 7000 time points. The first stretch ramps the supply and holds reset with every input still, stepped up to 10 ns, until 41.8 ns before the release. The second starts with the supplies on and ``vb`` at the level that the first reached, and runs the rest of the hold, the calibration, the writes and the searches as before. A run of the whole hold in one transient at ss, with the 7.35 pF capacitor and a 1.5 us hold, calibrated to code 3 and gave 0 errors and a search delay of 2.73 ns, but took 1588 CPU seconds (17384 accepted time points) against about 470 s before. The bench in two stretches at tt with the present design took 636 CPU seconds with 205 time points in the first stretch and 3393 in the second (``signoff sim signoff/canmatch.toml pattern --corner tt``).
+The ``pattern`` bench runs the reset hold in two stretches, because at its largest step of 100 ps a quiet hold of 0.7 us costs about 7000 time points. The first stretch powers the macro up from every node at 0 V with the supplies on and holds reset with every input still, stepped up to 10 ns, until 44 ns before the release. A 2 ns supply ramp in that stretch stopped the run with "timestep too small" 1.0 to 2.5 ns in at ss and fs, with the largest step at 1 ns or 10 ns, and ran only with the 100 ps of the second stretch. The second starts with the supplies on and ``vb`` at the level that the first reached, and runs the rest of the hold, the calibration, the writes and the searches as before. A run of the whole hold in one transient at ss, with the 7.35 pF capacitor and a 1.5 us hold, calibrated to code 3 and gave 0 errors and a search delay of 2.73 ns, but took 1588 CPU seconds (17384 accepted time points) against about 470 s before. The bench in two stretches at tt, with the supply ramp and the 1.5 us hold of that stage, took 636 CPU seconds with 205 time points in the first stretch and 3393 in the second (``signoff sim signoff/canmatch.toml pattern --corner tt``).
 
 The chain costs current. At tt it draws 11.5 uA against 2.7 uA, which adds about 53 fJ per 5 ns search at 1.2 V, or 6.4 % of the baseline's 820 fJ in the match-line energy. At ff and 105 C it draws 22.9 uA, and the standby current of the macro rises by about 17.5 uA. The resistors take 157 um2 of ``rhigh`` against 925 um2, and the MIM 2116 um2 against 676 um2, placed over the array.
 
