@@ -140,8 +140,10 @@ cload_cal_done  cal_done  0 10f
 * ----------------------------------------------------------------------------
 
 * The XSPICE devices would drop trtol to 1 for the whole circuit, and xtrtol
-* keeps it at 7.
-.options klu xtrtol=7
+* keeps it at 7. Sample 16 stopped with "timestep too small" at row 0's line
+* in the first search until every node got 1 Tohm to ground (rshunt), which
+* is 0.3 pA at the line's peak.
+.options klu xtrtol=7 rshunt=1e12
 
 .control
 save vdd cal_go cal_fired cal_done code0 code1 code2 fix_on_rep

@@ -371,7 +371,7 @@ Three fresh readers took the landed design (clamped sense node, shared clamp bia
      - The ``energy`` bench left the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen`` uncounted; with them the ratio at tt was about 1.02 instead of 0.771
      - ``search_ctrl``, ``laen_buffer`` and the baseline's precharge driver on supplies of their own; the drivers of the nets that only the rows' sensing needs count with the rows, less the search-line and dummy-line share that the baseline's own ``search_ctrl`` gives; the charge printed by net and by phase
      - ``energy`` at tt
-     - built; the baseline's copy of ``search_ctrl`` has its ``en`` path idle, so the whole ``en`` and ``en_b`` driver counts with the rows (1.121 with the bias of 24 boost copies, against 1.001 when that copy's ``en`` path also switched); with the one-chain bias the ratio is 1.161 (``signoff sim`` at tt); the design note on match-line energy gives the split and the levers
+     - built; the baseline's copy of ``search_ctrl`` has its ``en`` path idle, so the whole ``en`` and ``en_b`` driver counts with the rows (1.121 with the bias of 24 boost copies, against 1.001 when that copy's ``en`` path also switched); with the one-chain bias the ratio is 1.165 (CI run on commit 64aaacd); the design note on match-line energy gives the split and the levers
    * - RV7
      - serious
      - Calibration ran on the 24-copy boost and every search on one small chain, so the level differed by mismatch: over 20 seeds at ss the step was -18.4 to +6.1 mV 0.7 us after the release

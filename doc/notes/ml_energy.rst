@@ -5,7 +5,7 @@ Match-line energy over the limit of 0.65
 1 What failed
 =============
 
-The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array and key. Counted in full, the ``energy`` bench gives a ratio of 1.121 at tt (code 3, schematic, clamp bias of 24 boost copies). The canmatch side draws 924.7 fC against 825.3 fC for the baseline. The figure of 0.771 given before left out the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen``, which only the rows' sensing needs, and the baseline's precharge driver. The row is not met.
+The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array and key. Counted in full, the ``energy`` bench gives a ratio of 1.165 at tt (code 3, schematic, the CI run on commit 64aaacd). The canmatch side draws 961.4 fC against 825.3 fC for the baseline. With the clamp bias of 24 boost copies, which drew 2.7 uA outside calibration, the same count gave 1.121; the one-chain bias draws 11.5 uA at all times. The figure of 0.771 given before left out the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen``, which only the rows' sensing needs, and the baseline's precharge driver. The row is not met.
 
 2 How the ratio is counted
 ==========================
@@ -45,7 +45,7 @@ The supplies and what each one feeds are listed below.
 3 Where the charge goes
 =======================
 
-The split below comes from the same run (tt, code 3, schematic). The rows' phases end at the replica's fire (1.190 ns after ``se``), at the cut of row 0's gated PMOS (161 ps later), at the fall of ``se`` and at the end of the cycle. The last column is each part's share of the ratio.
+The split below comes from the same run (tt, code 3, schematic). The rows' phases end at the replica's fire (1.178 ns after ``se``), at the cut of row 0's gated PMOS (161 ps later), at the fall of ``se`` and at the end of the cycle. The last column is each part's share of the ratio.
 
 .. list-table::
    :header-rows: 1
@@ -54,32 +54,32 @@ The split below comes from the same run (tt, code 3, schematic). The rows' phase
      - Charge (fC)
      - Ratio
    * - 16 missing rows, up to the replica's fire
-     - 335.2
-     - 0.406
+     - 330.4
+     - 0.400
    * - 16 missing rows, from the fire to the cut
-     - 88.3
-     - 0.107
+     - 85.7
+     - 0.104
    * - 16 missing rows, turn-off up to the fall of ``se``
-     - 45.4
+     - 45.2
      - 0.055
    * - 16 missing rows, closing
-     - 48.6
+     - 48.5
      - 0.059
    * - replica row
-     - 52.5
+     - 52.4
      - 0.064
-   * - clamp bias (2.73 uA)
-     - 13.7
-     - 0.017
+   * - clamp bias (11.5 uA)
+     - 57.6
+     - 0.070
    * - ``en``, ``en_b`` and code lines
-     - 174.6
+     - 174.8
      - 0.212
    * - ``repf_b`` and ``laen``
-     - 166.4
+     - 166.7
      - 0.202
    * - canmatch side
-     - 924.7
-     - 1.121
+     - 961.4
+     - 1.165
    * - baseline rows
      - 759.7
      -
@@ -110,7 +110,7 @@ Shared control is 37 % of the canmatch side. The ``en`` path draws 119.0 fC up t
      - 44.1
      - 2.0
 
-A missing row with its share of the control draws 53.7 fC, against 47.5 fC for a baseline row and 4.1 fC for its share of the precharge driver. The limit leaves 536.4 fC for the canmatch side, so 388 fC must go.
+A missing row with its share of the control draws 53.2 fC, against 47.5 fC for a baseline row and 4.1 fC for its share of the precharge driver. The limit leaves 536.4 fC for the canmatch side, so 425 fC must go.
 
 4 Levers for a redesign
 =======================
@@ -141,13 +141,13 @@ No cell was changed for this note. The savings below are estimates from the spli
    * - Initialise devices on before the search lines fall (review finding RV14)
      - 0.4, measured
      - 0.000
-   * - Always-on clamp bias at three times today's current
-     - about 27 more
-     - 0.03 more
+   * - One copy of the bias chain instead of four, with a reset hold of about 2 us
+     - about 43
+     - 0.05
 
 The closing sequence was run on a copy of the deck whose search lines fell 0.4 ns after ``en_b`` rose. The undershoot of ``ml`` shrank from -0.26 V to -0.07 V, but the rows' closing charge only went from 48.2 to 47.8 fC, because the initialise devices restore the lines from ground. The lower clamp level is bounded by the miss margin at ss, which is 92.2 mV against its limit of 100 mV. The first two levers overlap, so the control levers together save about 180 fC.
 
-With every lever but the bias, the ratio would still be near 0.8. The rows' charge up to the fire, 0.41 of the ratio on its own, scales with the replica's line capacitance and the trip level, so meeting 0.65 also needs that charge cut by more than a third. The row stays unmet and listed.
+With every lever, the ratio would still be near 0.8. The rows' charge up to the fire, 0.40 of the ratio on its own, scales with the replica's line capacitance and the trip level, so meeting 0.65 also needs that charge cut by more than a third. The row stays unmet and listed.
 
 5 Earlier attempts
 ==================
