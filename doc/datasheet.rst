@@ -288,7 +288,7 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Bac
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 0fefe62, which ended in ``SIGNOFF OPEN``.
+The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 40aa8e5, which ended in ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -303,10 +303,10 @@ The rows of the specification are listed below with their figures. Every figure 
    * - tt
      - 3
      - 0
-     - 1.80
-     - 0.47
+     - 1.79
+     - 0.48
      - ``energy``, code 3
-     - ratio 0.771
+     - ratio 1.165
    * - ss
      - 3
      - 0
@@ -318,63 +318,72 @@ The rows of the specification are listed below with their figures. Every figure 
      - 2
      - 0
      - 1.51
-     - 0.60
+     - 0.62
      - ``array``, ``leakage``
      - see below
    * - sf
      - 3
      - 0
-     - 2.19
-     - 0.38
+     - 2.21
+     - 0.39
      -
      -
    * - fs
      - 4
      - 0
      - 2.28
-     - 0.39
+     - 0.40
      -
      -
 
-The ``margin`` bench at ss gave values in all 20 samples. The worst latch-enable margin was 198 ps (sample 9, up to 434 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.87 to 5.15 times slower than the search, which lay 28.6 to 32.1 mV under the trip at search speed. Ten samples kept code 3 and gave 105.2 to 123.9 mV; the other ten kept code 4, because their code-2 trial missed the window, and gave 92.2 to 101.5 mV with miss levels of 73.5 to 77.3 mV. The worst was 92.2 mV (sample 14), and the row is not met and is listed. With the clamp bias at its settled level the nominal ss corner lies on the boundary between codes 3 and 4: the one-row bench and ``pattern`` keep code 3, the calibration rule on the macro bench keeps code 4. No missing row came near a false match: on the one-row bench the missing row's ``c1`` stayed above 99 % of the supply at the calibrated code at every corner and crossing. The ``array`` bench at ff (code 2) gave a peak of 0.448 V on a matching line and a highest line of 0.113 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.345 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 9.91 uA.
+The ``margin`` bench at ss gave values in all 20 samples. Before calibration each sample's clamp bias settled to its own level, which lay between 0.7726 and 0.7831 V. The worst latch-enable margin was 206 ps (sample 11, up to 355 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.73 to 5.06 times slower than the search, less the rise of ``vb`` from the rise of ``en`` to the trip (4.7 to 5.2 mV), which gives the level of a search with one hit or slightly less; the slow reading lay 26.2 to 27.6 mV under the trip at search speed. Of the 20 samples, 15 kept code 3 and gave 104.8 to 122.6 mV, and the other 5 kept code 4, because their code-2 trial missed the window, and gave 88.2 to 97.0 mV with miss levels of 72.6 to 78.6 mV. The worst was 88.2 mV (sample 3), and the row is not met and is listed. The nominal ss corner lies on the boundary between codes 3 and 4: ``pattern`` keeps code 3, the one-row bench code 3, and the calibration rule on the macro benches code 4. No missing row came near a false match: on the one-row bench the missing row's ``c1`` stayed above 99 % of the supply at the calibrated code at every corner. The ``array`` bench at ff (code 2) gave a peak of 0.439 V on a matching line and a highest line of 0.111 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.338 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 27.27 uA, of which the clamp bias draws 22.88 uA.
 
 The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio and the miss margin are not met; the design notes on match-line energy and on the miss margin give the attempts and the analysis.
 
-The charge of a search at tt is split below, from the ``energy`` bench, against the budget that the limit of 0.65 leaves. The limit binds the array, so the replica and the bias are taken out first, and the rest is shared among the 16 missing rows. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the 5 ns cycle. Each phase's budget is that of the previous design (10.0, 3.0, 2.0 and 2.7 fC of 17.7 fC) scaled to the row budget that the present baseline leaves. The ratio is 0.771: the canmatch array draws 698.6 fJ and the baseline array 906.0 fJ, both on cells with 0.6/0.13 um compare devices, with the clamp bias at its settled level.
+The charge of a search at tt (code 3) is split below, from the ``energy`` bench. The canmatch side counts the 16 word rows, the replica, the clamp bias over one 5 ns cycle of its static current (11.5 uA), ``search_ctrl`` less the share of its search lines and dummy line, and ``laen_buffer``. The baseline counts its 16 rows and its precharge driver, and the search lines count on neither side. The canmatch side draws 961.4 fC and the baseline 825.3 fC, a ratio of 1.165. The limit of 0.65 leaves 536.4 fC, which is 26.7 fC for each missing row with its share of the control once the replica and the bias are taken out, against 53.2 fC measured. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the cycle. The last column gives each part's share of the ratio.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Budget (fC)
-     - Measured (fC)
+     - Charge (fC)
+     - Ratio
    * - one missing row, up to the replica's fire
-     - 15.0
-     - 20.9
-   * - one missing row, from the fire to its cut
-     - 4.5
-     - 5.5
-   * - one missing row, from the cut to the fall of ``se``
-     - 3.0
-     - 2.8
-   * - one missing row, closing
-     - 4.0
-     - 3.0
-   * - one missing row, in all
-     - 26.5
-     - 32.2
-   * - replica row
-     - 52.5
-     - 52.5
-   * - clamp bias, one 5 ns cycle
-     - 13.7
-     - 13.7
-   * - 16 rows, replica and bias
-     - 490
-     - 582
-   * - baseline array
+     - 20.7
      -
-     - 755
+   * - one missing row, from the fire to its cut
+     - 5.4
+     -
+   * - one missing row, from the cut to the fall of ``se``
+     - 2.8
+     -
+   * - one missing row, closing
+     - 3.0
+     -
+   * - 16 missing rows
+     - 509.9
+     - 0.618
+   * - replica row
+     - 52.4
+     - 0.064
+   * - clamp bias, one 5 ns cycle
+     - 57.6
+     - 0.070
+   * - ``en`` and ``en_b`` (``search_ctrl`` less its search lines)
+     - 174.8
+     - 0.212
+   * - ``repf_b`` and ``laen`` (``laen_buffer``)
+     - 166.7
+     - 0.202
+   * - canmatch side
+     - 961.4
+     - 1.165
+   * - baseline rows
+     - 759.7
+     -
+   * - baseline precharge driver
+     - 65.6
+     -
 
 5.2 Block benches
 -----------------

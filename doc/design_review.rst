@@ -138,9 +138,9 @@ A second reading of the plan, made after the first cut with its measured figures
    * - DR15
      - serious
      - The first calibration trial may run before a biased sense stage has settled
-     - The bias has a boost chain while ``cal_done`` is low, and ``rst_n`` must be held low 40 ns after the supply, the start-up time of the bias bench at its slowest corner
+     - The bias had a boost chain while ``cal_done`` was low and ``rst_n`` held 40 ns; it is now one always-on chain, and ``rst_n`` must be held 0.7 us after the supply, the slowest start-up to 2 mV of the bias bench plus 20 %
      - ``make block-ml_bias`` at five corners and five crossings, ``pattern`` with the reset released at that least time
-     - both exist; the bias bench first compared ``vb`` with its own value at 39.5 ns, which hid a start-up of 76.7 ns at ss with eight boost copies; it now compares with the level after 300 ns of boost, and with 24 boost copies the start-up is 30.3 ns at ss (design note on the clamp bias start-up)
+     - both exist; the bias bench first compared ``vb`` with its own value at 39.5 ns, which hid a start-up of 76.7 ns at ss with eight boost copies; with 24 boost copies the start-up was 30.3 ns at ss (design note on the clamp bias start-up); the one-chain bias takes 534 ns at ss, and ``pattern`` runs the 0.7 us hold in two stretches (section 7, RV7)
    * - DR16
      - serious
      - The speed plan leaned on reltol=1e-3, which had stopped a run
@@ -210,9 +210,9 @@ The change of the sense amplifier (sense node behind a clamp device, shared clam
    * - SR1
      - serious
      - Seventeen clamp gates kick the shared bias from 0.74 to 1.04 V when every row matches, and it drifts over back-to-back searches
-     - 1 pF MIM decoupling on ``vb``, and a boost chain while ``cal_done`` is low (24 copies since the start-up was measured against the settled level), so start-up ends within the 40 ns that ``rst_n`` must be held after power-up
-     - ``make block-ml_bias`` (kick and drift of three match and miss pairs at 200 MHz)
-     - exists
+     - MIM decoupling on ``vb``: 1 pF with a boost chain while ``cal_done`` was low, now 3.1 pF on one always-on chain (section 7, RV8)
+     - ``make block-ml_bias`` (kick and sag over 64 matching searches at 200 MHz)
+     - exists; the kick is 14 to 21 mV and the sag 7 to 11 mV at the five corners
    * - SR2
      - serious
      - With a 1/0.13 um clamp device a one-bit miss at ss and sf falsely matches one or two codes above the calibrated code
@@ -371,13 +371,13 @@ Three fresh readers took the landed design (clamped sense node, shared clamp bia
      - The ``energy`` bench left the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen`` uncounted; with them the ratio at tt was about 1.02 instead of 0.771
      - ``search_ctrl``, ``laen_buffer`` and the baseline's precharge driver on supplies of their own; the drivers of the nets that only the rows' sensing needs count with the rows, less the search-line and dummy-line share that the baseline's own ``search_ctrl`` gives; the charge printed by net and by phase
      - ``energy`` at tt
-     - built; the baseline's copy of ``search_ctrl`` has its ``en`` path idle, so the whole ``en`` and ``en_b`` driver counts with the rows (1.121 with the bias of 24 boost copies, against 1.001 when that copy's ``en`` path also switched); with the one-chain bias the ratio is 1.165 (CI run on commit 64aaacd); the design note on match-line energy gives the split and the levers
+     - built; the baseline's copy of ``search_ctrl`` has its ``en`` path idle, so the whole ``en`` and ``en_b`` driver counts with the rows (1.121 with the bias of 24 boost copies, against 1.001 when that copy's ``en`` path also switched); with the one-chain bias the ratio is 1.165 (CI run on commit 40aa8e5); the design note on match-line energy gives the split and the levers
    * - RV7
      - serious
      - Calibration ran on the 24-copy boost and every search on one small chain, so the level differed by mismatch: over 20 seeds at ss the step was -18.4 to +6.1 mV 0.7 us after the release
      - One always-on chain of four copies at the same current density, no ``cal_done`` port, so calibration and search use the same devices; the ``margin`` bench settles the bias to each sample's own level before calibration
      - ``make block-ml_bias_mismatch`` (20 seeds at ss); ``margin`` at ss, 20 samples
-     - built; the step from the first trial to the first search is 0.11 to 0.12 mV over the 20 seeds
+     - built; the step from the first trial to the first search is 0.11 to 0.12 mV over the 20 seeds, and in the CI run on commit 40aa8e5 the 20 ``margin`` samples settled to 0.7726 to 0.7831 V before calibration
    * - RV8
      - serious
      - ``vb`` sagged 15 to 24 mV below idle under back-to-back matching searches, and the datasheet quoted a few millivolts
@@ -395,7 +395,7 @@ Three fresh readers took the landed design (clamped sense node, shared clamp bia
      - The slow searches that read the trip levels had eight matching rows each, which lifted ``vb`` 12 to 14 mV and the readings with it
      - Each trip reading less the rise of ``vb`` from the rise of ``en`` to the trip; the trip level follows ``vb`` with a slope below one, so the corrected reading is that of a search with one hit, or slightly lower. Sixteen slow searches with one matching row each, the plan's own fix, more than doubled a sample's time points (review finding BR2) and are kept as a check outside CI (``make margin-one-hit``)
      - ``margin`` at ss, 20 samples; ``make margin-one-hit`` on 2 samples
-     - built; on samples 1 and 2 the corrected miss margins were 0.41 and 0.38 mV under those of the one-hit searches with the same correction (94.11 against 94.51 mV, 112.66 against 113.04 mV), and about 1.8 mV under them without it; the rise of ``vb`` was 4.8 mV in the searches for each word and 1.2 to 1.4 mV in the one-hit searches
+     - built; in the CI run on commit 40aa8e5 the miss margin was 88.2 mV worst (unmet, listed); on samples 1 and 2 the corrected miss margins were 0.41 and 0.38 mV under those of the one-hit searches with the same correction (94.11 against 94.51 mV, 112.66 against 113.04 mV), and about 1.8 mV under them without it; the rise of ``vb`` was 4.8 mV in the searches for each word and 1.2 to 1.4 mV in the one-hit searches
    * - RV11
      - moderate
      - The boost took about 890 um2 of ``rhigh`` and a 676 um2 MIM, against about 2150 um2 of cells, and the datasheet gave no area
@@ -407,7 +407,7 @@ Three fresh readers took the landed design (clamped sense node, shared clamp bia
      - A clean CI run took 386.9 bench CPU minutes, and runs came within a few minutes of their time limits; on a shared machine two ``pattern`` runs and 11 ``margin`` samples timed out
      - Each time limit at about three times the longest run measured in a CI run (``pattern`` and ``margin`` 50 minutes, ``energy`` 30, ``array`` 25, ``leakage`` 6), and the CPU table printing each bench's accepted time points and iterations; ``method=trap``, ``reltol=1e-3`` and a bench clock without breakpoints tried on the ``margin`` bench
      - the CPU table that CI prints; the design note on the CPU time of the CI run
-     - built; ``method=trap`` kept the codes and margins within 1.03 ps and 0.04 mV on two samples and is not used until all 20 have been compared; ``reltol=1e-3`` changed a code and the sine clock moved the latch-enable margin by 6 ps
+     - built; the CI run on commit 40aa8e5 took 209.1 bench CPU minutes and 1863 s, so the budget stays listed; ``method=trap`` kept the codes and margins within 1.03 ps and 0.04 mV on two samples and is not used until all 20 have been compared; ``reltol=1e-3`` changed a code and the sine clock moved the latch-enable margin by 6 ps
    * - RV13
      - minor
      - Documents out of step with the runs: ``doc/logic.rst`` section 7, the design note on the pattern time step, a wrapped table of the datasheet's section 3.4, figures of older designs in the datasheet, and the one-row bench's slow row reading its trip on the main search's close

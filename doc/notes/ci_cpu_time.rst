@@ -64,3 +64,25 @@ Result
 ------
 
 The CI run on commit 41bec08 took 299.3 bench CPU minutes. The CI run on commit 0fefe62, with the four-edge trial, the shorter ``margin`` timeline and the sign-off command's own choice of cores, took 219.4: 174.4 in the 20 ``margin`` samples (the longest 9.5), 33.1 in the five ``pattern`` runs (the longest 7.2), 4.6 in ``energy``, 6.1 in ``array`` and 1.3 in ``leakage``, and 2023 s of wall time in all. The same workload does not take the same CPU time from one run to the next on this machine: the first 14 ns of one ``margin`` sample took 118.7 s of analysis at 10:10 and 147.5 s at 11:41 of the same day with the machine otherwise idle, and the ``pattern`` runs took 53.7 CPU minutes in the run on commit 722bacf against 33.1 in the next run with the same ``pattern`` deck and one bias device changed. A CI run on commit a96908a an hour later, with the same benches and figures, took 299.3 bench CPU minutes (margin 229.3, the longest 12.1; pattern 53.4) and 2685 s of wall time. The whole run is over 200 CPU minutes in both and stays in ``signoff/pending``. What remains is the calibration ahead of each sample's searches (60 % of its time points in sample 9), which the bench needs because each sample must find its own code through the transistor window, and which attempt 9 would halve only by letting a sample near a code boundary change its code.
+
+Time limits and counts
+----------------------
+
+Each bench's time limit is wall-clock time and sits at about three times the longest run measured in a CI run with every core busy: 50 minutes for ``pattern`` and ``margin``, 30 for ``energy``, 25 for ``array`` and 6 for ``leakage``. Every deck prints ngspice's accepted time points and transient iterations (``rusage traniter accept``) before each ``reset`` and at its end, and the CPU table that CI prints sums them for each bench beside its CPU time, so that two runs can be compared without the load of the machine.
+
+The CI run on commit 40aa8e5, with the one-chain bias, the two-stretch ``pattern`` bench and the ``margin`` bench with its settling stretch, took 1863 s of wall time and 209.1 bench CPU minutes, listed below.
+
+========= ==== ========= =========== ======= ============== ==========
+Bench     Runs Total     Longest     Points  Longest run    Iterations
+               (min)     (min)               (points)
+========= ==== ========= =========== ======= ============== ==========
+array     1    4.4       4.4         2309    2309           9736
+energy    1    4.8       4.8         1530    1530           6905
+leakage   1    0.9       0.9         516     516            1372
+margin    20   162.8     8.5         72222   3674           360723
+pattern   5    36.2      7.8         16710   3518           83542
+all       28   209.1                 93287                  462278
+========= ==== ========= =========== ======= ============== ==========
+
+A ``margin`` sample takes about 3650 accepted time points, of which 290 to 435 fall in the quiet stretch in which the bias settles, and a ``pattern`` run about 3350, of which 120 to 210 fall in its first stretch. The run is still over 200 CPU minutes and stays listed. ``method=trap`` on the ``margin`` bench (attempt 10) would take about 23 % off its time points if all 20 samples keep their figures.
+

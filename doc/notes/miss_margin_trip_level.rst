@@ -51,3 +51,10 @@ Two later changes moved the figures: the calibration trial of four clock edges (
 In the CI run on commit 0fefe62 (``margin``, ss, 20 samples, schematic) every sample gave values. Ten samples kept code 3 and gave 105.2 to 123.9 mV; ten kept code 4 and gave 92.2 to 101.5 mV, with miss levels of 73.5 to 77.3 mV against about 62 mV at code 3. The worst was 92.2 mV (sample 14), so the row stays unmet. The trip levels on the slow line are 0.165 to 0.182 V. The settled bias also moved the nominal ss corner onto the boundary between codes 3 and 4: the one-row bench and ``pattern`` keep code 3 there, and the calibration rule on the macro bench keeps code 4, so half of the samples now take the stronger code. The hand-over fall of the bias costs about 4 mV: the same 20 seeds with 0.5 um boost switches, whose hand-over was +1 mV at ss, gave 96.6 mV worst in the CI run on commit 722bacf, which stopped for another reason (the design note on the clamp bias start-up).
 
 The levers named above still stand: a segment unit sized so that ss sits clear of the code boundary, or a guard smaller than a whole code. Each moves every corner's code and the energy row, and neither was tried in this revision.
+
+With the one-chain bias and the correction for the rise of vb
+-------------------------------------------------------------
+
+The clamp bias is now one always-on chain with a 3.1 pF capacitor, the same in calibration and search (design note "Clamp bias with one level for calibration and search"). The ``margin`` bench settles each sample's bias to its own level before calibration and holds ``vb`` at that level through the first 1.5 ns, and each trip reading, at speed and on the slow line, is taken less the rise of ``vb`` from the rise of ``en`` to the trip (4.7 to 5.2 mV in the slow searches), so that it reads the threshold of a search with one hit or slightly less. On samples 1 and 2 this corrected reading lay 0.41 and 0.38 mV under the reading of sixteen slow searches with one matching row each (``make margin-one-hit``).
+
+In the CI run on commit 40aa8e5 (``margin``, ss, 20 samples, schematic) every sample gave values. Fifteen samples kept code 3 and gave 104.8 to 122.6 mV, and five kept code 4 and gave 88.2 to 97.0 mV, with miss levels of 72.6 to 78.6 mV. The worst was 88.2 mV (sample 3). The correction for the rise of ``vb`` takes about 5 mV off every margin against the reading without it, and the bias now runs at its settled level through calibration, which moved samples near the boundary of codes 3 and 4. The row stays unmet, and the levers above still stand.

@@ -5,7 +5,7 @@ Match-line energy over the limit of 0.65
 1 What failed
 =============
 
-The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array and key. Counted in full, the ``energy`` bench gives a ratio of 1.165 at tt (code 3, schematic, the CI run on commit 64aaacd). The canmatch side draws 961.4 fC against 825.3 fC for the baseline. With the clamp bias of 24 boost copies, which drew 2.7 uA outside calibration, the same count gave 1.121; the one-chain bias draws 11.5 uA at all times. The figure of 0.771 given before left out the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen``, which only the rows' sensing needs, and the baseline's precharge driver. The row is not met.
+The specification limits the match-line energy of a search, every word missing by one bit, to 0.65 of a precharge-high NOR baseline on the same array and key. Counted in full, the ``energy`` bench gives a ratio of 1.165 at tt (code 3, schematic, the CI run on commit 40aa8e5). The canmatch side draws 961.4 fC against 825.3 fC for the baseline. With the clamp bias of 24 boost copies, which drew 2.7 uA outside calibration, the same count gave 1.121; the one-chain bias draws 11.5 uA at all times. The figure of 0.771 given before left out the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen``, which only the rows' sensing needs, and the baseline's precharge driver. The row is not met.
 
 2 How the ratio is counted
 ==========================

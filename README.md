@@ -27,26 +27,26 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. The datasheet 
 
 The table below gives the rows of the specification with the run that made each figure. Every figure comes from the schematic (xschem leaf cells and hand-written SPICE levels, estimated wire loads), since the core is not drawn yet. Rows that are not met or not built, and parts not built yet, are listed in `signoff/pending`.
 
-The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 0fefe62 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF OPEN` and exit 0: every failure is on the pending list.
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 40aa8e5 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF OPEN` and exit 0: every failure is on the pending list.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | pattern_tt | 0 errors | 0 | tt | pattern, code 3 | met, schematic |
 | pattern_corners | 0 errors | 0 at tt, ss, ff, sf, fs | all | pattern, codes 3, 3, 2, 3, 4 | met, schematic; asks for the extracted core, not drawn yet |
-| search_delay | at most 3.0 ns | 1.80 (tt), 2.73 (ss), 1.51 (ff), 2.19 (sf), 2.28 (fs) ns | all | pattern | met, schematic; asks for the extracted core, not drawn yet |
-| ml_energy | at most 0.65 | 0.771 | tt | energy, code 3 | unmet after three recorded attempts, pending |
-| search_power | at most 1.0 mW | 0.47 mW | tt | pattern | met, schematic |
-| le_margin | at least 80 ps | 198 ps, worst of 20 samples | ss | margin, codes 3 and 4 | met, schematic; asks for the extracted core, not drawn yet |
-| miss_margin | at least 100 mV | 92.2 mV, worst of 20 samples; the ten samples at code 4 gave 92.2 to 101.5 mV, the ten at code 3 105.2 to 123.9 mV; each row's trip read on a line at least 4.87 times slower at the calibrated code | ss | margin | unmet, schematic, pending |
+| search_delay | at most 3.0 ns | 1.79 (tt), 2.73 (ss), 1.51 (ff), 2.21 (sf), 2.28 (fs) ns | all | pattern | met, schematic; asks for the extracted core, not drawn yet |
+| ml_energy | at most 0.65 | 1.165, with the drivers of `en`, `en_b`, `repf_b` and `laen` counted with the rows | tt | energy, code 3 | unmet after three recorded attempts, pending |
+| search_power | at most 1.0 mW | 0.48 mW | tt | pattern | met, schematic |
+| le_margin | at least 80 ps | 206 ps, worst of 20 samples | ss | margin, codes 3 and 4 | met, schematic; asks for the extracted core, not drawn yet |
+| miss_margin | at least 100 mV | 88.2 mV, worst of 20 samples; the 5 samples at code 4 gave 88.2 to 97.0 mV, the 15 at code 3 104.8 to 122.6 mV; each row's trip read on a line at least 4.73 times slower at the calibrated code, less the rise of the clamp bias | ss | margin | unmet, schematic, pending |
 | model_delay | at most 15 % | model not built | all | | pending |
 | logic_bench, logic_reset | 0 | benches not built | | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0 | flow not built | | | pending |
-| standby_leakage (stretch) | at most 2 uA | 9.91 uA | ff | leakage, code 7 | unmet, printed |
-| ml_peak (stretch) | at most 0.75 V | 0.448 V | ff | array, code 2 | met, schematic |
+| standby_leakage (stretch) | at most 2 uA | 27.3 uA, of which the clamp bias draws 22.9 uA | ff | leakage, code 7 | unmet, printed |
+| ml_peak (stretch) | at most 0.75 V | 0.439 V | ff | array, code 2 | met, schematic |
 
-The CI run took 34 minutes of wall time on this machine. Its bench runs, read from each run's own CPU time, took 219.4 CPU minutes: margin 20 runs, 174.4 minutes, the longest 9.5; pattern 5 runs, 33.1 minutes, the longest 7.2; array 6.1; energy 4.6; leakage 1.3. A second run of `bash .ci/run` on a fresh clone of commit a96908a, which changes only a comment and a design note, gave every figure above unchanged, `SIGNOFF OPEN` and exit 0, but took 45 minutes and 299.3 bench CPU minutes (margin 229.3, the longest 12.1; pattern 53.4, the longest 11.6; array 7.9; energy 7.2; leakage 1.5). Both are over the 200 CPU minutes that a run on a machine of 2 cores needs to land within its 120 minutes, and the row is listed in `signoff/pending`. The same simulations take this much more or less CPU time from one hour to the next on this machine. The settings and changes tried to shorten the runs are in the design note on the CPU time of the CI run.
+The CI run took 1863 s of wall time on this machine. Its bench runs, read from each run's own CPU time, took 209.1 CPU minutes, over the 200 that a run on a machine of 2 cores needs to land within its 120 minutes, and the row is listed in `signoff/pending`. The CPU table gives each bench's runs, CPU minutes, accepted time points and transient iterations: margin 20 runs, 162.8 minutes, 72222 points (the longest run 8.5 minutes, 3674 points); pattern 5 runs, 36.2 minutes, 16710 points; energy 4.8; array 4.4; leakage 0.9. The run before it, on commit 64aaacd, took 1820 s and 201.2 CPU minutes and ended in `SIGNOFF FAIL`, because margin sample 16 stopped on a time step (design note on the margin sample that stopped on a time step). The settings tried to shorten the runs are in the design note on the CPU time of the CI run.
 
-In this revision the clamp bias is one always-on chain (four copies of the former one, 11.5 uA at tt) with a 3.1 pF MIM capacitor over the array, so calibration and search run on the same devices and the same level; it replaces a boost of 24 copies that ran only during calibration, whose level differed from the search level by up to 18 mV over mismatch. Reset must be held 0.7 us after power-up for it. The `energy` bench counts the drivers of `en`, `en_b`, `repf_b` and `laen` with the rows, which puts the energy ratio near 1.16 instead of 0.771. The `margin` bench settles the bias to each sample's own level and reads each row's trip level less the rise of the bias in its slow search, which one-hit searches on two samples confirmed within 0.4 mV. The calibration clock is given as 500 to 525 MHz, with runs at both limits. The design notes on the one-level bias, match-line energy, the calibration clock and the CPU time of the CI run give the runs, and the design review keeps the findings of the review of the landed design and of the changed plan (sections 7 and 8).
+In this revision the clamp bias is one always-on chain (four copies of the former one, 11.5 uA at tt) with a 3.1 pF MIM capacitor over the array, so calibration and search run on the same devices and the same level; it replaces a boost of 24 copies that ran only during calibration, whose level differed from the search level by up to 18 mV over mismatch. Reset must be held 0.7 us after power-up for it. The `energy` bench counts the drivers of `en`, `en_b`, `repf_b` and `laen` with the rows, which puts the energy ratio at 1.165 instead of 0.771. The `margin` bench settles the bias to each sample's own level and reads each row's trip level less the rise of the bias in its slow search, which one-hit searches on two samples confirmed within 0.4 mV. The calibration clock is given as 500 to 525 MHz, with runs at both limits. The design notes on the one-level bias, match-line energy, the calibration clock and the CPU time of the CI run give the runs, and the design review keeps the findings of the review of the landed design and of the changed plan (sections 7 and 8).
 
 ## Use
 
