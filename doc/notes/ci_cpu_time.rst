@@ -40,7 +40,7 @@ Attempts 3 to 6 were made on the ``margin`` deck of samples 1 and 2 of the 6b70e
 8. Calibration trials of four clock edges instead of five, with one synchroniser flip-flop in the logic after the window's sampling flip-flop, which the plan asks for (design review, section 6), and the ``margin`` searches 6 ns earlier: 3053 to 3173 accepted time points against 3353, and 427 to 453 CPU seconds a sample with seven simulations on the machine (samples 1, 2, 3, 9 and 16, after the bias change in the design note on the clamp bias start-up). The ``pattern`` run at ss took 471.7 CPU seconds and the ``energy`` run at tt 335.1 at the same time.
 9. A ``margin`` bench in two transients, calibration at ``reltol=1e-3`` and the searches at ``1e-4`` after a reset at the code found, was reviewed and not built (design review, section 6): it would save about 100 CPU seconds a sample, and attempt 8 showed that a sample near a code boundary follows small changes, so a calibration at ``1e-3`` could pick another code.
 
-10. ``method=trap``, ``reltol=1e-3`` and a bench clock without breakpoints (a sine of 500 MHz between the rails into the bench's clock gate, in place of the pulse source) on the present ``margin`` bench: the bias of one chain, the settling stretch, the hold of ``vb`` and the two slow searches with the correction for the rise of ``vb``. Each was run on samples 1 and 2 at ss (``signoff sim signoff/canmatch.toml margin --corner ss --samples 2`` in a copy of the tree with the one change), against the same samples at the present settings. The criterion is the same codes, latch-enable margins within 2 ps and miss margins within 1 mV. The results are listed below, with the accepted time points of the run itself (after the settling stretch) and the CPU seconds with about ten simulations on the machine.
+10. ``method=trap``, ``reltol=1e-3`` and a bench clock without breakpoints (a sine of 500 MHz between the rails into the bench's clock gate, in place of the pulse source) on the present ``margin`` bench: the bias of one chain, the settling stretch, the hold of ``vb`` and the two slow searches with the correction for the rise of ``vb``, before ``rshunt`` was added (design note on the margin sample that stopped on a time step), which moved samples 1 and 3 by at most 0.05 mV. Each was run on samples 1 and 2 at ss (``signoff sim signoff/canmatch.toml margin --corner ss --samples 2`` in a copy of the tree with the one change), against the same samples at the present settings. The criterion is the same codes, latch-enable margins within 2 ps and miss margins within 1 mV. The results are listed below, with the accepted time points of the run itself (after the settling stretch) and the CPU seconds with about ten simulations on the machine.
 
 =================== ====== ==== ============== ============== ======== =======
 Setting             Sample Code Latch enable   Miss margin    Points   CPU (s)
