@@ -24,7 +24,7 @@ vbench vbench 0 {vdd}
 * Code 7 is the worst case: every segment node sits at vdd behind its cut
 * gated PMOS. The calibration logic is not in this bench, and its five kit
 * output buffers are left out of the figure. The clamp bias starts at its
-* settled level at ff, because its start-up takes about 0.4 us there.
+* settled level at ff, because its start-up takes about 0.19 us there.
 .param code=7
 .param vb_start=0.806 t_hold=2n
 .ic v(xmacro.vb)={vb_start} v(xmacro.xbias.xcd.1)={vb_start}
