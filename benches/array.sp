@@ -3,7 +3,7 @@
 * array.sp : whole array, even words matching the key
 * ----------------------------------------------------------------------------
 
-.include $ROOT/netlist/ml_core.spice
+.include $ROOT/build/netlist/ml_core.spice
 .include $ROOT/netlist/cam_row.spice
 .include $ROOT/netlist/replica_row.spice
 .include $ROOT/netlist/cal_window.spice
@@ -155,10 +155,10 @@ cload_cal_fired cal_fired 0 10f
 * The deck starts at code 4, the first trial, and the later trials set the
 * code sources with alter, because a reset would load the circuit again.
 save vdd cal_fired xmacro.en
-+ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1
-+ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1
-+ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1
-+ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
++ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense_c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense_c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense_c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense_c1
++ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense_c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense_c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense_c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense_c1
++ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense_c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense_c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense_c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense_c1
++ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense_c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense_c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense_c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense_c1
 let lo = 1
 let hi = 7
 let fired = 0
@@ -213,7 +213,7 @@ reset
 tran 20p 17n 0 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata array.dat vdd xmacro.en xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
+wrdata array.dat vdd xmacro.en xmacro.xrow0.ml xmacro.xrow0.xcore.xsense_c1 xmacro.xrow1.ml xmacro.xrow1.xcore.xsense_c1 xmacro.xrow2.ml xmacro.xrow2.xcore.xsense_c1 xmacro.xrow3.ml xmacro.xrow3.xcore.xsense_c1 xmacro.xrow4.ml xmacro.xrow4.xcore.xsense_c1 xmacro.xrow5.ml xmacro.xrow5.xcore.xsense_c1 xmacro.xrow6.ml xmacro.xrow6.xcore.xsense_c1 xmacro.xrow7.ml xmacro.xrow7.xcore.xsense_c1 xmacro.xrow8.ml xmacro.xrow8.xcore.xsense_c1 xmacro.xrow9.ml xmacro.xrow9.xcore.xsense_c1 xmacro.xrow10.ml xmacro.xrow10.xcore.xsense_c1 xmacro.xrow11.ml xmacro.xrow11.xcore.xsense_c1 xmacro.xrow12.ml xmacro.xrow12.xcore.xsense_c1 xmacro.xrow13.ml xmacro.xrow13.xcore.xsense_c1 xmacro.xrow14.ml xmacro.xrow14.xcore.xsense_c1 xmacro.xrow15.ml xmacro.xrow15.xcore.xsense_c1
 rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc

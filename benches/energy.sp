@@ -3,7 +3,7 @@
 * energy.sp : one search, every word missing by one bit
 * ----------------------------------------------------------------------------
 
-.include $ROOT/netlist/ml_core.spice
+.include $ROOT/build/netlist/ml_core.spice
 .include $ROOT/netlist/cam_row.spice
 .include $ROOT/netlist/replica_row.spice
 .include $ROOT/netlist/baseline_row.spice
@@ -98,7 +98,7 @@ xctrl se 0 cal_se cal_done se_i dsl dsl en en_b code2 code1 code0
 xlaen fire_rep se_i repf_b laen vlaen 0 laen_buffer
 xwin  clk cal_go fire_rep cal_se cal_fired vdd 0 cal_window
 xbias vb vbias 0 ml_bias
-.ic v(vb)={vb_start} v(xbias.xcd.1)={vb_start} v(xrep.xcore.xsense.x)={vdd}
+.ic v(vb)={vb_start} v(xbias.xcd.1)={vb_start} v(xrep.xcore.xsense_x)={vdd}
 .param vb_start=0.789 t_hold=2n
 * From uic the clamp gates take their charge from vb in the first step,
 * which leaves vb up to 17 mV low for hundreds of nanoseconds at ss. A bench
@@ -108,17 +108,19 @@ xbias vb vbias 0 ml_bias
 vhold_vb hold_vb 0 {vb_start}
 vhold_on_vb hold_on_vb 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+50p} 0)
 shold_vb vb hold_vb hold_on_vb 0 hold_switch
+
+* wire loads as in the macro
 cwire_se_i     se_i     0 10f
-cwire_en       en       0 8f
-cwire_en_b     en_b     0 8f
-cwire_laen     laen     0 8f
-cwire_repf_b   repf_b   0 8f
-cwire_code_b2  code_b2  0 8f
-cwire_code_b1  code_b1  0 8f
-cwire_code_b0  code_b0  0 8f
+cwire_en       en       0 1f
+cwire_en_b     en_b     0 1f
+cwire_laen     laen     0 1f
+cwire_repf_b   repf_b   0 1f
+cwire_code_b2  code_b2  0 1f
+cwire_code_b1  code_b1  0 1f
+cwire_code_b0  code_b0  0 1f
 cwire_fire_rep fire_rep 0 2f
 cwire_cal_se   cal_se   0 10f
-cwire_vb       vb       0 8f
+cwire_vb       vb       0 1f
 xdum0 dsl 0 0 vdd 0 replica_cell
 xdum1 dsl 0 0 vdd 0 replica_cell
 xdum2 dsl 0 0 vdd 0 replica_cell
@@ -136,55 +138,55 @@ xdum13 dsl 0 0 vdd 0 replica_cell
 xdum14 dsl 0 0 vdd 0 replica_cell
 xdum15 dsl 0 0 vdd 0 replica_cell
 xdum16 dsl 0 0 vdd 0 replica_cell
-cwire_dsl dsl 0 8f
+cwire_dsl dsl 0 19f
 xsl0 key0 se_i sl0 slb0 vdd 0 sl_driver
-cwire_sl0 sl0 0 8f
-cwire_slb0 slb0 0 8f
+cwire_sl0 sl0 0 1f
+cwire_slb0 slb0 0 1f
 xsl1 key1 se_i sl1 slb1 vdd 0 sl_driver
-cwire_sl1 sl1 0 8f
-cwire_slb1 slb1 0 8f
+cwire_sl1 sl1 0 1f
+cwire_slb1 slb1 0 1f
 xsl2 key2 se_i sl2 slb2 vdd 0 sl_driver
-cwire_sl2 sl2 0 8f
-cwire_slb2 slb2 0 8f
+cwire_sl2 sl2 0 19f
+cwire_slb2 slb2 0 19f
 xsl3 key3 se_i sl3 slb3 vdd 0 sl_driver
-cwire_sl3 sl3 0 8f
-cwire_slb3 slb3 0 8f
+cwire_sl3 sl3 0 19f
+cwire_slb3 slb3 0 19f
 xsl4 key4 se_i sl4 slb4 vdd 0 sl_driver
-cwire_sl4 sl4 0 8f
-cwire_slb4 slb4 0 8f
+cwire_sl4 sl4 0 19f
+cwire_slb4 slb4 0 19f
 xsl5 key5 se_i sl5 slb5 vdd 0 sl_driver
-cwire_sl5 sl5 0 8f
-cwire_slb5 slb5 0 8f
+cwire_sl5 sl5 0 19f
+cwire_slb5 slb5 0 19f
 xsl6 key6 se_i sl6 slb6 vdd 0 sl_driver
-cwire_sl6 sl6 0 8f
-cwire_slb6 slb6 0 8f
+cwire_sl6 sl6 0 19f
+cwire_slb6 slb6 0 19f
 xsl7 key7 se_i sl7 slb7 vdd 0 sl_driver
-cwire_sl7 sl7 0 8f
-cwire_slb7 slb7 0 8f
+cwire_sl7 sl7 0 19f
+cwire_slb7 slb7 0 19f
 xsl8 key8 se_i sl8 slb8 vdd 0 sl_driver
-cwire_sl8 sl8 0 8f
-cwire_slb8 slb8 0 8f
+cwire_sl8 sl8 0 19f
+cwire_slb8 slb8 0 19f
 xsl9 key9 se_i sl9 slb9 vdd 0 sl_driver
-cwire_sl9 sl9 0 8f
-cwire_slb9 slb9 0 8f
+cwire_sl9 sl9 0 19f
+cwire_slb9 slb9 0 19f
 xsl10 key10 se_i sl10 slb10 vdd 0 sl_driver
-cwire_sl10 sl10 0 8f
-cwire_slb10 slb10 0 8f
+cwire_sl10 sl10 0 19f
+cwire_slb10 slb10 0 19f
 xsl11 key11 se_i sl11 slb11 vdd 0 sl_driver
-cwire_sl11 sl11 0 8f
-cwire_slb11 slb11 0 8f
+cwire_sl11 sl11 0 19f
+cwire_slb11 slb11 0 19f
 xsl12 key12 se_i sl12 slb12 vdd 0 sl_driver
-cwire_sl12 sl12 0 8f
-cwire_slb12 slb12 0 8f
+cwire_sl12 sl12 0 19f
+cwire_slb12 slb12 0 19f
 xsl13 key13 se_i sl13 slb13 vdd 0 sl_driver
-cwire_sl13 sl13 0 8f
-cwire_slb13 slb13 0 8f
+cwire_sl13 sl13 0 19f
+cwire_slb13 slb13 0 19f
 xsl14 key14 se_i sl14 slb14 vdd 0 sl_driver
-cwire_sl14 sl14 0 8f
-cwire_slb14 slb14 0 8f
+cwire_sl14 sl14 0 19f
+cwire_slb14 slb14 0 19f
 xsl15 key15 se_i sl15 slb15 vdd 0 sl_driver
-cwire_sl15 sl15 0 8f
-cwire_slb15 slb15 0 8f
+cwire_sl15 sl15 0 19f
+cwire_slb15 slb15 0 19f
 xrow0 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
@@ -349,57 +351,57 @@ xbdum13 bdsl 0 0 vdd 0 replica_cell
 xbdum14 bdsl 0 0 vdd 0 replica_cell
 xbdum15 bdsl 0 0 vdd 0 replica_cell
 xbdum16 bdsl 0 0 vdd 0 replica_cell
-cwire_bdsl bdsl 0 8f
+cwire_bdsl bdsl 0 19f
 xbpre_or  bpre_a bse_i bdsl vbpre 0 sg13g2_or2_1
 xbpre_buf bpre   bpre_a     vbpre 0 sg13g2_buf_4
 xbsl0 key0 bse_i bsl0 bslb0 vdd 0 sl_driver
-cwire_bsl0 bsl0 0 8f
-cwire_bslb0 bslb0 0 8f
+cwire_bsl0 bsl0 0 18f
+cwire_bslb0 bslb0 0 18f
 xbsl1 key1 bse_i bsl1 bslb1 vdd 0 sl_driver
-cwire_bsl1 bsl1 0 8f
-cwire_bslb1 bslb1 0 8f
+cwire_bsl1 bsl1 0 18f
+cwire_bslb1 bslb1 0 18f
 xbsl2 key2 bse_i bsl2 bslb2 vdd 0 sl_driver
-cwire_bsl2 bsl2 0 8f
-cwire_bslb2 bslb2 0 8f
+cwire_bsl2 bsl2 0 18f
+cwire_bslb2 bslb2 0 18f
 xbsl3 key3 bse_i bsl3 bslb3 vdd 0 sl_driver
-cwire_bsl3 bsl3 0 8f
-cwire_bslb3 bslb3 0 8f
+cwire_bsl3 bsl3 0 18f
+cwire_bslb3 bslb3 0 18f
 xbsl4 key4 bse_i bsl4 bslb4 vdd 0 sl_driver
-cwire_bsl4 bsl4 0 8f
-cwire_bslb4 bslb4 0 8f
+cwire_bsl4 bsl4 0 18f
+cwire_bslb4 bslb4 0 18f
 xbsl5 key5 bse_i bsl5 bslb5 vdd 0 sl_driver
-cwire_bsl5 bsl5 0 8f
-cwire_bslb5 bslb5 0 8f
+cwire_bsl5 bsl5 0 18f
+cwire_bslb5 bslb5 0 18f
 xbsl6 key6 bse_i bsl6 bslb6 vdd 0 sl_driver
-cwire_bsl6 bsl6 0 8f
-cwire_bslb6 bslb6 0 8f
+cwire_bsl6 bsl6 0 18f
+cwire_bslb6 bslb6 0 18f
 xbsl7 key7 bse_i bsl7 bslb7 vdd 0 sl_driver
-cwire_bsl7 bsl7 0 8f
-cwire_bslb7 bslb7 0 8f
+cwire_bsl7 bsl7 0 18f
+cwire_bslb7 bslb7 0 18f
 xbsl8 key8 bse_i bsl8 bslb8 vdd 0 sl_driver
-cwire_bsl8 bsl8 0 8f
-cwire_bslb8 bslb8 0 8f
+cwire_bsl8 bsl8 0 18f
+cwire_bslb8 bslb8 0 18f
 xbsl9 key9 bse_i bsl9 bslb9 vdd 0 sl_driver
-cwire_bsl9 bsl9 0 8f
-cwire_bslb9 bslb9 0 8f
+cwire_bsl9 bsl9 0 18f
+cwire_bslb9 bslb9 0 18f
 xbsl10 key10 bse_i bsl10 bslb10 vdd 0 sl_driver
-cwire_bsl10 bsl10 0 8f
-cwire_bslb10 bslb10 0 8f
+cwire_bsl10 bsl10 0 18f
+cwire_bslb10 bslb10 0 18f
 xbsl11 key11 bse_i bsl11 bslb11 vdd 0 sl_driver
-cwire_bsl11 bsl11 0 8f
-cwire_bslb11 bslb11 0 8f
+cwire_bsl11 bsl11 0 18f
+cwire_bslb11 bslb11 0 18f
 xbsl12 key12 bse_i bsl12 bslb12 vdd 0 sl_driver
-cwire_bsl12 bsl12 0 8f
-cwire_bslb12 bslb12 0 8f
+cwire_bsl12 bsl12 0 18f
+cwire_bslb12 bslb12 0 18f
 xbsl13 key13 bse_i bsl13 bslb13 vdd 0 sl_driver
-cwire_bsl13 bsl13 0 8f
-cwire_bslb13 bslb13 0 8f
+cwire_bsl13 bsl13 0 18f
+cwire_bslb13 bslb13 0 18f
 xbsl14 key14 bse_i bsl14 bslb14 vdd 0 sl_driver
-cwire_bsl14 bsl14 0 8f
-cwire_bslb14 bslb14 0 8f
+cwire_bsl14 bsl14 0 18f
+cwire_bslb14 bslb14 0 18f
 xbsl15 key15 bse_i bsl15 bslb15 vdd 0 sl_driver
-cwire_bsl15 bsl15 0 8f
-cwire_bslb15 bslb15 0 8f
+cwire_bsl15 bsl15 0 18f
+cwire_bslb15 bslb15 0 18f
 xbrow0 0
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
@@ -598,7 +600,7 @@ reset
 tran 20p 18n 0 100p uic
 set wr_singlescale
 set wr_vecnames
-let gp0 = v(xrow0.xcore.xsense.gp)
+let gp0 = v(xrow0.xcore.xsense_gp)
 wrdata energy.dat vrows i(vrows) i(vrep) i(vbias) i(vctrl) i(vlaen) i(vbase) i(vbctrl) i(vbpre) se fire_rep gp0
 rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice

@@ -3,7 +3,7 @@
 * leakage.sp : whole macro idle at code 7, every segment on
 * ----------------------------------------------------------------------------
 
-.include $ROOT/netlist/ml_core.spice
+.include $ROOT/build/netlist/ml_core.spice
 .include $ROOT/netlist/cam_row.spice
 .include $ROOT/netlist/replica_row.spice
 .include $ROOT/netlist/cal_window.spice

@@ -3,7 +3,7 @@
 * margin.sp : calibration, two searches and a slow search a word
 * ----------------------------------------------------------------------------
 
-.include $ROOT/netlist/ml_core.spice
+.include $ROOT/build/netlist/ml_core.spice
 .include $ROOT/netlist/cam_row.spice
 .include $ROOT/netlist/replica_row.spice
 .include $ROOT/netlist/cal_window.spice
@@ -148,22 +148,22 @@ cload_cal_done  cal_done  0 10f
 .control
 save vdd cal_go cal_fired cal_done code0 code1 code2 fix_on_rep
 + xmacro.en xmacro.laen xmacro.repf_b xmacro.vb
-+ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1
-+ xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1
-+ xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1
-+ xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1
-+ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1
-+ xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1
-+ xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1
-+ xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1
-+ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1
-+ xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1
-+ xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1
-+ xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1
-+ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1
-+ xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1
-+ xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1
-+ xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
++ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense_c1
++ xmacro.xrow1.ml xmacro.xrow1.xcore.xsense_c1
++ xmacro.xrow2.ml xmacro.xrow2.xcore.xsense_c1
++ xmacro.xrow3.ml xmacro.xrow3.xcore.xsense_c1
++ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense_c1
++ xmacro.xrow5.ml xmacro.xrow5.xcore.xsense_c1
++ xmacro.xrow6.ml xmacro.xrow6.xcore.xsense_c1
++ xmacro.xrow7.ml xmacro.xrow7.xcore.xsense_c1
++ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense_c1
++ xmacro.xrow9.ml xmacro.xrow9.xcore.xsense_c1
++ xmacro.xrow10.ml xmacro.xrow10.xcore.xsense_c1
++ xmacro.xrow11.ml xmacro.xrow11.xcore.xsense_c1
++ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense_c1
++ xmacro.xrow13.ml xmacro.xrow13.xcore.xsense_c1
++ xmacro.xrow14.ml xmacro.xrow14.xcore.xsense_c1
++ xmacro.xrow15.ml xmacro.xrow15.xcore.xsense_c1
 
 * bias of this sample, settled with the inputs held
 set stop_time = $&t_stop
@@ -183,22 +183,22 @@ set wr_singlescale
 set wr_vecnames
 wrdata margin.dat vdd cal_go cal_fired cal_done code0 code1 code2 fix_on_rep
 + xmacro.en xmacro.laen xmacro.repf_b xmacro.vb
-+ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense.c1
-+ xmacro.xrow1.ml xmacro.xrow1.xcore.xsense.c1
-+ xmacro.xrow2.ml xmacro.xrow2.xcore.xsense.c1
-+ xmacro.xrow3.ml xmacro.xrow3.xcore.xsense.c1
-+ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense.c1
-+ xmacro.xrow5.ml xmacro.xrow5.xcore.xsense.c1
-+ xmacro.xrow6.ml xmacro.xrow6.xcore.xsense.c1
-+ xmacro.xrow7.ml xmacro.xrow7.xcore.xsense.c1
-+ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense.c1
-+ xmacro.xrow9.ml xmacro.xrow9.xcore.xsense.c1
-+ xmacro.xrow10.ml xmacro.xrow10.xcore.xsense.c1
-+ xmacro.xrow11.ml xmacro.xrow11.xcore.xsense.c1
-+ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense.c1
-+ xmacro.xrow13.ml xmacro.xrow13.xcore.xsense.c1
-+ xmacro.xrow14.ml xmacro.xrow14.xcore.xsense.c1
-+ xmacro.xrow15.ml xmacro.xrow15.xcore.xsense.c1
++ xmacro.xrow0.ml xmacro.xrow0.xcore.xsense_c1
++ xmacro.xrow1.ml xmacro.xrow1.xcore.xsense_c1
++ xmacro.xrow2.ml xmacro.xrow2.xcore.xsense_c1
++ xmacro.xrow3.ml xmacro.xrow3.xcore.xsense_c1
++ xmacro.xrow4.ml xmacro.xrow4.xcore.xsense_c1
++ xmacro.xrow5.ml xmacro.xrow5.xcore.xsense_c1
++ xmacro.xrow6.ml xmacro.xrow6.xcore.xsense_c1
++ xmacro.xrow7.ml xmacro.xrow7.xcore.xsense_c1
++ xmacro.xrow8.ml xmacro.xrow8.xcore.xsense_c1
++ xmacro.xrow9.ml xmacro.xrow9.xcore.xsense_c1
++ xmacro.xrow10.ml xmacro.xrow10.xcore.xsense_c1
++ xmacro.xrow11.ml xmacro.xrow11.xcore.xsense_c1
++ xmacro.xrow12.ml xmacro.xrow12.xcore.xsense_c1
++ xmacro.xrow13.ml xmacro.xrow13.xcore.xsense_c1
++ xmacro.xrow14.ml xmacro.xrow14.xcore.xsense_c1
++ xmacro.xrow15.ml xmacro.xrow15.xcore.xsense_c1
 rusage traniter accept
 shell python3 $ROOT/canmatch/cputime.py --process ngspice
 .endc

@@ -3,7 +3,7 @@
 * pattern.sp : whole macro writing and searching the case file
 * ----------------------------------------------------------------------------
 
-.include $ROOT/netlist/ml_core.spice
+.include $ROOT/build/netlist/ml_core.spice
 .include $ROOT/netlist/cam_row.spice
 .include $ROOT/netlist/replica_row.spice
 .include $ROOT/netlist/cal_window.spice

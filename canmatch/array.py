@@ -31,7 +31,7 @@ def ml_name(row):
 
 
 def c1_name(row):
-    return f"xmacro.xrow{row}.xcore.xsense.c1"
+    return f"xmacro.xrow{row}.xcore.xsense_c1"
 
 
 def peak(data, rows):

@@ -21,10 +21,15 @@ def stored_words(operations):
 
 
 def cell_path(prefix, row, column, layout):
-    """Hierarchical name of one storage cell."""
+    """Name of one storage cell's nets, up to the net name.
+
+    The core's two cells sit in the drawn ml_core, whose netlist is flat and
+    names the net d of xcell0 as xcell0_d, on the schematic as on the
+    extraction.
+    """
     if layout == "cam" and column < CORE_COLUMNS:
-        return f"{prefix}{row}.xcore.xcell{column}"
-    return f"{prefix}{row}.xcell{column}"
+        return f"{prefix}{row}.xcore.xcell{column}_"
+    return f"{prefix}{row}.xcell{column}."
 
 
 def ic_lines(words, prefix, layout):
@@ -34,7 +39,7 @@ def ic_lines(words, prefix, layout):
             bit = word >> column & 1
             cell = cell_path(prefix, row, column, layout)
             lines.append(
-                f".ic v({cell}.d)={{{bit}*vdd}} v({cell}.db)={{{1 - bit}*vdd}}"
+                f".ic v({cell}d)={{{bit}*vdd}} v({cell}db)={{{1 - bit}*vdd}}"
             )
     return lines
 

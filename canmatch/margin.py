@@ -43,7 +43,7 @@ class Trip:
 
 
 def c1_name(row):
-    return f"xmacro.xrow{row}.xcore.xsense.c1"
+    return f"xmacro.xrow{row}.xcore.xsense_c1"
 
 
 def ml_name(row):

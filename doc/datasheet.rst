@@ -548,7 +548,71 @@ The high and low times are measured at the ``se`` pin, after the bench's input b
 6 Area
 ======
 
-The core is not drawn yet, so no area of the macro is given. It will be taken from the drawn ``ml_core`` and the cell pitch once the layout exists.
+The match-line core is drawn (``layout/ml_core.tcl``, section 7), and the rest of the macro is estimated from it. The drawn figures below come from ``make layout`` and the kit's checks on it in the sign-off of ``ml_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Area (um2)
+   * - ``ml_core``, sense amplifier and two cells, at the row pitch
+     - 38.94 x 4.21 um
+     - 163.9
+   * - ``ml_core`` as drawn, with the n-well's overlap of the row edge
+     - 39.00 x 4.42 um (``ml_core.area_um2``)
+     - 172.4
+   * - sense amplifier
+     - 33.46 x 4.21 um
+     - 140.9
+   * - ``cam_cell``
+     - 2.74 x 4.21 um
+     - 11.5
+
+The sense amplifier is set by its diffusion of seven segment units of 0.4/1 um with two dummies, which is 13.6 um long. The macro area is estimated by ``make area``. The 16 word rows and the replica row are each one ``ml_core`` and 14 cells at the drawn pitch, 77.30 um wide, on 17 row pitches, 71.57 um, which gives 5532 um2 (the replica cells are counted at the cell pitch). The periphery is not drawn. Each of its transistors is counted at the drawn sense amplifier's 3.71 um2 a device, or at its 31.6 um2 per um2 of gate area where that is larger (the large drivers), kit cells at their LEF size, and resistor bodies twice over. The calibration logic is counted at the cell area of its synthesis with the typical library (Yosys, 72 kit cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Copies
+     - Area (um2)
+   * - array with sense amplifiers (drawn pitch)
+     - 17 rows
+     - 5532
+   * - ``sl_driver``
+     - 16
+     - 1198
+   * - ``bl_driver``
+     - 16
+     - 697
+   * - ``wl_decoder``
+     - 1
+     - 890
+   * - ``prio_enc``
+     - 1
+     - 863
+   * - ``search_ctrl``
+     - 1
+     - 400
+   * - ``ml_bias`` (without its capacitor)
+     - 1
+     - 359
+   * - dummy search line of ``replica_cell``
+     - 17
+     - 252
+   * - ``cal_window``
+     - 1
+     - 221
+   * - ``laen_buffer``
+     - 1
+     - 128
+   * - ``cal_search`` logic (synthesis)
+     - 1
+     - 1473
+   * - macro
+     -
+     - about 12000
 
 The clamp bias is the one block whose size is set by area rather than by speed, and its device areas from the schematic (width times length of each device body, not a layout) are listed below.
 
@@ -568,7 +632,7 @@ The clamp bias is the one block whose size is set by area rather than by speed, 
      - diode 4 x 0.5/0.13 um, switches 4 x 0.5/0.13 um and 4 x 1/0.13 um
      - 1
 
-The MIM capacitor lies in the top metal stack, over the 256 cells (about 2150 um2 of cell area), so it adds no area of its own.
+The MIM capacitor lies in the top metal stack over the array (77 x 72 um), so it adds no area of its own.
 
 7 Verification
 ==============

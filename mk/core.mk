@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CORE_CELLS     := cam_cell replica_cell ml_sense ml_bias baseline_sense laen_buffer
-CORE_INPUTS    := netlist/ml_core.spice netlist/cam_row.spice \
+CORE_INPUTS    := $(BUILD)/netlist/ml_core.spice netlist/cam_row.spice \
                   netlist/replica_row.spice netlist/baseline_row.spice \
                   $(foreach cell,$(CORE_CELLS),$(BUILD)/netlist/$(cell).spice)
 

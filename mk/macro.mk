@@ -4,7 +4,7 @@
 
 # every leaf cell but the baseline row's sense stage, included through cells.spice
 MACRO_CELLS  := $(filter-out baseline_sense,$(LEAF_CELLS))
-MACRO_INPUTS := benches/blocks/macro_harness.spice netlist/ml_core.spice netlist/cam_row.spice \
+MACRO_INPUTS := benches/blocks/macro_harness.spice $(BUILD)/netlist/ml_core.spice netlist/cam_row.spice \
                 netlist/replica_row.spice netlist/cal_window.spice netlist/canmatch_analog.spice \
                 $(foreach cell,$(MACRO_CELLS),$(BUILD)/netlist/$(cell).spice)
 MACRO_SEQUENCE := canmatch/sequence.py canmatch/cases.py canmatch/icdata.py

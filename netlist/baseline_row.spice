@@ -29,8 +29,9 @@ xcell13 bl13 blb13 wl sl13 slb13 ml vdd vss cam_cell
 xcell14 bl14 blb14 wl sl14 slb14 ml vdd vss cam_cell
 xcell15 bl15 blb15 wl sl15 slb15 ml vdd vss cam_cell
 
-* estimated wire loads, as on a canmatch row
-cwire_ml ml vss 9.0f
-cwire_wl wl vss 8.0f
+* wire loads of 16 cells, at the drawn cam_cell's 0.674 fF of ml and
+* 1.089 fF of wl a cell
+cwire_ml ml vss 10.8f
+cwire_wl wl vss 17.4f
 
 .ends baseline_row

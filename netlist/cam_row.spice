@@ -29,9 +29,9 @@ xcell13 bl13 blb13 wl sl13 slb13 ml vdd vss cam_cell
 xcell14 bl14 blb14 wl sl14 slb14 ml vdd vss cam_cell
 xcell15 bl15 blb15 wl sl15 slb15 ml vdd vss cam_cell
 
-* estimated wire loads: 14 cells of 3 um on Metal2 at 0.17 fF/um, and the
-* word line across 16 cells on Metal1
-cwire_ml ml vss 7.0f
-cwire_wl wl vss 8.0f
+* wire loads of the 14 cells beyond the core, from the extracted drawn cell
+* (0.674 fF of ml and 1.089 fF of wl a cell)
+cwire_ml ml vss 9.4f
+cwire_wl wl vss 15.2f
 
 .ends cam_row

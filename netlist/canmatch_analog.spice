@@ -20,19 +20,20 @@ xlaen fire_rep se_i repf_b laen vdd vss laen_buffer
 xwin clk cal_go fire_rep cal_se cal_fired vdd vss cal_window
 xbias vb vdd vss ml_bias
 
-* estimated wire loads: control nets along 17 rows of 2.8 um at 0.17 fF/um,
-* se_i across 16 columns, cal_se as copied into the window's timing path
+* estimated wire loads: se_i across 16 columns, cal_se as copied into the
+* window's timing path, and the control nets from their drivers to the first
+* row; along the rows the control nets are part of each drawn core
 cwire_se_i     se_i     vss 10f
-cwire_en       en       vss 8f
-cwire_en_b     en_b     vss 8f
-cwire_laen     laen     vss 8f
-cwire_repf_b   repf_b   vss 8f
-cwire_code_b2  code_b2  vss 8f
-cwire_code_b1  code_b1  vss 8f
-cwire_code_b0  code_b0  vss 8f
+cwire_en       en       vss 1f
+cwire_en_b     en_b     vss 1f
+cwire_laen     laen     vss 1f
+cwire_repf_b   repf_b   vss 1f
+cwire_code_b2  code_b2  vss 1f
+cwire_code_b1  code_b1  vss 1f
+cwire_code_b0  code_b0  vss 1f
 cwire_fire_rep fire_rep vss 2f
 cwire_cal_se   cal_se   vss 10f
-cwire_vb       vb       vss 8f
+cwire_vb       vb       vss 1f
 
 * dummy search line
 * Loaded like a real search line: one compare gate in each of 17 rows.
@@ -53,7 +54,7 @@ xdum13 dsl vss vss vdd vss replica_cell
 xdum14 dsl vss vss vdd vss replica_cell
 xdum15 dsl vss vss vdd vss replica_cell
 xdum16 dsl vss vss vdd vss replica_cell
-cwire_dsl dsl vss 8f
+cwire_dsl dsl vss 19f
 
 * ----------------------------------------------------------------------------
 * Search-line drivers
@@ -76,39 +77,40 @@ xsl13 key13 se_i sl13 slb13 vdd vss sl_driver
 xsl14 key14 se_i sl14 slb14 vdd vss sl_driver
 xsl15 key15 se_i sl15 slb15 vdd vss sl_driver
 
-* estimated wire loads: 17 rows of 2.8 um on Metal3 at 0.17 fF/um
-cwire_sl0 sl0 vss 8f
-cwire_slb0 slb0 vss 8f
-cwire_sl1 sl1 vss 8f
-cwire_slb1 slb1 vss 8f
-cwire_sl2 sl2 vss 8f
-cwire_slb2 slb2 vss 8f
-cwire_sl3 sl3 vss 8f
-cwire_slb3 slb3 vss 8f
-cwire_sl4 sl4 vss 8f
-cwire_slb4 slb4 vss 8f
-cwire_sl5 sl5 vss 8f
-cwire_slb5 slb5 vss 8f
-cwire_sl6 sl6 vss 8f
-cwire_slb6 slb6 vss 8f
-cwire_sl7 sl7 vss 8f
-cwire_slb7 slb7 vss 8f
-cwire_sl8 sl8 vss 8f
-cwire_slb8 slb8 vss 8f
-cwire_sl9 sl9 vss 8f
-cwire_slb9 slb9 vss 8f
-cwire_sl10 sl10 vss 8f
-cwire_slb10 slb10 vss 8f
-cwire_sl11 sl11 vss 8f
-cwire_slb11 slb11 vss 8f
-cwire_sl12 sl12 vss 8f
-cwire_slb12 slb12 vss 8f
-cwire_sl13 sl13 vss 8f
-cwire_slb13 slb13 vss 8f
-cwire_sl14 sl14 vss 8f
-cwire_slb14 slb14 vss 8f
-cwire_sl15 sl15 vss 8f
-cwire_slb15 slb15 vss 8f
+* wire loads: in columns 0 and 1 the drawn cores carry the lines, in the
+* others 17 rows of the extracted drawn cell (1.117 fF a cell)
+cwire_sl0 sl0 vss 1f
+cwire_slb0 slb0 vss 1f
+cwire_sl1 sl1 vss 1f
+cwire_slb1 slb1 vss 1f
+cwire_sl2 sl2 vss 19f
+cwire_slb2 slb2 vss 19f
+cwire_sl3 sl3 vss 19f
+cwire_slb3 slb3 vss 19f
+cwire_sl4 sl4 vss 19f
+cwire_slb4 slb4 vss 19f
+cwire_sl5 sl5 vss 19f
+cwire_slb5 slb5 vss 19f
+cwire_sl6 sl6 vss 19f
+cwire_slb6 slb6 vss 19f
+cwire_sl7 sl7 vss 19f
+cwire_slb7 slb7 vss 19f
+cwire_sl8 sl8 vss 19f
+cwire_slb8 slb8 vss 19f
+cwire_sl9 sl9 vss 19f
+cwire_slb9 slb9 vss 19f
+cwire_sl10 sl10 vss 19f
+cwire_slb10 slb10 vss 19f
+cwire_sl11 sl11 vss 19f
+cwire_slb11 slb11 vss 19f
+cwire_sl12 sl12 vss 19f
+cwire_slb12 slb12 vss 19f
+cwire_sl13 sl13 vss 19f
+cwire_slb13 slb13 vss 19f
+cwire_sl14 sl14 vss 19f
+cwire_slb14 slb14 vss 19f
+cwire_sl15 sl15 vss 19f
+cwire_slb15 slb15 vss 19f
 
 * ----------------------------------------------------------------------------
 * Write path
@@ -132,39 +134,40 @@ xbl13 wd13 bl13 blb13 vdd vss bl_driver
 xbl14 wd14 bl14 blb14 vdd vss bl_driver
 xbl15 wd15 bl15 blb15 vdd vss bl_driver
 
-* estimated wire loads: 16 rows of 2.8 um on Metal2 at 0.17 fF/um
-cwire_bl0 bl0 vss 8f
-cwire_blb0 blb0 vss 8f
-cwire_bl1 bl1 vss 8f
-cwire_blb1 blb1 vss 8f
-cwire_bl2 bl2 vss 8f
-cwire_blb2 blb2 vss 8f
-cwire_bl3 bl3 vss 8f
-cwire_blb3 blb3 vss 8f
-cwire_bl4 bl4 vss 8f
-cwire_blb4 blb4 vss 8f
-cwire_bl5 bl5 vss 8f
-cwire_blb5 blb5 vss 8f
-cwire_bl6 bl6 vss 8f
-cwire_blb6 blb6 vss 8f
-cwire_bl7 bl7 vss 8f
-cwire_blb7 blb7 vss 8f
-cwire_bl8 bl8 vss 8f
-cwire_blb8 blb8 vss 8f
-cwire_bl9 bl9 vss 8f
-cwire_blb9 blb9 vss 8f
-cwire_bl10 bl10 vss 8f
-cwire_blb10 blb10 vss 8f
-cwire_bl11 bl11 vss 8f
-cwire_blb11 blb11 vss 8f
-cwire_bl12 bl12 vss 8f
-cwire_blb12 blb12 vss 8f
-cwire_bl13 bl13 vss 8f
-cwire_blb13 blb13 vss 8f
-cwire_bl14 bl14 vss 8f
-cwire_blb14 blb14 vss 8f
-cwire_bl15 bl15 vss 8f
-cwire_blb15 blb15 vss 8f
+* wire loads: in columns 0 and 1 the drawn cores carry the lines, in the
+* others 16 rows of the extracted drawn cell (0.963 fF a cell)
+cwire_bl0 bl0 vss 1f
+cwire_blb0 blb0 vss 1f
+cwire_bl1 bl1 vss 1f
+cwire_blb1 blb1 vss 1f
+cwire_bl2 bl2 vss 15.4f
+cwire_blb2 blb2 vss 15.4f
+cwire_bl3 bl3 vss 15.4f
+cwire_blb3 blb3 vss 15.4f
+cwire_bl4 bl4 vss 15.4f
+cwire_blb4 blb4 vss 15.4f
+cwire_bl5 bl5 vss 15.4f
+cwire_blb5 blb5 vss 15.4f
+cwire_bl6 bl6 vss 15.4f
+cwire_blb6 blb6 vss 15.4f
+cwire_bl7 bl7 vss 15.4f
+cwire_blb7 blb7 vss 15.4f
+cwire_bl8 bl8 vss 15.4f
+cwire_blb8 blb8 vss 15.4f
+cwire_bl9 bl9 vss 15.4f
+cwire_blb9 blb9 vss 15.4f
+cwire_bl10 bl10 vss 15.4f
+cwire_blb10 blb10 vss 15.4f
+cwire_bl11 bl11 vss 15.4f
+cwire_blb11 blb11 vss 15.4f
+cwire_bl12 bl12 vss 15.4f
+cwire_blb12 blb12 vss 15.4f
+cwire_bl13 bl13 vss 15.4f
+cwire_blb13 blb13 vss 15.4f
+cwire_bl14 bl14 vss 15.4f
+cwire_blb14 blb14 vss 15.4f
+cwire_bl15 bl15 vss 15.4f
+cwire_blb15 blb15 vss 15.4f
 
 * ----------------------------------------------------------------------------
 * Array

@@ -12,8 +12,4 @@ xsense ml en en_b repf_b laen code_b2 code_b1 code_b0 vb fire match vdd vss ml_s
 xcell0 bl0 blb0 wl sl0 slb0 ml vdd vss cam_cell
 xcell1 bl1 blb1 wl sl1 slb1 ml vdd vss cam_cell
 
-* estimated wire loads, removed once the core is drawn
-cwire_ml   ml  vss 2.0f
-cwire_fire fire vss 0.5f
-
 .ends ml_core

@@ -31,7 +31,7 @@ xrep13 sl13 slb13 ml vdd vss replica_cell
 xrep14 sl14 slb14 ml vdd vss replica_cell
 xrep15 sl15 slb15 ml vdd vss replica_cell
 
-* estimated wire loads: 16 cells of 3 um on Metal2 at 0.17 fF/um
-cwire_ml ml vss 8.0f
+* wire load of the 16 replica cells, at the drawn cam_cell's 0.674 fF a cell
+cwire_ml ml vss 10.8f
 
 .ends replica_row

@@ -80,7 +80,7 @@ def test_generated_file_holds_sources_words_and_reads(tmp_path):
     text = output.read_text()
     assert ".csparam t_stop=" in text
     assert text.count("vsrc_") == 2 + 4 + 16 + 16
-    assert ".ic v(xmacro.xrow3.xcore.xcell0.d)={1*vdd}" in text
+    assert ".ic v(xmacro.xrow3.xcore.xcell0_d)={1*vdd}" in text
     assert text.count(".meas tran stored_") == cases.WORDS * cases.BITS
 
 

@@ -140,7 +140,7 @@ xload12 0 en en_b repf_b laen cb2 cb1 cb0 vb lf12 lm12 vload 0 ml_sense
 xload13 0 en en_b repf_b laen cb2 cb1 cb0 vb lf13 lm13 vload 0 ml_sense
 
 * latches as a previous search left them
-.ic v(xrep.xcore.xsense.x)={vdd} v(xmatch.xcore.xsense.x)={vdd} v(xslow.xcore.xsense.x)={vdd}
+.ic v(xrep.xcore.xsense_x)={vdd} v(xmatch.xcore.xsense_x)={vdd} v(xslow.xcore.xsense_x)={vdd}
 
 * baseline row missing in column 0
 xbase wl bl0 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
@@ -197,7 +197,7 @@ let half = 0.5 * vd
 meas tran t_en    when v(en)=half rise=1 td=40n
 meas tran t_match when v(fire_match)=half rise=1 td=40n
 meas tran t_fire  when v(fire_rep)=half rise=1 td=40n
-meas tran t_cut   when v(xmiss.xcore.xsense.gp)=half rise=1 td=40n
+meas tran t_cut   when v(xmiss.xcore.xsense_gp)=half rise=1 td=40n
 meas tran t_close when v(se_i)=half fall=1 td=43n
 meas tran t_end   when v(en)=half fall=1 td=43n
 
@@ -216,18 +216,18 @@ meas tran q_base  integ i(vbase) from=$&t_start to=49n
 meas tran vb_level  avg v(vb) from=$&t_start to=t_en
 meas tran ml_peak   max v(xmatch.ml) from=t_en to=t_close
 meas tran miss_level max v(xmiss.ml) from=t_en to=t_close
-meas tran miss_sn   max v(xmiss.xcore.xsense.sn) from=t_en to=t_close
-meas tran miss_c1   min v(xmiss.xcore.xsense.c1) from=t_en to=t_close
+meas tran miss_sn   max v(xmiss.xcore.xsense_sn) from=t_en to=t_close
+meas tran miss_c1   min v(xmiss.xcore.xsense_c1) from=t_en to=t_close
 
 * Trip level of the matching row at the search's speed and of the slow row,
 * each where its c1 has fallen to 90% of vdd, with the line's slope over the
 * last 100 ps before it.
 let trip_share = 0.9 * vd
-meas tran t_trip when v(xmatch.xcore.xsense.c1)=$&trip_share fall=1 td=40n
+meas tran t_trip when v(xmatch.xcore.xsense_c1)=$&trip_share fall=1 td=40n
 meas tran trip_search find v(xmatch.ml) at=t_trip
 let t_trip_a = t_trip - 100p
 meas tran trip_search_a find v(xmatch.ml) at=$&t_trip_a
-meas tran t_trip_slow when v(xslow.xcore.xsense.c1)=$&trip_share fall=1 td=50n
+meas tran t_trip_slow when v(xslow.xcore.xsense_c1)=$&trip_share fall=1 td=50n
 meas tran trip_slow find v(xslow.ml) at=t_trip_slow
 let t_trip_slow_a = t_trip_slow - 100p
 meas tran trip_slow_a find v(xslow.ml) at=$&t_trip_slow_a
