@@ -238,13 +238,14 @@ C {lab_pin.sym} 2420 980 0 0 {name=l139 lab=match}
 C {lab_pin.sym} 2420 950 0 0 {name=l140 lab=vdd}
 T {drives the encoder input and 10 fF} 2460 930 0 0 0.2 0.2 {}
 T {clamp and sense node} 0 1220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MX l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MX l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1350 0 0 {name=l141 lab=vb}
 C {lab_pin.sym} 20 1320 0 0 {name=l142 lab=sn}
 C {lab_pin.sym} 20 1380 0 0 {name=l143 lab=ml}
 C {lab_pin.sym} 20 1350 0 0 {name=l144 lab=vss}
 T {stops ml near vb - Vt, then only sn charges} 60 1330 0 0 0.2 0.2 {}
 T {wide, so a one-bit miss two codes above calibration keeps c1 above 80% of vdd at ss and sf} 60 1360 0 0 0.2 0.2 {}
+T {four fingers of 0.75 um, as drawn in the row} 60 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=MSI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1350 0 0 {name=l145 lab=en_b}
 C {lab_pin.sym} 620 1320 0 0 {name=l146 lab=sn}
