@@ -105,9 +105,17 @@ xrep sl0 sl1 sl sl sl sl sl sl sl sl sl sl sl sl sl sl
 xlaen fire_rep se_i repf_b laen vdd 0 laen_buffer
 xbias vb vdd 0 ml_bias
 
-cwire_repf_b repf_b 0 8f
-cwire_laen   laen   0 8f
-cwire_vb     vb     0 8f
+* Wire of the 14 load rows' control lines, at the extracted core's figures
+* (en 2.11, en_b 0.93, laen 2.33, repf_b 0.97, vb 1.22, code_b2 5.59,
+* code_b1 2.97 and code_b0 1.09 fF a row), and 1 fF from the drivers
+cwire_en     en     0 30.5f
+cwire_en_b   en_b   0 14.0f
+cwire_laen   laen   0 33.6f
+cwire_repf_b repf_b 0 14.6f
+cwire_vb     vb     0 18.1f
+cwire_cb2    cb2    0 79.3f
+cwire_cb1    cb1    0 42.6f
+cwire_cb0    cb0    0 16.3f
 
 * From uic the clamp gates take their charge from vb in the first step, and
 * the chain needs hundreds of nanoseconds to return it at ss. vb and the inner
@@ -207,6 +215,14 @@ meas tran hit_a  find v(match_match) at=$&t_read_a
 meas tran miss_a find v(match_miss)  at=$&t_read_a
 meas tran hit_b  find v(match_match) at=$&t_read_b
 meas tran miss_b find v(match_miss)  at=$&t_read_b
+* The latches must also hold each result after laen falls, through the
+* rows' restore and the write, to just before the next search.
+let t_held_a = 13.9e-9
+let t_held_b = 17.4e-9
+meas tran hit_held_a  find v(match_match) at=$&t_held_a
+meas tran miss_held_a find v(match_miss)  at=$&t_held_a
+meas tran hit_held_b  find v(match_match) at=$&t_held_b
+meas tran miss_held_b find v(match_miss)  at=$&t_held_b
 meas tran c1_a min v(xmiss.xcore.xsense_c1) from=t_en_a to=t_close_a
 meas tran c1_b min v(xmiss.xcore.xsense_c1) from=t_en_b to=t_close_b
 
@@ -221,6 +237,18 @@ if hit_b lt half
   let errors = errors + 1
 end
 if miss_b gt half
+  let errors = errors + 1
+end
+if hit_held_a lt half
+  let errors = errors + 1
+end
+if miss_held_a gt half
+  let errors = errors + 1
+end
+if hit_held_b lt half
+  let errors = errors + 1
+end
+if miss_held_b gt half
   let errors = errors + 1
 end
 

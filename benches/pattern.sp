@@ -154,7 +154,7 @@ reset
 tran 50p $stop_time 0 100p uic
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.dat vdd i(vsup) se we cal_go cal_done cal_fired hit addr0 addr1 addr2 addr3
+wrdata pattern.dat vdd i(vsup) se we cal_go cal_done cal_fired hit addr0 addr1 addr2 addr3 xmacro.en xmacro.fire_rep xmacro.laen
 + match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15 code0 code1 code2
 rusage traniter accept

@@ -4,9 +4,10 @@
 
 """Estimate the macro's area.
 
-The array is taken from the drawn core: each of the 16 word rows and the
-replica row is one ml_core followed by 14 cells at the drawn cell pitch, on
-the drawn row pitch. The periphery is not drawn, so each of its transistors
+The array is taken from the drawn core: each of the 16 word rows is one
+ml_core followed by 14 cells at the drawn cell pitch, on the drawn row pitch,
+and the replica row holds two cells more (its core's two and 16 replica
+cells), which sets the array's width. The periphery is not drawn, so each of its transistors
 is counted at the drawn sense amplifier's area per device, or at the drawn
 sense amplifier's area per unit of gate area where that is larger, kit cells
 at their LEF size and resistor bodies twice over. The logic is counted at
@@ -150,8 +151,8 @@ def estimate(library, kit, layout, logic_area):
     per_device = sense_width * pitch / sense["devices"]
     per_gate = sense_width * pitch / sense["gate"]
 
-    row_width = core_width + (COLUMNS - CORE_COLUMNS) * cell_width
-    array = {"width": row_width, "height": ROWS * pitch}
+    replica_width = core_width + COLUMNS * cell_width
+    array = {"width": replica_width, "height": ROWS * pitch}
     array["area"] = array["width"] * array["height"]
 
     counts = instance_counts("canmatch_analog", library)

@@ -132,6 +132,47 @@ def search_delay(data, plan, vdd):
     return worst
 
 
+def delay_stages(data, plan, vdd):
+    """Stages of the slowest search, in ns: se to en, en to the replica's
+    fire, fire to laen, laen to the last match edge, and that edge to the last
+    edge of hit or addr."""
+    time = data["time"]
+    half = vdd / 2
+    se = waves.vector(data, "se")
+    outputs = ["hit"] + [f"addr{bit}" for bit in range(4)]
+    matches = [f"match{word}" for word in range(cases.WORDS)]
+    slowest = None
+    for index in range(len(plan.searches)):
+        start = waves.first_crossing(time, se, half, start=plan.search_time(index) * 1e-9, edge="rise")
+        end = plan.sample_time(index) * 1e-9
+        last = None
+        for name in outputs:
+            edges = waves.crossings(time, waves.vector(data, name), half, start, end)
+            if edges.size:
+                last = edges[-1] if last is None else max(last, edges[-1])
+        if last is not None and (slowest is None or last - start > slowest[2] - slowest[1]):
+            slowest = (index, start, last, end)
+    if slowest is None:
+        raise waves.WaveError("no output moved in any search, so no stage was seen")
+    index, start, last, end = slowest
+    en = waves.first_crossing(time, waves.vector(data, "xmacro.en"), half, start, end, "rise")
+    fire = waves.first_crossing(time, waves.vector(data, "xmacro.fire_rep"), half, en, end, "rise")
+    laen = waves.first_crossing(time, waves.vector(data, "xmacro.laen"), half, fire, end, "rise")
+    match = laen
+    for name in matches:
+        edges = waves.crossings(time, waves.vector(data, name), half, laen, end)
+        if edges.size:
+            match = max(match, edges[-1])
+    return {
+        "stage_search": index,
+        "stage_se_en_ns": (en - start) * 1e9,
+        "stage_en_fire_ns": (fire - en) * 1e9,
+        "stage_fire_laen_ns": (laen - fire) * 1e9,
+        "stage_laen_match_ns": (match - laen) * 1e9,
+        "stage_match_out_ns": (last - match) * 1e9,
+    }
+
+
 def search_power(data, plan):
     """Macro supply power over the searches, in mW."""
     start, end = (t * 1e-9 for t in plan.power_window())
@@ -152,6 +193,7 @@ def figures(data, operations, vdd):
     return {
         "errors": count_errors(data, plan, expected, vdd),
         "t_search_ns": search_delay(data, plan, vdd),
+        **delay_stages(data, plan, vdd),
         "p_search_mw": search_power(data, plan),
         "code": final_code(data, vdd),
     }

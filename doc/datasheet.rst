@@ -177,7 +177,7 @@ In the ``rst_n`` runs the key of the next search was applied during the calibrat
 3.6 Sense amplifier and clamp bias
 ----------------------------------
 
-Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (the trip level at search speed is 0.21 to 0.32 V at the five corners, section 5.2), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
+Each row's sense amplifier (``ml_sense``) charges its match line from three binary-weighted segments through a gated PMOS, but the gated PMOS drives a sense node ``sn`` and not the line. ``sn`` reaches the line through a clamp NMOS (3/0.13 um, drawn in four fingers) whose gate sits at ``vb``, a bias shared by the 16 word rows and the replica. While the line is low the clamp passes the segment current. As the line of a matching row approaches ``vb`` less the clamp's threshold (the trip level at search speed is 0.21 to 0.32 V at the five corners, section 5.2), the clamp turns off, the current charges only ``sn``, and ``sn`` rises to the supply. The sense NMOS (0.5 um) on ``sn`` then pulls ``c1`` down, and the two-inverter loop and the NAND3 switch the gated PMOS off. A row that misses holds its line at the miss level, and its clamp stays on, so ``sn`` stays low. The keeper's pull-down is released by ``en``, so ``c1`` is restored without a fight when the search ends.
 
 ``vb`` comes from ``ml_bias``: a kit ``rhigh`` resistor from the supply, a diode-connected NMOS of the clamp's length and a second ``rhigh`` resistor to ground, with an always-on switch at each end. ``vb`` is the diode's gate-source voltage plus the drop on the lower resistor, so the clamp level follows the NMOS threshold over process and temperature. The chain is always on, and calibration and searches use the same devices. The diode is four devices of 0.5/0.13 um, which keeps the spread of the level small (3.4 mV standard deviation over 20 seeds at ss) and the start-up short. A 3.1 pF MIM capacitor, placed over the array, holds ``vb`` against the kick of the clamp gates when rows match. In a run of back-to-back matching searches the chain keeps the mean of ``vb`` at its idle level, so between searches ``vb`` lies about half a kick below it. Its figures from ``make block-ml_bias``, the ``ml_bias`` runs of ``make crossings-core`` and ``make block-ml_bias_mismatch`` (schematic) are listed below.
 
@@ -557,19 +557,24 @@ The match-line core is drawn (``layout/ml_core.tcl``, section 7), and the rest o
      - Size
      - Area (um2)
    * - ``ml_core``, sense amplifier and two cells, at the row pitch
-     - 38.94 x 4.21 um
-     - 163.9
+     - 40.63 x 4.21 um
+     - 171.1
    * - ``ml_core`` as drawn, with the n-well's overlap of the row edge
-     - 39.00 x 4.42 um (``ml_core.area_um2``)
-     - 172.4
+     - 40.69 x 4.48 um (``ml_core.area_um2``)
+     - 182.3
    * - sense amplifier
-     - 33.46 x 4.21 um
-     - 140.9
+     - 35.15 x 4.21 um
+     - 148.0
    * - ``cam_cell``
      - 2.74 x 4.21 um
      - 11.5
 
-The sense amplifier is set by its diffusion of seven segment units of 0.4/1 um with two dummies, which is 13.6 um long. The macro area is estimated by ``make area``. The 16 word rows and the replica row are each one ``ml_core`` and 14 cells at the drawn pitch, 77.30 um wide, on 17 row pitches, 71.57 um, which gives 5532 um2 (the replica cells are counted at the cell pitch). The periphery is not drawn. Each of its transistors is counted at the drawn sense amplifier's 3.71 um2 a device, or at its 31.6 um2 per um2 of gate area where that is larger (the large drivers), kit cells at their LEF size, and resistor bodies twice over. The calibration logic is counted at the cell area of its synthesis with the typical library (Yosys, 72 kit cells).
+The drawn core is shown below (``make plots``, from the GDS of ``make layout``), with the sense amplifier at the left and the two cells at the right. Its n-channel devices stand on the lower rail and its p-channel devices hang from the upper one, with gate contacts on two levels between them. Metal2 runs along the row (``ml``, ``wl`` and the sense amplifier's own nets) and Metal3 across it (bit lines, search lines and the sense amplifier's inputs), so that rows mirrored in y share their rails and wells. The seven segment units share one diffusion in the order 2 1 2 0 2 1 2, so that the units of each code bit share the chain's centre, with a dummy at each end (a poly line beside the gated PMOS, and a device with every terminal on ``vdd`` at the other end). The clamp device is drawn as four fingers of 0.75 um.
+
+.. image:: plots/ml_core.png
+   :width: 100%
+
+The length of the sense amplifier is set by that diffusion of seven segment units of 0.4/1 um and a dummy, 13.6 um long, and by the gated PMOS, clamp and logic beside it. The macro area is estimated by ``make area``. The 16 word rows are each one ``ml_core`` and 14 cells at the drawn pitch, 78.99 um wide, and the replica row holds two cells more (its core's two and 16 replica cells, counted at the cell pitch), 84.47 um, so the array with its sense amplifiers is 84.47 um by 17 row pitches, 71.57 um, or 6046 um2. The periphery is not drawn. Each of its transistors is counted at the drawn sense amplifier's 3.89 um2 a device, or at its 31.5 um2 per um2 of gate area where that is larger (the large drivers), kit cells at their LEF size, and resistor bodies twice over. The calibration logic is counted at the cell area of its synthesis with the typical library (Yosys, 72 kit cells).
 
 .. list-table::
    :header-rows: 1
@@ -579,40 +584,40 @@ The sense amplifier is set by its diffusion of seven segment units of 0.4/1 um w
      - Area (um2)
    * - array with sense amplifiers (drawn pitch)
      - 17 rows
-     - 5532
+     - 6046
    * - ``sl_driver``
      - 16
-     - 1198
+     - 1227
    * - ``bl_driver``
      - 16
-     - 697
+     - 709
    * - ``wl_decoder``
      - 1
-     - 890
+     - 896
    * - ``prio_enc``
      - 1
-     - 863
+     - 883
    * - ``search_ctrl``
      - 1
-     - 400
+     - 404
    * - ``ml_bias`` (without its capacitor)
      - 1
-     - 359
+     - 361
    * - dummy search line of ``replica_cell``
      - 17
-     - 252
+     - 265
    * - ``cal_window``
      - 1
      - 221
    * - ``laen_buffer``
      - 1
-     - 128
+     - 129
    * - ``cal_search`` logic (synthesis)
      - 1
      - 1473
    * - macro
      -
-     - about 12000
+     - about 12600
 
 The clamp bias is the one block whose size is set by area rather than by speed, and its device areas from the schematic (width times length of each device body, not a layout) are listed below.
 
@@ -632,7 +637,7 @@ The clamp bias is the one block whose size is set by area rather than by speed, 
      - diode 4 x 0.5/0.13 um, switches 4 x 0.5/0.13 um and 4 x 1/0.13 um
      - 1
 
-The MIM capacitor lies in the top metal stack over the array (77 x 72 um), so it adds no area of its own.
+The MIM capacitor lies in the top metal stack over the array (84 x 72 um), so it adds no area of its own. The drawn core holds 27.9 % Activ and 12.8 % poly, under the kit's density minimum of 35 % and 15 %, and the array takes no fill inside it, so fill must be placed around the macro. The word lines are driven from the cells' end of each row, because the sense amplifier's Metal2 tracks block ``wl`` on its row. The replica row as drawn needs a variant of the core whose cell lines are cut and tied in the cell, which is not drawn yet.
 
 7 Verification
 ==============

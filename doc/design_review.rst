@@ -286,14 +286,14 @@ The miss margin read at the calibrated code came out under the plan's reading (s
      - moderate
      - Each missing row exercises one compare stack of one cell, and the far cell of the extracted line is never the missing one
      - The case misses on the last column with opposite data in the two searches, so each row's miss runs once through the ``slb``/``d`` stack and once through the ``sl``/``db`` stack; the far cell waits for the drawn core
-     - ``margin`` case file
-     - both stacks covered; far and near cell on the extracted line listed until the core is drawn
+     - ``margin`` case file; ``core`` bench of the drawn core
+     - both stacks covered; the extraction is of capacitance only, so the line has no resistance and a cell's place on it changes only its own load; the ``core`` bench misses in the far drawn cell (column 1) through each stack, with zero errors at the five corners on the extracted core
    * - MR7
      - minor
      - The new budget of 3.4 fF a cell on the line equals the estimate and has no margin
      - The budget is to be set from the drawn cell with its extracted line
-     - extracted AC run of the core
-     - waits for the drawn core; the schematic estimate is 2.9 fF a cell (AC run at tt) plus the wire share
+     - extraction of the drawn cell
+     - the drawn cell carries 0.674 fF of wire on ``ml`` (Magic's extraction of ``cam_cell``, 2.74 um pitch), against 0.5 fF a cell in the estimate; the 14 schematic cells of each row now carry that figure, and the core's two cells their extracted wiring; the device share (2.9 fF a cell at tt on the schematic) was not measured again on the extraction
    * - MR8
      - moderate
      - The change's text had the comparison of eight and four runs at once backwards, and the CPU cap had no stated source
@@ -489,3 +489,78 @@ The repairs of section 7 changed the plan in three places: the clamp bias as one
      - Four copies; the reset hold taken from the simulated start-up to 2 mV plus 20 %
      - ``make block-ml_bias`` and its crossings
      - built; 0.53 us at ss, the slowest, so 0.7 us of reset hold
+
+9 Review of the drawn core
+==========================
+
+The drawn match-line core, its sign-off and its use in every bench of the macro were reviewed by a fresh reviewer who had the requirements, the plan and the change. The review read the script, the extraction and the benches and ran Magic and KLayout on copies of the layout, including a tile of three rows with the middle one mirrored, but no simulation. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - MC1
+     - serious
+     - Rows mirrored in y failed DRC, because the substrate and well taps stopped 30 nm short of the row edge (Act.b, 18 errors on the reviewer's tile)
+     - The taps run to the row edges, with their contacts 0.10 um from the edge so that they clear the mirrored row's contacts; a tile of three cores, the middle one mirrored, is a cell of the core's sign-off
+     - ``ml_core_rows`` in ``signoff/ml_core.toml`` (DRC, LVS with the rails' pieces joined)
+     - fixed; DRC and LVS pass on the core and on the tile
+   * - MC2
+     - moderate
+     - The replica row cannot be built from this cell as its netlist wires it: the core's cell lines that the netlist ties to ``vss`` or ``vdd`` are Metal3 column lines that join the array's, the row holds 18 cells, and the word line cannot cross the sense amplifier on Metal2
+     - A replica variant of the core with its cell lines cut and tied in the cell, and the floorplan of the replica row, are to be drawn; the word lines are driven from the cells' end of each row; the area estimate counts the replica row at 18 cells
+     - ``signoff/pending`` (``replica_floorplan``); ``make area``
+     - open; the area counts the longer row
+   * - MC3
+     - moderate
+     - ``seg`` carried 3.53 fF of wire, 2.29 fF of it coupling to ``code_b2`` on the next track, over the plan's budget of 3 fF for the node
+     - ``seg`` moved to track p1, clear of ``code_b2``
+     - extraction of ``ml_core``
+     - fixed; 2.22 fF of wire on ``seg``, 0.79 fF of it to ``code_b2``
+   * - MC4
+     - moderate
+     - The core bench read ``match`` while the latch was still transparent, so the hold after ``laen`` falls was not tested on the extraction
+     - Each result is also read just before the next search, after ``laen`` has fallen, the rows have restored and the words have been written
+     - ``core`` bench
+     - fixed; the skew of ``laen`` against ``laen_b`` at ss was not measured
+   * - MC5
+     - moderate
+     - The core bench's 14 load sense amplifiers are schematic and carried no wire on the control lines, which lightened ``laen``, ``en`` and ``repf_b``
+     - The control lines carry 14 times the extracted core's wire on each line
+     - ``core`` bench
+     - fixed
+   * - MC6
+     - moderate
+     - The drawn routing raises the control charge of the energy row, and ``ml`` runs 14.8 um of Metal2 across the empty part of the n-channel row
+     - Not moved: placing the clamp beside the cells would lengthen ``sn``, the sense node, or ``gp``, which swings the whole supply every search, and a femtofarad on ``gp`` costs about four times its charge on ``ml``; the couplings of ``laen`` to ``laen_b``, ``en`` to ``sn`` and ``en`` to ``c1`` stay
+     - ``energy`` on the extracted core
+     - kept; the energy row stays listed with its extracted figure
+   * - MC7
+     - minor
+     - The dummy beside the gated PMOS is poly alone, so the outer unit's diffusion ends closer to its gate than the others'
+     - Not changed: the kit's models carry no stress parameters, so no bench can see it, and a diffusion dummy would add a device and junction on ``seg``
+     - none
+     - kept, stated in the datasheet's layout description
+   * - MC8
+     - minor
+     - The core has 26.5 % Activ and 13.4 % poly, under the kit's density minimum of 35 % and 15 % (27.9 % and 12.8 % after the changes of this section)
+     - The macro takes no fill inside its array; fill goes around it at the chip level
+     - datasheet, section 6
+     - stated
+   * - MC9
+     - minor
+     - The planted circuit fault reruns the core bench at five corners
+     - Kept, because the row is judged at five corners and each run takes about one CPU minute
+     - ``signoff/ml_core.toml``
+     - kept
+   * - MC10
+     - minor
+     - The pending row of the extracted rows was removed before the whole sign-off of the core had run
+     - The CI run on commit fb49c55 ran the core's whole sign-off (SIGNOFF PASS) and the macro's benches on the extracted core
+     - CI
+     - closed

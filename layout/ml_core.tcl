@@ -19,6 +19,7 @@ cd $out
 set H        4.21
 set cell_w   2.74
 set vss_top  0.36
+set well_top 4.45
 set vdd_bot  3.85
 set nfet_bot 0.66
 set pfet_top 3.55
@@ -251,9 +252,13 @@ proc rail {t} {
 }
 
 # rails over substrate and well taps
+# The taps run to the row's edges, so that those of mirrored rows merge.
+# The taps run to the row's edges, so that those of mirrored rows merge, and
+# their contacts keep 0.10 um from the edge, so that they clear the mirrored
+# row's contacts.
 proc rails {x1 x2} {
-    rect psd $x1 0.03 $x2 0.33
-    rect nsd [expr {$x1 + 0.24}] 3.88 [expr {$x2 - 0.24}] 4.18
+    rect psd $x1 0 $x2 0.33
+    rect nsd [expr {$x1 + 0.24}] 3.88 [expr {$x2 - 0.24}] $::H
     for {set x [expr {$x1 + 0.37}]} {$x + 0.16 < $x2 - 0.31} {set x [expr {$x + 0.65}]} {
         rect psc $x 0.10 [expr {$x + 0.16}] 0.26
         rect nsc $x 3.95 [expr {$x + 0.16}] 4.11
@@ -288,7 +293,7 @@ proc pad1 {x y dir} {
 # about its centre line, so that a row can also be drawn with mirrored cells.
 load cam_cell
 rails 0 $cell_w
-rect nwell 0 2.80 $cell_w 4.42
+rect nwell 0 2.80 $cell_w $well_top
 
 chain cmp n bot $nfet_bot 0.11 0.11 {
     {c ml 0.18} {g sl 0.6 0.13 0.48} {s} {g db 0.6 0.13 1.02} {c vss 1.29}
@@ -392,8 +397,8 @@ save cam_cell
 # ml_sense
 # ----------------------------------------------------------------------------
 
-# Signal flow runs right to left: the clamp and the segments sit next to the
-# cells, the sense node, keeper and NAND in the middle, the latch and the
+# Signal flow runs right to left: the segments and the clamp at the cells'
+# end, the sense node, keeper and NAND in the middle, the latch and the
 # output inverter at the left. n chains stand on the row's lower edge and p
 # chains hang from its upper edge, with gate contacts on two levels between.
 load ml_sense
@@ -401,18 +406,23 @@ set sp 0.25
 set gap 0.60
 set x 0.40
 
-# output and storage inverters
-chain out_n n bot $nfet_bot $x $sp {{c match} {g mb 0.3 0.13} {c vss} {g x 0.3 0.13} {c mb}}
-chain out_p p top $pfet_top $x $sp {{c match} {g mb 0.6 0.13} {c vdd} {g x 0.45 0.13} {c mb}}
+# output inverter, its p device in two fingers
+chain out_n n bot $nfet_bot $x $sp {{c match} {g mb 0.6 0.13} {c vss}}
+chain out_p p top $pfet_top $x $sp {{c match} {g mb 0.6 0.13} {c vdd} {g mb 0.6 0.13} {c match}}
 set x [expr {$chain_end(out_p) + $gap}]
 
+# storage inverter
+chain inv_n n bot $nfet_bot $x $sp {{c mb} {g x 0.6 0.13} {c vss}}
+chain inv_p p top $pfet_top $x $sp {{c mb} {g x 0.6 0.13} {c vdd}}
+set x [expr {$chain_end(inv_p) + $gap}]
+
 # latch: feedback tristate and transmission gate
-chain lat_n n bot $nfet_bot $x $sp {{c vss} {g mb 0.15 0.13} {s} {g laen_b 0.15 0.13} {c x} {g laen 0.3 0.13} {c fire}}
-chain lat_p p top $pfet_top $x $sp {{c vdd} {g mb 0.15 0.13} {s} {g laen 0.15 0.13} {c x} {g laen_b 0.3 0.13} {c fire}}
+chain lat_n n bot $nfet_bot $x $sp {{c vss} {g mb 0.15 0.13} {s} {g laen_b 0.15 0.13} {c x} {g laen 0.45 0.13} {c fire}}
+chain lat_p p top $pfet_top $x $sp {{c vdd} {g mb 0.15 0.13} {s} {g laen 0.15 0.13} {c x} {g laen_b 0.45 0.13} {c fire}}
 set x [expr {$chain_end(lat_p) + $gap}]
 
 # laen inverter
-chain linv_n n bot $nfet_bot $x $sp {{c vss} {g laen 0.15 0.13} {c laen_b}}
+chain linv_n n bot $nfet_bot $x $sp {{c vss} {g laen 0.3 0.13} {c laen_b}}
 chain linv_p p top $pfet_top $x $sp {{c vdd} {g laen 0.3 0.13} {c laen_b}}
 set x [expr {$chain_end(linv_p) + $gap}]
 
@@ -431,7 +441,10 @@ chain nand_n n bot $nfet_bot $x $sp {{c gp} {g en 0.45 0.13} {s} {g c1d 0.45 0.1
 chain nand_p p top $pfet_top $x $sp {{c vdd} {g en 0.3 0.13} {c gp} {g c1d 0.3 0.13} {c vdd} {g repf_b 0.3 0.13} {c gp}}
 set x [expr {$chain_end(nand_p) + $gap}]
 
-# Clamp in four fingers between the initialise devices and the cells. The
+# The clamp, in four fingers, sits under the gated PMOS, so that sn, the
+# sense node, stays short and it is ml that runs on n1 to the cells: a
+# femtofarad on ml costs a quarter of its charge on gp, which swings the whole
+# supply, and a femtofarad on sn slows the trip. The
 # seven segment units and two dummies share one diffusion, interleaved
 # 2 1 2 0 2 1 2 so that the units of every code bit share the chain's centre
 # and a gradient along the row moves each bit's current alike; the dummies
@@ -455,19 +468,19 @@ chain seg_p p top $pfet_top [expr {$xd + 1.18}] $sp {
 set sense_w [expr {$chain_end(seg_p) + 0.40}]
 
 rails 0 $sense_w
-rect nwell 0 2.80 $sense_w 4.42
+rect nwell 0 2.80 $sense_w $well_top
 rect nwell 0 2.60 [expr {$sense_w - 0.60}] 2.80
 
 # gate contacts
 foreach {t y} {
-    out_n,1 pcn out_n,3 pcp lat_n,1 pcn lat_n,3 pcn lat_p,3 pcp lat_n,5 pcn lat_p,5 pcp
+    out_n,1 pcn out_p,3 pcp inv_n,1 pcp lat_n,1 pcn lat_n,3 pcn lat_p,3 pcp lat_n,5 pcn lat_p,5 pcp
     linv_n,1 pcn dly_n,1 pcp dly_n,3 pcn sen_n,1 pcp sen_n,3 pcn sen_n,5 pcn
     nand_n,1 pcn nand_n,3 pcn nand_n,5 pcn seg_a,1 pcp dummy,0 pcp seg_p,15 pcp
     seg_p,1 pcp seg_p,3 pcp seg_p,5 pcp seg_p,7 pcp seg_p,9 pcp seg_p,11 pcp seg_p,13 pcp
 } { gpc $t $track($y) }
 
 # poly through both rows where the gates are one net
-foreach {n p} {out_n,1 out_p,1 out_n,3 out_p,3 lat_n,1 lat_p,1 linv_n,1 linv_p,1
+foreach {n p} {out_n,1 out_p,1 inv_n,1 inv_p,1 lat_n,1 lat_p,1 linv_n,1 linv_p,1
                dly_n,1 dly_p,1 dly_n,3 dly_p,3 sen_n,1 sen_p,1 sen_n,3 sen_p,3
                nand_n,1 nand_p,1 nand_n,3 nand_p,3 nand_n,5 nand_p,5} {
     lassign $term($n) k a b y1
@@ -480,14 +493,14 @@ pbar {clamp_n,1 clamp_n,3} $track(pcn) [cx clamp_n,2]
 pbar {clamp_n,5 clamp_n,7 clamp_n,9 clamp_n,11} $track(pcn) [cx clamp_n,8]
 
 # contacts shared by both rows
-foreach {n p} {out_n,0 out_p,0 out_n,4 out_p,4 lat_n,4 lat_p,4 lat_n,6 lat_p,6
+foreach {n p} {out_n,0 out_p,0 inv_n,0 inv_p,0 lat_n,4 lat_p,4 lat_n,6 lat_p,6
                linv_n,2 linv_p,2 dly_n,0 dly_p,0 dly_n,4 dly_p,4 sen_n,0 sen_p,0
                clamp_n,0 seg_a,0} {
     strap $n $p
 }
 
 # supplies
-foreach t {out_n,2 out_p,2 lat_n,0 lat_p,0 linv_n,0 linv_p,0 dly_n,2 dly_p,2
+foreach t {out_n,2 out_p,2 inv_n,2 inv_p,2 lat_n,0 lat_p,0 linv_n,0 linv_p,0 dly_n,2 dly_p,2
            sen_p,2 sen_n,4 nand_p,0 nand_p,4 nand_n,6 clamp_n,2
            seg_p,2 seg_p,6 seg_p,10 seg_p,14 seg_p,16} {
     rail $t
@@ -498,16 +511,17 @@ foreach t {dummy,0 seg_p,15} {
     rect metal1 [expr {$xc - 0.08}] $track(pcp) [expr {$xc + 0.08}] $H
 }
 
-# internal nets
-net $track(n1)  out_n,4 out_n,1 lat_n,1
-net $track(p1)  out_n,3 lat_n,4
+# internal nets; seg keeps to p1, clear of the code_b2 track on pcp
+net $track(b)   out_n,0 out_p,4
+net $track(n1)  inv_n,0 out_n,1 out_p,3 lat_n,1
+net $track(p1)  inv_n,1 lat_n,4
 net $track(b)   lat_n,3 linv_n,2
 net $track(p2)  lat_n,6 dly_n,1 dly_n,4 sen_n,1
 net $track(b)   dly_n,3 sen_n,0 sen_p,4 sen_n,6
 net $track(p1)  dly_n,0 nand_n,3
 net $track(n2)  sen_n,5 clamp_n,0 clamp_n,6 clamp_n,10
 net $track(pcp) nand_p,2 nand_p,6 nand_n,0 seg_a,1
-net $track(p2)  seg_a,2 seg_p,0 seg_p,4 seg_p,8 seg_p,12
+net $track(p1)  seg_a,2 seg_p,0 seg_p,4 seg_p,8 seg_p,12
 net $track(n1)  clamp_n,4 clamp_n,8 clamp_n,12
 
 # laen_b also reaches the transmission gate's p gate through a Metal2 jog
@@ -595,6 +609,54 @@ pin vdd   metal1 0.2 3.9 0.4 4.1
 pin vss   metal1 0.2 0.1 0.4 0.3
 save ml_core
 
-puts "ml_core: [q $core_w] x [q $H] um, sense amplifier [q $sense_w] um, cell [q $cell_w] um"
 gds write ml_core.gds
+
+# ----------------------------------------------------------------------------
+# ml_core_rows
+# ----------------------------------------------------------------------------
+
+# Three cores as the array places its rows: the middle one mirrored in y, so
+# that it shares its vdd rail with the lower row and its vss rail with the
+# upper one. All three share their bit, search and control lines and each
+# has its own ml, wl, fire and match. The supply rails are separate pieces
+# that the level above joins.
+load ml_core_rows
+place ml_core xa 0
+box 0um [q [expr {2 * $H - $well_top}]]um 0um [q [expr {2 * $H - $well_top}]]um
+getcell ml_core v
+identify xb
+box 0um [q [expr {2 * $H}]]um 0um [q [expr {2 * $H}]]um
+getcell ml_core
+identify xc
+
+foreach {name xi} $inputs {
+    pin $name metal3 [expr {$xi - 0.10}] 0.40 [expr {$xi + 0.10}] 0.60
+}
+foreach {suffix flip y0} [list a 0 0 b 1 0 c 0 [expr {2 * $H}]] {
+    foreach {name layer x1 y1 x2 y2} [list \
+        fire  metal2 [expr {$xf - 0.10}] [expr {$track(p2) - 0.10}] [expr {$xf + 0.10}] [expr {$track(p2) + 0.10}] \
+        match metal1 $a 1.30 $b 1.50 \
+        ml    metal2 [expr {$sense_w - 0.30}] 0.86 [expr {$sense_w - 0.10}] 1.06 \
+        wl    metal2 [expr {$sense_w + 1.27}] 2.50 [expr {$sense_w + 1.47}] 2.70] {
+        if {$flip} { lassign [list [expr {2 * $H - $y2}] [expr {2 * $H - $y1}]] y1 y2 }
+        pin ${name}_$suffix $layer $x1 [expr {$y0 + $y1}] $x2 [expr {$y0 + $y2}]
+    }
+}
+foreach column {0 1} {
+    set x0 [expr {$sense_w + $column * $cell_w}]
+    foreach {name xi} $cell_lines {
+        set xa [expr {$x0 + $xi}]
+        pin $name$column metal3 [expr {$xa - 0.10}] 3.0 [expr {$xa + 0.10}] 3.2
+    }
+}
+foreach y [list 0.1 [expr {2 * $H - 0.3}]] {
+    pin vss metal1 0.2 $y 0.4 [expr {$y + 0.2}]
+}
+foreach y [list 3.9 [expr {3 * $H - 0.3}]] {
+    pin vdd metal1 0.2 $y 0.4 [expr {$y + 0.2}]
+}
+save ml_core_rows
+gds write ml_core_rows.gds
+
+puts "ml_core: [q $core_w] x [q $H] um, sense amplifier [q $sense_w] um, cell [q $cell_w] um"
 quit -noprompt

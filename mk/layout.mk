@@ -28,6 +28,13 @@ $(BUILD)/netlist/ml_core.spice: netlist/ml_core.spice $(BUILD)/netlist/ml_sense.
                                 $(BUILD)/netlist/cam_cell.spice canmatch/flatten.py
 	$(PYTHON) -m canmatch.flatten ml_core $(filter %.spice,$^) --output $@
 
+# three mirrored rows, the tile whose abutment DRC judges
+netlist: $(BUILD)/netlist/ml_core_rows.spice
+$(BUILD)/netlist/ml_core_rows.spice: netlist/ml_core_rows.spice netlist/ml_core.spice \
+                                     $(BUILD)/netlist/ml_sense.spice $(BUILD)/netlist/cam_cell.spice \
+                                     canmatch/flatten.py
+	$(PYTHON) -m canmatch.flatten ml_core_rows $(filter %.spice,$^) --output $@
+
 # ----------------------------------------------------------------------------
 # Area estimate and the picture of the drawn core
 # ----------------------------------------------------------------------------

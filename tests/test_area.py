@@ -66,11 +66,11 @@ def test_sense_amplifier_sets_the_scale():
     result = area.estimate(found, kit, area.layout_figures(LAYOUT_LOG), 100.0)
     assert result["per_device"] == pytest.approx(40.0 / 4)
     assert result["per_gate"] == pytest.approx(40.0 / 2.02)
-    # 17 rows of 4 um; the core and 14 cells of 2.5 um
-    assert result["array"]["width"] == pytest.approx(55.0)
+    # 17 rows of 4 um; the replica row's core and 16 cells of 2.5 um
+    assert result["array"]["width"] == pytest.approx(60.0)
     assert result["array"]["height"] == pytest.approx(68.0)
     # each periphery block has one small device, counted at 10 um2
-    assert result["total"] == pytest.approx(55.0 * 68.0 + 10.0 * len(area.PERIPHERY) + 100.0)
+    assert result["total"] == pytest.approx(60.0 * 68.0 + 10.0 * len(area.PERIPHERY) + 100.0)
 
 
 def test_large_devices_count_by_gate_area():

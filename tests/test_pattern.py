@@ -82,6 +82,14 @@ def make_waves(delays=None, results=None, first_fired=3, power_up=0, done=True, 
                 level = value
         signals[name] = stepped(moves)
 
+    # search enable, the replica's fire and latch enable of every search
+    for name, rise, fall in (("xmacro.en", 0.3e-9, 2.0e-9), ("xmacro.fire_rep", 0.9e-9, 2.2e-9),
+                             ("xmacro.laen", 1.1e-9, 2.1e-9)):
+        moves = []
+        for index in range(len(results)):
+            moves += [(se_crossing(index) + rise, 1), (se_crossing(index) + fall, 0)]
+        signals[name] = stepped(moves)
+
     output("hit", [int(r.hit) for r in results])
     for bit in range(4):
         output(f"addr{bit}", [r.address >> bit & 1 for r in results])
@@ -111,6 +119,28 @@ def test_worst_delay_is_taken_in_either_order(slow):
     delays = [1.0e-9] * len(EXPECTED)
     delays[slow] = 2.25e-9
     assert pattern.figures(make_waves(delays), OPERATIONS, VDD)["t_search_ns"] == pytest.approx(2.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow", [0, 4])
+def test_stages_of_the_slowest_search_add_up(slow):
+    delays = [1.5e-9] * len(EXPECTED)
+    delays[slow] = 1.8e-9
+    figures = pattern.figures(make_waves(delays), OPERATIONS, VDD)
+    assert figures["stage_search"] == slow
+    assert figures["stage_se_en_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["stage_en_fire_ns"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["stage_fire_laen_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["stage_laen_match_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["stage_match_out_ns"] == pytest.approx(0.0, abs=1e-3)
+    stages = sum(figures[name] for name in figures if name.startswith("stage_") and name.endswith("_ns"))
+    assert stages == pytest.approx(figures["t_search_ns"], abs=1e-3)
+
+
+def test_stages_need_the_enable_waves():
+    data = make_waves()
+    del data["xmacro.laen"]
+    with pytest.raises(waves.WaveError, match="xmacro.laen"):
+        pattern.figures(data, OPERATIONS, VDD)
 
 
 def test_each_wrong_bit_flag_and_address_counts():

@@ -165,42 +165,42 @@ C {lab_pin.sym} 3020 480 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 3020 450 0 0 {name=l92 lab=vss}
 T {three in series} 3060 430 0 0 0.2 0.2 {}
 T {match latch, transparent while laen is high} 0 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MLEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MLEN l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 750 0 0 {name=l93 lab=laen}
 C {lab_pin.sym} 20 720 0 0 {name=l94 lab=fire}
 C {lab_pin.sym} 20 780 0 0 {name=l95 lab=x}
 C {lab_pin.sym} 20 750 0 0 {name=l96 lab=vss}
-T {pass gate} 60 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MLEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate, wide enough that x overrides the feedback within 0.2 ns of laen at ss} 60 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MLEP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 950 0 0 {name=l97 lab=laen_b}
 C {lab_pin.sym} 20 920 0 0 {name=l98 lab=fire}
 C {lab_pin.sym} 20 980 0 0 {name=l99 lab=x}
 C {lab_pin.sym} 20 950 0 0 {name=l100 lab=vdd}
-T {pass gate} 60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MLIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pass gate, as the n device} 60 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MLIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 750 0 0 {name=l101 lab=laen}
 C {lab_pin.sym} 620 720 0 0 {name=l102 lab=laen_b}
 C {lab_pin.sym} 620 780 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 620 750 0 0 {name=l104 lab=vss}
-T {local laen_b, one pass gate} 660 730 0 0 0.2 0.2 {}
+T {local laen_b, releases the feedback as laen rises} 660 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 950 0 0 {name=MLIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 950 0 0 {name=l105 lab=laen}
 C {lab_pin.sym} 620 920 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 620 980 0 0 {name=l107 lab=laen_b}
 C {lab_pin.sym} 620 950 0 0 {name=l108 lab=vdd}
 T {local laen_b} 660 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MXN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=l109 lab=x}
 C {lab_pin.sym} 1220 720 0 0 {name=l110 lab=mb}
 C {lab_pin.sym} 1220 780 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1220 750 0 0 {name=l112 lab=vss}
-T {storage inverter} 1260 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 950 0 0 {name=MXP l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {storage inverter, drives the output stage and feedback} 1260 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 950 0 0 {name=MXP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 950 0 0 {name=l113 lab=x}
 C {lab_pin.sym} 1220 920 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1220 980 0 0 {name=l115 lab=mb}
 C {lab_pin.sym} 1220 950 0 0 {name=l116 lab=vdd}
-T {storage inverter} 1260 930 0 0 0.2 0.2 {}
+T {storage inverter, widest single p device of the row} 1260 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 950 0 0 {name=MFP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 950 0 0 {name=l117 lab=mb}
 C {lab_pin.sym} 1820 920 0 0 {name=l118 lab=vdd}
@@ -225,18 +225,18 @@ C {lab_pin.sym} 1820 570 0 0 {name=l130 lab=fn}
 C {lab_pin.sym} 1820 630 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l132 lab=vss}
 T {weak feedback} 1860 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 750 0 0 {name=MON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 750 0 0 {name=MON l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 750 0 0 {name=l133 lab=mb}
 C {lab_pin.sym} 2420 720 0 0 {name=l134 lab=match}
 C {lab_pin.sym} 2420 780 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 2420 750 0 0 {name=l136 lab=vss}
 T {drives the encoder input and 10 fF} 2460 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 950 0 0 {name=MOP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 950 0 0 {name=MOP l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 950 0 0 {name=l137 lab=mb}
 C {lab_pin.sym} 2420 920 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 2420 980 0 0 {name=l139 lab=match}
 C {lab_pin.sym} 2420 950 0 0 {name=l140 lab=vdd}
-T {drives the encoder input and 10 fF} 2460 930 0 0 0.2 0.2 {}
+T {drives the encoder input and 10 fF, two fingers of 0.6 um as drawn} 2460 930 0 0 0.2 0.2 {}
 T {clamp and sense node} 0 1220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MX l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1350 0 0 {name=l141 lab=vb}

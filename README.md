@@ -59,14 +59,17 @@ bash .ci/run        # installs what it uses, runs the tests (make test) and the 
 
 `make test` alone runs the pytest tests of the measurement code. Runs too long for CI are make targets whose results are recorded in `doc/`: `make block-row_energy` (one missing row's charge by phase at five corners), `make block-ml_bias` and `make block-ml_bias_mismatch` (start-up, hand-over, burst sag and kick of the clamp bias, and the hand-over over 20 mismatch seeds), `make clock-limits` (calibration and searches at 500 and 525 MHz), `make margin-one-hit` (the margin bench's trip levels against searches with one hit), `make crossings` and `make crossings-core` (block benches at the crossings of the ranges), `make modes` (`we` and `rst_n` during a search), `make drift` and `make drift-axes` (code frozen at one end of the ranges), and `make se-limits` (searches at the least `se` high and low times).
 
-The project needs these tools where the machine image puts them: ngspice 45 with its `vlnggen` script, xschem, Verilator, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/canmatch.toml` means the macro is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+`make layout` draws the match-line core with Magic into `build/layout/`, `make area` estimates the macro's area from it, and `make plots` draws the picture of the core in `doc/plots/` (KLayout's Python, `$PYTHON_EXE`).
+
+The project needs these tools where the machine image puts them: ngspice 45 with its `vlnggen` script, xschem, Verilator, Magic, Yosys (for `make area`), KLayout's Python module (for `make plots`), Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. CI runs it on both configurations, `signoff/ml_core.toml` (the drawn core: DRC, LVS, its bench on the extraction and its planted faults) and `signoff/canmatch.toml` (the macro). Only a last line of `SIGNOFF PASS` from `signoff run` on each means that part is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by the Makefile into `build/netlist/` |
-| `netlist/` | hand-written SPICE levels: `ml_core`, `cam_row`, `replica_row`, `canmatch_analog`, `cal_window`, `cal_logic`, and the baseline row of the energy bench |
+| `netlist/` | hand-written SPICE levels: `ml_core`, `ml_core_rows` (three mirrored rows), `cam_row`, `replica_row`, `canmatch_analog`, `cal_window`, `cal_logic`, and the baseline row of the energy bench |
+| `layout/` | Magic Tcl script of the drawn core (`cam_cell`, `ml_sense`, `ml_core`, `ml_core_rows`) and its plot script |
 | `rtl/` | calibration search in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks of the sign-off benches, and block benches under `benches/blocks/` |
 | `canmatch/` | stimulus generation and measurement code, tested in `tests/` |
