@@ -87,9 +87,8 @@ def kit_cell_areas(lef_text):
     return areas
 
 
-def contents(name, library, kit):
-    """Devices, gate area, resistor area, MIM area and kit-cell area of NAME."""
-    total = {"devices": 0, "gate": 0.0, "resistor": 0.0, "mim": 0.0, "kit": 0.0}
+def instances(name, library):
+    """Cell, body area (w times l, um2) and copies of each instance in NAME."""
     if name not in library:
         raise AreaError(f"no subcircuit {name}")
     for words in library[name][1]:
@@ -97,15 +96,23 @@ def contents(name, library, kit):
             continue
         _, _, cell, params = flatten.split_instance(words)
         values = parameters(params)
-        count = float(values.get("m", "1"))
+        body = 0.0
+        if "w" in values and "l" in values:
+            body = micrometres(values["w"]) * micrometres(values["l"])
+        yield cell, body, float(values.get("m", "1"))
+
+
+def contents(name, library, kit):
+    """Devices, gate area, resistor area, MIM area and kit-cell area of NAME."""
+    total = {"devices": 0, "gate": 0.0, "resistor": 0.0, "mim": 0.0, "kit": 0.0}
+    for cell, body, count in instances(name, library):
         if cell in MOS:
-            gate = micrometres(values["w"]) * micrometres(values["l"])
             total["devices"] += count
-            total["gate"] += count * gate
+            total["gate"] += count * body
         elif cell in RESISTORS:
-            total["resistor"] += count * micrometres(values["w"]) * micrometres(values["l"])
+            total["resistor"] += count * body
         elif cell in MIM:
-            total["mim"] += count * micrometres(values["w"]) * micrometres(values["l"])
+            total["mim"] += count * body
         elif cell in kit:
             total["kit"] += count * kit[cell]
         else:
@@ -118,17 +125,11 @@ def contents(name, library, kit):
 def device_area(name, library, kit, per_device, per_gate):
     """Estimated area of a block: each device at least per_device um2."""
     estimate = 0.0
-    for words in library[name][1]:
-        if words[0][0].lower() != "x":
-            continue
-        _, _, cell, params = flatten.split_instance(words)
-        values = parameters(params)
-        count = float(values.get("m", "1"))
+    for cell, body, count in instances(name, library):
         if cell in MOS:
-            gate = micrometres(values["w"]) * micrometres(values["l"])
-            estimate += count * max(per_device, per_gate * gate)
+            estimate += count * max(per_device, per_gate * body)
         elif cell in RESISTORS:
-            estimate += count * 2 * micrometres(values["w"]) * micrometres(values["l"])
+            estimate += count * 2 * body
         elif cell in kit:
             estimate += count * kit[cell]
         elif cell not in MIM:

@@ -12,6 +12,12 @@ LOG_FILE = "run.log"
 MARK = "ngspice CPU seconds:"
 LINE = re.compile(r"^ngspice CPU seconds: ([0-9]+(?:\.[0-9]*)?)\s*$")
 
+# A command bench leaves command.log, and its script prints the CPU time of
+# its own shell and every child it waited for.
+COMMAND_LOG = "command.log"
+COMMAND_MARK = "command CPU seconds:"
+COMMAND_LINE = re.compile(r"^command CPU seconds: ([0-9]+(?:\.[0-9]*)?)\s*$")
+
 # Counts that the decks print with 'rusage traniter accept' before each reset
 # and at the end. ngspice adds them up until a reset, so every printed block
 # closes one stretch of the run and the blocks are summed.
@@ -28,12 +34,16 @@ class TimeError(ValueError):
 # Inside a run
 # ----------------------------------------------------------------------------
 
-def process_seconds(pid):
-    """User and system time of a process from /proc, in seconds."""
+def process_seconds(pid, children=False):
+    """User and system time of a process from /proc, in seconds, with that
+    of the children it has waited for where asked."""
     with open(f"/proc/{pid}/stat") as handle:
         fields = handle.read().rsplit(")", 1)[1].split()
     # fields[0] is the state, the third field of the whole line
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    ticks = int(fields[11]) + int(fields[12])
+    if children:
+        ticks += int(fields[13]) + int(fields[14])
+    return ticks / os.sysconf("SC_CLK_TCK")
 
 
 def process_name(pid):
@@ -68,12 +78,12 @@ def read_log(log):
         raise TimeError(f"cannot read {log}: {error}") from None
 
 
-def read_seconds(log, lines=None):
+def read_seconds(log, lines=None, mark=MARK, pattern=LINE):
     """CPU seconds printed by the deck, the last such line of its log."""
-    lines = [line.strip() for line in (read_log(log) if lines is None else lines) if line.startswith(MARK)]
+    lines = [line.strip() for line in (read_log(log) if lines is None else lines) if line.startswith(mark)]
     if not lines:
-        raise TimeError(f"{log} has no '{MARK}' line")
-    found = LINE.match(lines[-1])
+        raise TimeError(f"{log} has no '{mark}' line")
+    found = pattern.match(lines[-1])
     if not found:
         raise TimeError(f"{log}: cannot read '{lines[-1]}'")
     return float(found.group(1))
@@ -114,6 +124,15 @@ def read_run(log):
     return Run(read_seconds(log, lines), counts["points"], counts["iterations"])
 
 
+def read_folder(folder):
+    """A deck's run from its run.log, or a command's from its command.log,
+    which has no time points."""
+    if os.path.exists(os.path.join(folder, LOG_FILE)) or not os.path.exists(os.path.join(folder, COMMAND_LOG)):
+        return read_run(os.path.join(folder, LOG_FILE))
+    log = os.path.join(folder, COMMAND_LOG)
+    return Run(read_seconds(log, mark=COMMAND_MARK, pattern=COMMAND_LINE), 0, 0)
+
+
 def run_times(root, benches=None):
     """Runs of every run folder under root/spec, by bench name.
 
@@ -129,8 +148,7 @@ def run_times(root, benches=None):
             continue
         runs = sorted(os.listdir(os.path.join(spec, bench)))
         folders = [os.path.join(spec, bench, run) for run in runs]
-        times[bench] = [read_run(os.path.join(folder, LOG_FILE))
-                        for folder in folders if os.path.isdir(folder)]
+        times[bench] = [read_folder(folder) for folder in folders if os.path.isdir(folder)]
     for bench in benches or []:
         if not times.get(bench):
             raise TimeError(f"no run of bench {bench} under {spec}")
@@ -166,11 +184,15 @@ def main(argv=None):
     parser.add_argument("root", nargs="?", help="out folder of a sign-off run, such as build/signoff/canmatch")
     parser.add_argument("--config", help="sign-off configuration whose every bench must have run")
     parser.add_argument("--process", metavar="NAME", help="print the CPU time of the ancestor process NAME")
+    parser.add_argument("--children", action="store_true",
+                        help="with --process, add the children it waited for and print the command mark")
     args = parser.parse_args(argv)
     try:
         if args.process:
             # a leading newline ends any progress line ngspice left open
-            print(f"\n{MARK} {process_seconds(find_ancestor(args.process)):.2f}")
+            mark = COMMAND_MARK if args.children else MARK
+            seconds = process_seconds(find_ancestor(args.process), args.children)
+            print(f"\n{mark} {seconds:.2f}")
             return 0
         if not args.root:
             parser.error("a run folder or --process is needed")

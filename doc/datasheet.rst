@@ -665,7 +665,13 @@ Each row of the specification has a bench, run by ``signoff run`` in CI at the c
    * - ``leakage``
      - whole macro without the logic, idle at code 7, clock stopped, current averaged over the last 10 ns of a 40 ns transient, with one idle copy of each block on a supply of its own
      - ``i_standby_ua`` and the current of each block
+   * - ``reset``
+     - ``cal_search`` in Icarus Verilog with a stand-in for the window that reports a trial as fired for codes at or above a set code, 1.2 ns after the sampling edge; reset asserted with the clock and ``cal_fired`` unknown and the clock running 45 ns before the release, then resets after ``cal_done``, during the trials, during the synchroniser and with the clock stopped, at 500 and 525 MHz; every output read after each clock edge and every nanosecond while the clock is unknown or stopped
+     - ``unknown_outputs``
+   * - ``flow``
+     - ``cal_search`` through the kit's stock OpenROAD flow at 540 MHz with 5 % early and late derates, timed on the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with parasitics extracted from the routed layout
+     - ``route_violations`` (routing and antenna), ``slack_slow_ns``, ``slack_fast_ns``
 
-The match-line core has a sign-off of its own (``signoff/ml_core.toml``): zero errors in the kit's KLayout DRC deck, an LVS match of Magic's extraction against the flattened schematic, and the ``core`` bench on the extracted netlist at the five corners. That bench has two full rows, each the drawn core with 14 cells on its line, one matching and one missing in column 1 (the far drawn cell), with the replica row, ``laen_buffer``, the clamp bias at its operating point and 14 more sense amplifiers on the control lines. It takes the code by the calibration rule (the smallest code whose replica fires within 1.55 ns of ``en``, plus one step), then counts wrong ``match`` results 0.5 ns after ``laen`` in two searches, one through each compare stack of the missing cell. Two planted faults are run in that sign-off: a layout fault, the sense device's source left off the ground rail, which LVS catches, and a circuit fault, the output inverter driven from the latch node ``x`` instead of ``mb`` in both schematic and layout, which the ``core`` bench catches.
+The match-line core has a sign-off of its own (``signoff/ml_core.toml``): zero errors in the kit's KLayout DRC deck, an LVS match of Magic's extraction against the flattened schematic, and the ``core`` bench on the extracted netlist at the five corners. That bench has two full rows, each the drawn core with 14 cells on its line, one matching and one missing in column 1 (the far drawn cell), with the replica row, ``laen_buffer``, the clamp bias at its operating point and 14 more sense amplifiers on the control lines. It takes the code by the calibration rule (the smallest code whose replica fires within 1.55 ns of ``en``, plus one step), then counts wrong ``match`` results in two searches, one through each compare stack of the missing cell, each read 0.5 ns after ``laen`` rises and again just before the next search, after ``laen`` has fallen and the words have been written. The 14 load rows' control lines carry the extracted core's wire. Two planted faults are run in that sign-off: a layout fault, the sense device's source left off the ground rail, which LVS catches, and a circuit fault, the output inverter driven from the latch node ``x`` instead of ``mb`` in both schematic and layout, which the ``core`` bench catches.
 
-In the sign-off of the macro, every word row and the replica row simulate the extracted ``ml_core``, and the 14 other cells of each row are schematic cells with the wire loads of the extracted cell (design note on drawing and extracting the match-line core). The measurement code is in ``canmatch/`` and is tested by ``make test``. The model, the logic's self-checking bench, its reset test and its flow, and the planted faults of the model and the logic are not built yet, and are listed with the unmet rows in ``signoff/pending``.
+In the sign-off of the macro, every word row and the replica row simulate the extracted ``ml_core``, and the 14 other cells of each row are schematic cells with the wire loads of the extracted cell (design note on drawing and extracting the match-line core). The measurement code is in ``canmatch/`` and is tested by ``make test``. ``make reset-plant`` runs the reset test on a copy of the logic with one register left out of the reset, and passes only when the test counts unknown outputs. The model, the logic's self-checking bench, and the planted faults of the model and the logic are not built yet, and are listed with the unmet rows in ``signoff/pending``.

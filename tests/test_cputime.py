@@ -118,3 +118,22 @@ def test_process_time_of_a_parent_is_printed(tmp_path):
     assert 0.05 < seconds < cputime.process_seconds(os.getpid()) + 1.0
     missing = subprocess.run([sys.executable, script, "--process", "nosuchprocess"], capture_output=True, text=True)
     assert missing.returncode == 1
+
+
+def test_command_bench_is_read_from_its_command_log(tmp_path):
+    make_run(tmp_path, "pattern", "tt", 600)
+    folder = tmp_path / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"slack_slow_ns = 0.2\n{cputime.COMMAND_MARK} 61.5\n")
+    times = cputime.run_times(tmp_path)
+    assert times["flow"][0].seconds == pytest.approx(61.5)
+    assert times["flow"][0].points == 0
+    assert times["pattern"][0].seconds == pytest.approx(600)
+
+
+def test_command_log_without_its_time_fails(tmp_path):
+    folder = tmp_path / "spec" / "reset" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("unknown_outputs = 0\n")
+    with pytest.raises(cputime.TimeError, match="command CPU seconds"):
+        cputime.run_times(tmp_path)
