@@ -288,7 +288,7 @@ The pattern bench uses ``se`` high for 2.5 ns and low for 2.5 ns at 200 MHz. Bac
 5.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with their figures. Every figure comes from the schematic: the xschem leaf cells and the hand-written SPICE levels, with estimated wire loads and the kit's junction areas. The core is not drawn yet, so no figure comes from an extracted layout. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 40aa8e5, which ended in ``SIGNOFF OPEN``.
+The rows of the specification are listed below with their figures. Every word row and the replica row simulate the extracted drawn core (capacitance only, section 6), and the other cells and blocks are schematic: the xschem leaf cells and the hand-written SPICE levels, with the wire loads of the extracted cell where they sit in the array and the kit's junction areas. The figures come from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 98ff635, which ended in ``SIGNOFF PASS`` for the drawn core and ``SIGNOFF OPEN`` for the macro.
 
 .. list-table::
    :header-rows: 1
@@ -303,44 +303,88 @@ The rows of the specification are listed below with their figures. Every figure 
    * - tt
      - 3
      - 0
-     - 1.79
-     - 0.48
+     - 1.98
+     - 0.59
      - ``energy``, code 3
-     - ratio 1.165
+     - ratio 1.382
    * - ss
-     - 3
+     - 4
      - 0
-     - 2.73
-     - 0.37
+     - 2.89
+     - 0.47
      - ``margin``, 20 samples
      - see below
    * - ff
      - 2
      - 0
-     - 1.51
-     - 0.62
+     - 1.64
+     - 0.75
      - ``array``, ``leakage``
      - see below
    * - sf
      - 3
      - 0
-     - 2.21
-     - 0.39
+     - 2.45
+     - 0.48
      -
      -
    * - fs
      - 4
      - 0
-     - 2.28
-     - 0.40
+     - 2.51
+     - 0.49
      -
      -
 
-The ``margin`` bench at ss gave values in all 20 samples. Before calibration each sample's clamp bias settled to its own level, which lay between 0.7726 and 0.7831 V. The worst latch-enable margin was 206 ps (sample 11, up to 355 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.73 to 5.06 times slower than the search, less the rise of ``vb`` from the rise of ``en`` to the trip (4.7 to 5.2 mV), which gives the level of a search with one hit or slightly less; the slow reading lay 26.2 to 27.6 mV under the trip at search speed. Of the 20 samples, 15 kept code 3 and gave 104.8 to 122.6 mV, and the other 5 kept code 4, because their code-2 trial missed the window, and gave 88.2 to 97.0 mV with miss levels of 72.6 to 78.6 mV. The worst was 88.2 mV (sample 3), and the row is not met and is listed. The nominal ss corner lies on the boundary between codes 3 and 4: ``pattern`` keeps code 3, the one-row bench code 3, and the calibration rule on the macro benches code 4. No missing row came near a false match: on the one-row bench the missing row's ``c1`` stayed above 99 % of the supply at the calibrated code at every corner. The ``array`` bench at ff (code 2) gave a peak of 0.439 V on a matching line and a highest line of 0.111 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.338 V in the same search, with the missing rows' ``c1`` above 98.3 % of the supply. The ``leakage`` bench at ff gave 27.27 uA, of which the clamp bias draws 22.88 uA.
+The ``pattern`` bench prints the stages of its slowest search, listed below in ns. The replica's fire after ``en`` is the calibrated part, and at ss the latch and the encoder take 0.95 ns between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``se`` to ``en``
+     - ``en`` to replica fire
+     - fire to ``laen``
+     - ``laen`` to last ``match``
+     - ``match`` to ``hit``, ``addr``
+   * - tt
+     - 0.298
+     - 0.985
+     - 0.130
+     - 0.256
+     - 0.309
+   * - ss
+     - 0.475
+     - 1.233
+     - 0.233
+     - 0.436
+     - 0.515
+   * - ff
+     - 0.213
+     - 0.958
+     - 0.080
+     - 0.169
+     - 0.221
+   * - sf
+     - 0.369
+     - 1.195
+     - 0.162
+     - 0.314
+     - 0.412
+   * - fs
+     - 0.382
+     - 1.243
+     - 0.168
+     - 0.329
+     - 0.386
+
+The ``margin`` bench at ss gave values in all 20 samples. Before calibration each sample's clamp bias settled to its own level, which lay between 0.7726 and 0.7831 V. The worst latch-enable margin was 261 ps (sample 12, up to 461 ps). The miss margin is read against each row's trip level at the calibrated code on a line 4.23 to 4.34 times slower than the search, less the rise of ``vb`` from the rise of ``en`` to the trip (3.5 to 3.8 mV), which gives the level of a search with one hit or slightly less; the slow reading lay 36.6 to 39.0 mV under the trip at search speed, and the trip levels on the slow line were 0.141 to 0.152 V. Of the 20 samples, 17 kept code 4 and gave 68.5 to 84.3 mV with miss levels of 71.7 to 75.9 mV, and the other 3 kept code 5, because their code-3 trial missed the window, and gave 63.1 to 64.8 mV with miss levels of 82.5 to 85.7 mV. The worst was 63.1 mV (sample 1), and the row is not met and is listed. On the schematic of the revision before (CI run on commit 40aa8e5) the trip levels were about 15 mV higher and most samples kept code 3. The extracted core is slower, so calibration keeps a stronger code, and the clamp drawn as four fingers of 0.75 um trips lower than one device of 3 um (trip level on the slow row of the one-row bench at ss, ``make block-row_energy`` before the latch was widened: 0.177 V on the schematic with one clamp device, code 4, 0.160 V with it in four fingers, code 3, and 0.158 V on the extracted core, code 4). No missing row came near a false match: on the ``core`` bench the missing row's ``c1`` stayed above 98.9 % of the supply at every corner. The ``array`` bench at ff (code 3) gave a peak of 0.450 V on a matching line and a highest line of 0.109 V on a missing row in the first 0.5 ns after ``en``, against a lowest threshold of 0.315 V in the same search, with the missing rows' ``c1`` above 97.0 % of the supply. The ``leakage`` bench at ff gave 27.32 uA, of which the clamp bias draws 22.88 uA.
 
 The limits are 0 errors, 3.0 ns, 1.0 mW at tt, a ratio of 0.65 at tt, a latch-enable margin of 80 ps and a miss margin of 100 mV at ss over 20 mismatch samples, a peak of 0.75 V and a standby current of 2 uA (the last two are stretch rows). The energy ratio and the miss margin are not met; the design notes on match-line energy and on the miss margin give the attempts and the analysis.
 
-The charge of a search at tt (code 3) is split below, from the ``energy`` bench. The canmatch side counts the 16 word rows, the replica, the clamp bias over one 5 ns cycle of its static current (11.5 uA), ``search_ctrl`` less the share of its search lines and dummy line, and ``laen_buffer``. The baseline counts its 16 rows and its precharge driver, and the search lines count on neither side. The canmatch side draws 961.4 fC and the baseline 825.3 fC, a ratio of 1.165. The limit of 0.65 leaves 536.4 fC, which is 26.7 fC for each missing row with its share of the control once the replica and the bias are taken out, against 53.2 fC measured. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the cycle. The last column gives each part's share of the ratio.
+The reset test of the calibration logic read no unknown output in 570 reads, and each of its nine calibrations raised ``cal_done`` on edge 16 with the expected code. In the OpenROAD flow the routed logic has no routing or antenna violation, and its worst slack is 0.264 ns at the slow corner, on the clock-gating check of the clock gate, and 0.124 ns at the fast corner, on hold in the reset synchroniser, at 540 MHz with 5 % early and late derates.
+
+The charge of a search at tt (code 3) is split below, from the ``energy`` bench. The canmatch side counts the 16 word rows, the replica, the clamp bias over one 5 ns cycle of its static current (11.5 uA), ``search_ctrl`` less the share of its search lines and dummy line, and ``laen_buffer``. The baseline counts its 16 rows and its precharge driver, and the search lines count on neither side. The canmatch side draws 1182.0 fC and the baseline 855.2 fC, a ratio of 1.382. The limit of 0.65 leaves 555.9 fC, which is 26.8 fC for each missing row with its share of the control once the replica and the bias are taken out, against 65.9 fC measured. The row's phases end at the replica's fire, at the cut of the row's gated PMOS, at the fall of ``se`` and at the end of the cycle. The last column gives each part's share of the ratio.
 
 .. list-table::
    :header-rows: 1
@@ -349,40 +393,40 @@ The charge of a search at tt (code 3) is split below, from the ``energy`` bench.
      - Charge (fC)
      - Ratio
    * - one missing row, up to the replica's fire
-     - 20.7
+     - 23.0
      -
    * - one missing row, from the fire to its cut
-     - 5.4
+     - 5.8
      -
    * - one missing row, from the cut to the fall of ``se``
-     - 2.8
+     - 3.6
      -
    * - one missing row, closing
-     - 3.0
+     - 6.3
      -
    * - 16 missing rows
-     - 509.9
-     - 0.618
+     - 619.2
+     - 0.724
    * - replica row
-     - 52.4
-     - 0.064
+     - 69.7
+     - 0.082
    * - clamp bias, one 5 ns cycle
      - 57.6
-     - 0.070
+     - 0.067
    * - ``en`` and ``en_b`` (``search_ctrl`` less its search lines)
-     - 174.8
-     - 0.212
+     - 209.5
+     - 0.245
    * - ``repf_b`` and ``laen`` (``laen_buffer``)
-     - 166.7
-     - 0.202
+     - 226.0
+     - 0.264
    * - canmatch side
-     - 961.4
-     - 1.165
+     - 1182.0
+     - 1.382
    * - baseline rows
-     - 759.7
+     - 788.8
      -
    * - baseline precharge driver
-     - 65.6
+     - 66.4
      -
 
 5.2 Block benches

@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - Replica with a schematic sense amplifier while word rows use the extracted core, so extraction slows only the word rows and eats about 60 ps of lag
      - The replica row uses the same ``ml_core`` as every word row, with its two cells masked, plus 16 ``replica_cell``
      - ``margin`` bench, 20 samples at ss on the extracted core
-     - bench runs on the schematic; core not drawn yet
+     - built; every word row and the replica row simulate the same extracted ``ml_core`` (CI run on commit 98ff635, worst latch-enable margin 261 ps)
    * - DR2
      - serious
      - Match-line energy counted as C·V_trip·VDD, while a missing row really draws until the cut

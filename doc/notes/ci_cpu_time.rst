@@ -86,3 +86,21 @@ all       28   209.1                 93287                  462278
 
 A ``margin`` sample takes about 3650 accepted time points, of which 290 to 435 fall in the quiet stretch in which the bias settles, and a ``pattern`` run about 3350, of which 120 to 210 fall in its first stretch. The run is still over 200 CPU minutes and stays listed. ``method=trap`` on the ``margin`` bench (attempt 10) would take about 23 % off its time points if all 20 samples keep their figures.
 
+
+With the extracted core, the CI run on commit 98ff635 took 262.6 bench CPU minutes for the macro and 7.0 for the core's own bench, listed below for the macro, and 2577 s of wall time. The run on commit b27bcd9 before it, with the same analog benches and figures, took 247.0 and 6.7 minutes.
+
+========= ==== ========= =========== ======= ============== ==========
+Bench     Runs Total     Longest     Points  Longest run    Iterations
+               (min)     (min)               (points)
+========= ==== ========= =========== ======= ============== ==========
+array     1    4.9       4.9         2230    2230           9267
+energy    1    6.2       6.2         1486    1486           6685
+flow      1    1.2       1.2         0       0              0
+leakage   1    1.2       1.2         521     521            1399
+margin    20   199.6     10.7        71507   3682           354024
+pattern   5    49.5      10.7        16574   3493           82296
+reset     1    0.0       0.0         0       0              0
+all       30   262.6                 92318                  453671
+========= ==== ========= =========== ======= ============== ==========
+
+The time points of the analog benches hardly moved against the schematic (93287 on commit 40aa8e5), and the CPU time a point rose by a fifth to a third, which the capacitors of the extracted core in every row would explain in part; the load of the machine also differs from run to run. The flow and the reset test print no time points.

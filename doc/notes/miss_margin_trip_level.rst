@@ -58,3 +58,8 @@ With the one-chain bias and the correction for the rise of vb
 The clamp bias is now one always-on chain with a 3.1 pF capacitor, the same in calibration and search (design note "Clamp bias with one level for calibration and search"). The ``margin`` bench settles each sample's bias to its own level before calibration and holds ``vb`` at that level through the first 1.5 ns, and each trip reading, at speed and on the slow line, is taken less the rise of ``vb`` from the rise of ``en`` to the trip (4.7 to 5.2 mV in the slow searches), so that it reads the threshold of a search with one hit or slightly less. On samples 1 and 2 this corrected reading lay 0.41 and 0.38 mV under the reading of sixteen slow searches with one matching row each (``make margin-one-hit``).
 
 In the CI run on commit 40aa8e5 (``margin``, ss, 20 samples, schematic) every sample gave values. Fifteen samples kept code 3 and gave 104.8 to 122.6 mV, and five kept code 4 and gave 88.2 to 97.0 mV, with miss levels of 72.6 to 78.6 mV. The worst was 88.2 mV (sample 3). The correction for the rise of ``vb`` takes about 5 mV off every margin against the reading without it, and the bias now runs at its settled level through calibration, which moved samples near the boundary of codes 3 and 4. The row stays unmet, and the levers above still stand.
+
+On the extracted core
+---------------------
+
+In the CI run on commit 98ff635 (``margin``, ss, 20 samples, every row on the extracted core) every sample gave values. Seventeen samples kept code 4 and gave 68.5 to 84.3 mV, and three kept code 5 and gave 63.1 to 64.8 mV, with miss levels of 82.5 to 85.7 mV. The worst was 63.1 mV (sample 1). The trip levels on the slow line fell to 0.141 to 0.152 V, and the slow reading lay 36.6 to 39.0 mV under the trip at search speed. Two things moved the figures. The extracted core fires later, so the calibration rule keeps a stronger code, with more current and a higher miss level. And the clamp device, drawn as four fingers of 0.75 um and now entered so in the schematic, trips lower than one device of 3 um: on the one-row bench at ss the slow row's trip level was 0.177 V with one device, 0.160 V with four fingers and 0.158 V on the extracted core. The levers above stand, together with a clamp drawn in wider fingers, which the row's height allows up to 0.9 um. On the one-row bench at ss (``make block-row_energy`` on the flattened schematic of the present core, code 3 in both), four fingers of 0.9 um against 0.75 um raised the slow row's trip level from 0.160 to 0.173 V and the margin from 102.1 to 114.6 mV, at 75 ps more fire time and a row ratio of 0.643 against 0.613. That is about 12 mV, less than the 37 mV that the worst sample of the ``margin`` bench lacks, so it was not drawn.

@@ -171,3 +171,8 @@ The sense path was redesigned three times on the schematic before this count. A 
      - 1.121
 
 The figure of 0.727 was read with ``vb`` short of its level, so every row was cut early. Counted the old way, the bench now reads 0.768, since the baseline's ``se_i`` was given the same 10 fF of wire as canmatch's.
+
+On the extracted core
+---------------------
+
+With every row on the extracted core and the wire loads of the drawn pitch, the ``energy`` bench gives 1.382 at tt (code 3, CI run on commit 98ff635): 1182.0 fC on the canmatch side against 855.2 fC. The rows draw 619.2 fC (38.7 fC a row against 31.9 fC on the schematic), and the drivers of ``en`` and ``en_b`` 209.5 fC and of ``repf_b`` and ``laen`` 226.0 fC, against 174.8 and 166.7 fC. The control lines now carry the wire that the drawn sense amplifier puts on them in every row (``en`` 2.11 fF, ``en_b`` 0.93 fF, ``laen`` 2.33 fF and ``repf_b`` 0.97 fF a row, with ``laen`` coupled by 0.92 fF to ``laen_b``), where the estimate had 8 fF for a whole column. The levers named above stand, and the layout adds two: shorter Metal2 pieces of the control lines in the sense amplifier, and ``laen`` kept apart from ``laen_b``. Moving the clamp beside the cells would shorten ``ml`` but lengthen ``gp`` or the sense node, which cost more (review of the drawn core, MC6).
