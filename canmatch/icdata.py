@@ -20,16 +20,16 @@ def stored_words(operations):
     return stored
 
 
-def cell_path(prefix, row, column, layout):
-    """Name of one storage cell's nets, up to the net name.
+def cell_node(prefix, row, column, layout, net):
+    """Node name of net d or db of one storage cell.
 
     The core's two cells sit in the drawn ml_core, whose netlist is flat and
     names the net d of xcell0 as xcell0_d, on the schematic as on the
     extraction.
     """
     if layout == "cam" and column < CORE_COLUMNS:
-        return f"{prefix}{row}.xcore.xcell{column}_"
-    return f"{prefix}{row}.xcell{column}."
+        return f"{prefix}{row}.xcore.xcell{column}_{net}"
+    return f"{prefix}{row}.xcell{column}.{net}"
 
 
 def ic_lines(words, prefix, layout):
@@ -37,10 +37,9 @@ def ic_lines(words, prefix, layout):
     for row, word in enumerate(words):
         for column in range(cases.BITS):
             bit = word >> column & 1
-            cell = cell_path(prefix, row, column, layout)
-            lines.append(
-                f".ic v({cell}d)={{{bit}*vdd}} v({cell}db)={{{1 - bit}*vdd}}"
-            )
+            true = cell_node(prefix, row, column, layout, "d")
+            false = cell_node(prefix, row, column, layout, "db")
+            lines.append(f".ic v({true})={{{bit}*vdd}} v({false})={{{1 - bit}*vdd}}")
     return lines
 
 

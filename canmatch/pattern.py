@@ -111,25 +111,38 @@ def calibration_errors(data, plan, vdd):
     return errors
 
 
-def search_delay(data, plan, vdd):
-    """Worst time from se rising to the last edge of hit or addr, in ns."""
+def search_edges(data, plan, vdd):
+    """Index, se crossing, last edge of hit or addr and sample time of every
+    search in which an output moved, in s."""
     time = data["time"]
     se = waves.vector(data, "se")
     outputs = ["hit"] + [f"addr{bit}" for bit in range(4)]
-    worst = None
+    found = []
     for index in range(len(plan.searches)):
         start = waves.first_crossing(
             time, se, vdd / 2, start=plan.search_time(index) * 1e-9, edge="rise"
         )
         end = plan.sample_time(index) * 1e-9
+        last = None
         for name in outputs:
             edges = waves.crossings(time, waves.vector(data, name), vdd / 2, start, end)
             if edges.size:
-                delay = (edges[-1] - start) * 1e9
-                worst = delay if worst is None else max(worst, delay)
-    if worst is None:
+                last = edges[-1] if last is None else max(last, edges[-1])
+        if last is not None:
+            found.append((index, start, last, end))
+    if not found:
         raise waves.WaveError("no output moved in any search, so no delay was seen")
-    return worst
+    return found
+
+
+def slowest_search(data, plan, vdd):
+    return max(search_edges(data, plan, vdd), key=lambda edges: edges[2] - edges[1])
+
+
+def search_delay(data, plan, vdd):
+    """Worst time from se rising to the last edge of hit or addr, in ns."""
+    _, start, last, _ = slowest_search(data, plan, vdd)
+    return (last - start) * 1e9
 
 
 def delay_stages(data, plan, vdd):
@@ -138,23 +151,8 @@ def delay_stages(data, plan, vdd):
     edge of hit or addr."""
     time = data["time"]
     half = vdd / 2
-    se = waves.vector(data, "se")
-    outputs = ["hit"] + [f"addr{bit}" for bit in range(4)]
     matches = [f"match{word}" for word in range(cases.WORDS)]
-    slowest = None
-    for index in range(len(plan.searches)):
-        start = waves.first_crossing(time, se, half, start=plan.search_time(index) * 1e-9, edge="rise")
-        end = plan.sample_time(index) * 1e-9
-        last = None
-        for name in outputs:
-            edges = waves.crossings(time, waves.vector(data, name), half, start, end)
-            if edges.size:
-                last = edges[-1] if last is None else max(last, edges[-1])
-        if last is not None and (slowest is None or last - start > slowest[2] - slowest[1]):
-            slowest = (index, start, last, end)
-    if slowest is None:
-        raise waves.WaveError("no output moved in any search, so no stage was seen")
-    index, start, last, end = slowest
+    index, start, last, end = slowest_search(data, plan, vdd)
     en = waves.first_crossing(time, waves.vector(data, "xmacro.en"), half, start, end, "rise")
     fire = waves.first_crossing(time, waves.vector(data, "xmacro.fire_rep"), half, en, end, "rise")
     laen = waves.first_crossing(time, waves.vector(data, "xmacro.laen"), half, fire, end, "rise")

@@ -142,7 +142,7 @@ def storage_lines(at):
     lines = []
     for row in range(cases.WORDS):
         for column in range(cases.BITS):
-            node = f"v({icdata.cell_path('xmacro.xrow', row, column, 'cam')}d)"
+            node = f"v({icdata.cell_node('xmacro.xrow', row, column, 'cam', 'd')})"
             lines.append(f".save {node}")
             lines.append(f".meas tran stored_{row}_{column} find {node} at={at:.3f}n")
     return lines

@@ -144,6 +144,19 @@ module cal_search_reset_tb;
         end
     endtask
 
+    // reset asserted lead edges after the last calibration, released, and
+    // asserted again after edges clock edges, in the middle of a calibration,
+    // then a whole calibration
+    task automatic interrupt_after(int lead, int edges, int fired_from, int next_fired_from);
+        repeat (lead) @(posedge clk);
+        assert_reset(2.0);
+        threshold = fired_from;
+        release_reset();
+        wait (edges_since_release == edges);
+        assert_reset(2.0);
+        run_to_done(next_fired_from);
+    endtask
+
     task automatic assert_reset(realtime hold_ns);
         #(half_period * 0.3);
         rst_n = 1'b0;
@@ -170,20 +183,8 @@ module cal_search_reset_tb;
         run_to_done(1);
 
         // reset during the trials and during the synchroniser
-        repeat (4) @(posedge clk);
-        assert_reset(2.0);
-        threshold = 5;
-        release_reset();
-        wait (edges_since_release == 8);
-        assert_reset(2.0);
-        run_to_done(5);
-        repeat (3) @(posedge clk);
-        assert_reset(2.0);
-        threshold = 2;
-        release_reset();
-        wait (edges_since_release == 1);
-        assert_reset(2.0);
-        run_to_done(8);
+        interrupt_after(4, 8, 5, 5);
+        interrupt_after(3, 1, 2, 8);
 
         // clock stopped during a long reset
         repeat (3) @(posedge clk);
