@@ -589,6 +589,208 @@ The same bench and the bias bench were run at the five crossings of the ranges (
 
 The high and low times are measured at the ``se`` pin, after the bench's input buffer. Every search gave the right ``match``, ``hit`` and ``addr`` at every corner, and no stored word changed, so the limits of 2.5 ns in section 4 stand. The low time has its least margin at ss, where ``repf_b`` rises 0.47 ns before ``en``. These runs were made with the clamp bias of 24 boost copies and have not been repeated with the present bias. The low limit was probed only on the first sense path (``make se-probe SE_LOW=2.3``), where 2.3 ns at ss still gave right results but a search of 2.99 ns.
 
+5.4 Real-number model
+---------------------
+
+``canmatch_model`` (``rtl/canmatch_model.sv``) is the macro's behavioural view in real-number SystemVerilog, with the macro's pins. It instantiates the calibration logic ``cal_search`` unchanged and stands in for the window, the array, the sense amplifiers, the latches and the encoder with the equations below, whose constants it reads from a parameter file of one corner. It runs under Icarus Verilog and Verilator, and it gives the defined results of section 3.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - segment current at code k
+     - I(k) = k i_unit, for segments of 1, 2 and 4 units
+   * - fire time from ``en``
+     - t_fire(k) = t_sense + C_ml v_trip / I(k), with the replica's or a word row's C_ml
+   * - trial
+     - fired when t_cal_en + t_fire,rep(k) is no later than the clock period plus the window offset; ``cal_fired`` moves t_fired after the sampling edge
+   * - search delay from ``se``
+     - t_en + t_fire,rep(k) + t_laen + t_latch + t_enc(lowest matching word)
+   * - matching row
+     - latched as a match when its fire is no later than the replica's fire plus t_cut
+   * - energy of a search
+     - vdd times the sum of the rows' charges at the code and their mismatch counts, the replica's, and those of the control and the periphery
+   * - standby current
+     - 16 i_idle,row + i_idle,rep + i_idle,periph
+
+The ``model`` bench (``benches/model/run.sh``) makes the parameter file and compares the model with the transistors at each corner, in one run folder. It first simulates block sweeps (``benches/model/sweeps.sp``): the extracted core and the schematic periphery in seven groups, one for each code, each with a replica row, its own window and latch-enable buffer and four word rows that miss the key by 0, 1, 2 and 16 bits, every row on a supply of its own. The groups sit in three en domains (codes 1 to 3, 4 to 6 and 7), each with its own search control, dummy line, search-line drivers, clamp bias and pin driver, and each with exactly 17 cores on ``en`` and ``vb`` as in the macro. The code-7 domain also holds a probe core whose match line a bench source holds at 0.2 V, which gives the unit segment's current, and cores with ``en`` held low, which give its latch-enable buffer the macro's 17 loads. Four precharge-high rows and two priority encoders, fed one match bit at a time, complete the deck. A trial at every code through the groups' own windows comes first, then a search of the key and an idle stretch. The model's two timing constants come from the fire times of the two lowest segments alone (t_sense = t1 - tau and tau = 2 (t1 - t2), where tau = C_ml v_trip / i_unit), so the five other codes check the binary weighting. The model then calibrates and searches, and the whole macro (``benches/model/search.sp``, every block as transistors and the drawn core extracted) runs a search at the model's code with the same stored words: word 11 matches and every other word misses by one bit. ``delay_error_pct`` compares the two search delays. The sweeps run at a relative tolerance of 1e-3 to halve their time points, and the compared search at the sign-off's 1e-4. On a small deck of the code-7 domain the tolerance moved the replica's fire by 1.6 %, and in the whole macro by 0.8 %.
+
+The constants of each corner are listed below, from the ``model`` bench run by ``signoff sim`` at the five corners on the files of this revision (extracted core). The trip level is read on the replica at code 1, and the capacitances are effective ones, the charge to the trip level over the trip level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_en (ns)
+     - t_sense (ns)
+     - C_ml,rep (fF)
+     - v_trip (V)
+     - i_unit (uA)
+     - window offset (ps)
+     - t_laen (ns)
+     - t_latch (ns)
+     - t_enc, worst (ns)
+   * - tt
+     - 0.296
+     - 0.386
+     - 61.0
+     - 0.319
+     - 10.72
+     - 141
+     - 0.140
+     - 0.232
+     - 0.288
+   * - ss
+     - 0.474
+     - 0.680
+     - 59.7
+     - 0.241
+     - 6.57
+     - 206
+     - 0.234
+     - 0.401
+     - 0.455
+   * - ff
+     - 0.213
+     - 0.239
+     - 54.1
+     - 0.402
+     - 13.80
+     - 97
+     - 0.093
+     - 0.150
+     - 0.213
+   * - sf
+     - 0.367
+     - 0.426
+     - 62.4
+     - 0.301
+     - 7.95
+     - 163
+     - 0.166
+     - 0.283
+     - 0.378
+   * - fs
+     - 0.378
+     - 0.536
+     - 60.1
+     - 0.318
+     - 6.66
+     - 171
+     - 0.178
+     - 0.295
+     - 0.369
+
+The replica's fire time against the code at tt is listed below, from the sweep and from the model, with the trial's result through the window. The binary weighting holds within 1 % up to code 4, and from code 5 up the clamp limits the current, so the model is up to 6 % fast at code 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - sweep (ns)
+     - 2.201
+     - 1.294
+     - 0.997
+     - 0.848
+     - 0.767
+     - 0.707
+     - 0.684
+   * - model (ns)
+     - 2.201
+     - 1.294
+     - 0.991
+     - 0.840
+     - 0.749
+     - 0.689
+     - 0.645
+   * - trial fired
+     - no
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+
+.. image:: plots/fire_vs_code.png
+   :width: 80%
+
+The agreement at each corner is listed below (row ``model_delay``, at most 15 %). At every corner the model kept the code that the transistor calibration of the ``pattern`` bench keeps (3, 4, 2, 3 and 4, section 5.1). The energy and the idle current are printed beside the transistor figures and judge nothing. The transistor energy counts the whole macro's supply over one 5 ns cycle, and its idle current is read after an idle stretch with the clock stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model delay (ns)
+     - Transistor delay (ns)
+     - Error (%)
+     - Model energy (fJ)
+     - Transistor energy (fJ)
+     - Model ratio
+   * - tt
+     - 3
+     - 1.913
+     - 1.939
+     - 1.35
+     - 2697
+     - 2988
+     - 1.293
+   * - ss
+     - 4
+     - 2.735
+     - 2.783
+     - 1.73
+     - 2223
+     - 2385
+     - 1.456
+   * - ff
+     - 2
+     - 1.665
+     - 1.639
+     - 1.64
+     - 3448
+     - 3786
+     - 1.284
+   * - sf
+     - 3
+     - 2.353
+     - 2.382
+     - 1.23
+     - 2209
+     - 2434
+     - 1.309
+   * - fs
+     - 4
+     - 2.429
+     - 2.466
+     - 1.49
+     - 2229
+     - 2469
+     - 1.336
+
+The bench prints the stages of both searches, so a miss shows where it comes from. At ss the model's stages are 0.474, 1.227, 0.234, 0.401 and 0.399 ns (``se`` to ``en``, ``en`` to the replica's fire, fire to ``laen``, ``laen`` to ``match``, ``match`` to ``addr``) against 0.475, 1.213, 0.234, 0.422 and 0.439 ns in the macro, where the latch and the encoder drive the encoder's inputs and the pins' 10 fF rather than a bench buffer. The model's energy ratio counts the rows, the replica, the clamp bias over one cycle and the drivers of ``en``, ``en_b``, ``repf_b`` and ``laen`` against the baseline rows and their share of the precharge driver, as the ``energy`` bench does, for the bench's own words (one match and 15 one-bit misses), so it is not the figure of the row ``ml_energy``, whose words all miss by one bit.
+
+The match lines of a matching row, a one-bit miss, a 16-bit miss and the replica at tt are shown below (``make plots``, from the sweeps). The kick at 0.2 ns is the search lines' coupling before ``en`` rises.
+
+.. image:: plots/ml_waveforms.png
+   :width: 80%
+
+The charge of one row per search times vdd, at tt, is shown below against the code.
+
+.. image:: plots/energy_vs_code.png
+   :width: 80%
+
+Records too long for CI use the model (``make model-records``): the model bench at both ends of the supply and temperature ranges at every process, the code that the model's calibration keeps at each point, and the model's search at every other point of the same process with that code frozen, which is the drift after calibration. These records have not been run on this revision yet.
+
 6 Area
 ======
 
@@ -709,6 +911,12 @@ Each row of the specification has a bench, run by ``signoff run`` in CI at the c
    * - ``leakage``
      - whole macro without the logic, idle at code 7, clock stopped, current averaged over the last 10 ns of a 40 ns transient, with one idle copy of each block on a supply of its own
      - ``i_standby_ua`` and the current of each block
+   * - ``model``
+     - block sweeps of the extracted core and the periphery (section 5.4), the real-number model in Icarus Verilog on their constants, and a search of the whole macro at the model's code, at the five corners
+     - ``delay_error_pct``, the model's and the macro's stages, energy and idle current, the sweep tables
+   * - ``logic``
+     - the real-number model with ``cal_search`` in Verilator, self-checking: 40 resets at random clock phases, every code boundary, a calibration in which no code fires, the special input cases of section 3.4 and 256 random searches (logic datasheet, section 8)
+     - ``failures``, ``checks``
    * - ``reset``
      - ``cal_search`` in Icarus Verilog with a stand-in for the window that reports a trial as fired for codes at or above a set code, 1.2 ns after the sampling edge; reset asserted with the clock and ``cal_fired`` unknown and the clock running 45 ns before the release, then resets after ``cal_done``, during the trials, during the synchroniser and with the clock stopped, at 500 and 525 MHz; every output read after each clock edge and every nanosecond while the clock is unknown or stopped
      - ``unknown_outputs``
@@ -718,4 +926,4 @@ Each row of the specification has a bench, run by ``signoff run`` in CI at the c
 
 The match-line core has a sign-off of its own (``signoff/ml_core.toml``): zero errors in the kit's KLayout DRC deck, an LVS match of Magic's extraction against the flattened schematic, and the ``core`` bench on the extracted netlist at the five corners. That bench has two full rows, each the drawn core with 14 cells on its line, one matching and one missing in column 1 (the far drawn cell), with the replica row, ``laen_buffer``, the clamp bias at its operating point and 14 more sense amplifiers on the control lines. It takes the code by the calibration rule (the smallest code whose replica fires within 1.55 ns of ``en``, plus one step), then counts wrong ``match`` results in two searches, one through each compare stack of the missing cell, each read 0.5 ns after ``laen`` rises and again just before the next search, after ``laen`` has fallen and the words have been written. The 14 load rows' control lines carry the extracted core's wire. Two planted faults are run in that sign-off: a layout fault, the sense device's source left off the ground rail, which LVS catches, and a circuit fault, the output inverter driven from the latch node ``x`` instead of ``mb`` in both schematic and layout, which the ``core`` bench catches.
 
-In the sign-off of the macro, every word row and the replica row simulate the extracted ``ml_core``, and the 14 other cells of each row are schematic cells with the wire loads of the extracted cell (design note on drawing and extracting the match-line core). The measurement code is in ``canmatch/`` and is tested by ``make test``. ``make reset-plant`` runs the reset test on a copy of the logic with one register left out of the reset, and passes only when the test counts unknown outputs. The model, the logic's self-checking bench, and the planted faults of the model and the logic are not built yet, and are listed with the unmet rows in ``signoff/pending``.
+In the sign-off of the macro, every word row and the replica row simulate the extracted ``ml_core``, and the 14 other cells of each row are schematic cells with the wire loads of the extracted cell (design note on drawing and extracting the match-line core). The measurement code is in ``canmatch/`` and is tested by ``make test``. ``make reset-plant`` runs the reset test on a copy of the logic with one register left out of the reset, and passes only when the test counts unknown outputs. Two planted faults are run in the sign-off of the macro, each a patch that the sign-off applies to a copy of the project. A circuit fault draws the unit segment (code bit 0) 2 um long in both the schematic and the layout, so LVS still matches and the segments are no longer weighted 1, 2 and 4, and the ``model`` bench catches it in the row ``model_delay``. A logic fault drops the guard step from ``cal_search``, and the ``logic`` bench catches it in the row ``logic_bench``. With the two faults of the drawn core, two faults are planted in circuits (one of them moves the model's constants), one in the layout and one in the logic.

@@ -57,7 +57,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - Fault reruns were left out of the CI time
      - Circuit faults aim at single-corner rows or block benches
      - CPU time of each bench printed by CI
-     - printed; faults not built yet
+     - printed; the model fault reruns the ``model`` bench at five corners (about 8 CPU minutes each) and the logic fault the ``logic`` bench
    * - DR8
      - minor
      - ``se`` held high while ``cal_done`` rises starts a search that no edge timed
@@ -69,7 +69,7 @@ The plan was reviewed before design work began, by hand calculation and from the
      - Reset released in a flip-flop's recovery window lets the first trial run at code 0
      - Reset synchroniser, clock required until ``cal_done``
      - ``logic`` and ``reset`` benches, flow slack
-     - RTL exists; benches and flow not built yet
+     - all exist (40 resets released at random clock phases in the ``logic`` bench)
    * - DR10
      - minor
      - Latch enable taken at the farthest latch overstates near rows' margin

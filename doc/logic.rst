@@ -120,3 +120,26 @@ tt     4        31.88           1.99             1                1
 ====== ======== =============== ================ ================ ===========
 
 The run of 60 ns took 40 s of CPU time on one thread.
+
+8 Logic bench
+=============
+
+``rtl/tb/canmatch_logic_tb.sv`` is a self-checking Verilator testbench around the real-number model ``canmatch_model`` (``rtl/canmatch_model.sv``), which instantiates ``cal_search`` unchanged and stands in for the window, the array, the latches and the encoder with the model's equations. It reads the parameter file of the tt corner (``tests/cases/model_params_tt.txt``, written by the model bench) and runs the cases below with ``clk`` at 500 MHz. Random draws come from one fixed seed (16180).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+   * - 40 resets released at random phases of the clock, 10 of them asserted again while calibration runs
+     - ``cal_done`` rises on edge 16 after each release, the code is the rule's (smallest code that fires plus one, 7 stays 7), and no output is unknown after the release
+   * - every code boundary, set through the model's window offset, each at its midpoint and 1 ps either side
+     - the code kept is 2, 3, 4, 5, 6, 7 and 7 as the smallest firing code runs from 1 to 7
+   * - a calibration in which no code fires (window too short, and no segment current)
+     - code 7 is kept and ``cal_done`` rises, the defined result
+   * - ``se`` raised before ``cal_done``, ``se`` held high across the rise of ``cal_done``, ``se`` raised while ``we`` is high, ``se`` falling before ``laen`` would rise
+     - no search starts and the latches keep the last result
+   * - 256 searches of random words and keys
+     - ``match``, ``hit`` and ``addr`` equal the testbench's own result and settle within the model's search delay
+
+It prints every failed check, ``checks`` and ``failures``, which the row ``logic_bench`` holds at 0. ``bash rtl/tb/logic_test.sh`` builds and runs it (about 25 CPU seconds, most of it the C++ build). ``make logic-plant`` runs it on a copy of the tree with the guard step dropped from ``cal_search`` (``tests/faults/logic_guard_step.patch``), and passes only when it counts failures. Verilator has no unknown state, so the check for unknown outputs means more under Icarus. The same testbench under Icarus 13 gave 0 failures in 1581 checks in one run outside CI, which no script repeats.

@@ -27,7 +27,7 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. Its match-line
 
 The table below gives the rows of the specification with the run that made each figure. The match-line core (the sense amplifier and two cells, used by every word row and the replica row) is drawn in Magic, and every bench simulates its extraction (capacitance only); the other cells and blocks are schematic, with the wire loads of the extracted cell where they sit in the array. Each row says which. Rows that are not met or not built, and parts not built yet, are listed in `signoff/pending`.
 
-The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 98ff635 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF PASS` for the drawn core (`signoff/ml_core.toml`) and `SIGNOFF OPEN` for the macro (`signoff/canmatch.toml`), exit 0: every failure is on the pending list.
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 98ff635 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF PASS` for the drawn core (`signoff/ml_core.toml`) and `SIGNOFF OPEN` for the macro (`signoff/canmatch.toml`), exit 0: every failure is on the pending list. The rows `model_delay` and `logic_bench` come from `signoff sim` runs of the `model` bench at the five corners and of the `logic` bench on this revision, whose circuits are those of that run.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -39,8 +39,8 @@ The figures come from the sign-off run of `bash .ci/run` on a fresh clone of com
 | search_power | at most 1.0 mW | 0.59 mW | tt | pattern | met, extracted core |
 | le_margin | at least 80 ps | 261 ps, worst of 20 samples | ss | margin, codes 4 and 5 | met, extracted core |
 | miss_margin | at least 100 mV | 63.1 mV, worst of 20 samples; the 17 samples at code 4 gave 68.5 to 84.3 mV, the 3 at code 5 63.1 to 64.8 mV | ss | margin | unmet, extracted core, pending |
-| model_delay | at most 15 % | model not built | all | | pending |
-| logic_bench | 0 | bench not built | | | pending |
+| model_delay | at most 15 % | 1.35 (tt), 1.73 (ss), 1.64 (ff), 1.23 (sf), 1.49 (fs) % | all | model, codes 3, 4, 2, 3, 4 | met, real-number model against the whole macro with the extracted core |
+| logic_bench | 0 failures | 0 in 1512 checks | tt | logic (Verilator, model with `cal_search`) | met, RTL and model |
 | logic_reset | 0 unknown outputs | 0 in 570 reads | tt | reset (Icarus) | met, RTL |
 | flow_violations | 0 | 0 routing and antenna violations | | flow (OpenROAD) | met, routed logic |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.264 ns (slow), 0.124 ns (fast), 5 % derate, 540 MHz | slow, fast | flow | met, routed logic |
@@ -64,7 +64,7 @@ bash .ci/run        # installs what it uses, runs the tests (make test) and the 
 
 `make test` alone runs the pytest tests of the measurement code. Runs too long for CI are make targets whose results are recorded in `doc/`: `make block-row_energy` (one missing row's charge by phase at five corners), `make block-ml_bias` and `make block-ml_bias_mismatch` (start-up, hand-over, burst sag and kick of the clamp bias, and the hand-over over 20 mismatch seeds), `make clock-limits` (calibration and searches at 500 and 525 MHz), `make margin-one-hit` (the margin bench's trip levels against searches with one hit), `make crossings` and `make crossings-core` (block benches at the crossings of the ranges), `make modes` (`we` and `rst_n` during a search), `make drift` and `make drift-axes` (code frozen at one end of the ranges), and `make se-limits` (searches at the least `se` high and low times).
 
-`make layout` draws the match-line core with Magic into `build/layout/`, `make area` estimates the macro's area from it, and `make plots` draws the picture of the core in `doc/plots/` (KLayout's Python, `$PYTHON_EXE`). `make reset-test` and `make flow` run the reset test and the OpenROAD flow of the calibration logic outside the sign-off, and `make reset-plant` checks that the reset test catches a register left out of the reset.
+`make layout` draws the match-line core with Magic into `build/layout/`, `make area` estimates the macro's area from it, and `make plots` draws the picture of the core (KLayout's Python, `$PYTHON_EXE`) and the model bench's plots at tt (matplotlib, installed by the target into a virtual environment under `build/`) in `doc/plots/`. `make model-records` runs the model bench at both ends of the supply and temperature ranges at every process and records the model's calibration and its drift after calibration (datasheet section 5.4). `make logic-bench` runs the logic bench, and `make logic-plant` checks that it catches the guard step dropped from the calibration logic. `make reset-test` and `make flow` run the reset test and the OpenROAD flow of the calibration logic outside the sign-off, and `make reset-plant` checks that the reset test catches a register left out of the reset.
 
 The project needs these tools where the machine image puts them: ngspice 45 with its `vlnggen` script, xschem, Verilator, Icarus Verilog, Magic, Yosys with `read_slang`, OpenROAD with its flow scripts (ORFS), KLayout's Python module (for `make plots`), Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. CI runs it on both configurations, `signoff/ml_core.toml` (the drawn core: DRC, LVS, its bench on the extraction and its planted faults) and `signoff/canmatch.toml` (the macro). Only a last line of `SIGNOFF PASS` from `signoff run` on each means that part is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -76,9 +76,10 @@ The project needs these tools where the machine image puts them: ngspice 45 with
 | `netlist/` | hand-written SPICE levels: `ml_core`, `ml_core_rows` (three mirrored rows), `cam_row`, `replica_row`, `canmatch_analog`, `cal_window`, `cal_logic`, and the baseline row of the energy bench |
 | `layout/` | Magic Tcl script of the drawn core (`cam_cell`, `ml_sense`, `ml_core`, `ml_core_rows`) and its plot script |
 | `flow/` | OpenROAD flow script, configuration and constraints of the calibration logic |
-| `rtl/` | calibration search in SystemVerilog, its co-simulation wrapper and its reset test (`rtl/tb/`) |
-| `benches/` | ngspice decks of the sign-off benches, and block benches under `benches/blocks/` |
+| `rtl/` | calibration search in SystemVerilog, its co-simulation wrapper, the real-number model `canmatch_model`, and the reset test, logic bench and model testbench (`rtl/tb/`) |
+| `benches/` | ngspice decks of the sign-off benches, the model bench (`benches/model/`, decks written by `canmatch/model_decks.py`), and block benches under `benches/blocks/` |
 | `canmatch/` | stimulus generation and measurement code, tested in `tests/` |
-| `tests/cases/` | writes and searches of the benches |
+| `tests/cases/` | writes and searches of the benches, and the model's parameter file of the tt corner |
+| `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, block datasheets, design review and design failure notes |
