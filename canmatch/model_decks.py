@@ -29,8 +29,10 @@ PROBE_VOLTS = 0.2
 # The window's flip-flops have no reset and start from uic in any state, so
 # the first clock edge, with cal_go low, clears them before the trial. The
 # trial's cal_se falls on the edge at 6.5 ns, 0.85 ns later at ss, and the
-# search waits the least se low time of 2.5 ns after it. At ss the close of
-# the search takes 3 ns, so the idle current is read from 4 ns after se falls.
+# search waits the least se low time of 2.5 ns after it. se stays high for
+# 10 ns, so a unit segment twice as slow as at fs still fires. At ss the
+# close of the search takes 3 ns, so the idle current is read from 4 ns
+# after se falls.
 TIMES = {
     "hold": 0.4,
     "clock": 0.475,
@@ -38,8 +40,8 @@ TIMES = {
     "go_fall": 5.0,
     "done": 7.8,
     "se_rise": 10.0,
-    "se_fall": 16.0,
-    "stop": 21.0,
+    "se_fall": 20.0,
+    "stop": 25.0,
 }
 # Two encoders take the even and the odd words in turn, so each input pulse
 # leaves the slowest corner time for hit to fall before the next one.

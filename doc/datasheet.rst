@@ -789,7 +789,7 @@ The charge of one row per search times vdd, at tt, is shown below against the co
 .. image:: plots/energy_vs_code.png
    :width: 80%
 
-Records too long for CI use the model (``make model-records``): the model bench at both ends of the supply and temperature ranges at every process, the code that the model's calibration keeps at each point, and the model's search at every other point of the same process with that code frozen, which is the drift after calibration. These records have not been run on this revision yet.
+Records too long for CI use the model (``make model-records``): the model bench at both ends of the supply and temperature ranges at every process, the code that the model's calibration keeps at each point, and the model's search at every other point of the same process with that code frozen, which is the drift after calibration. They ran on the revision of commit 3c3f36a, at 18 of the 20 points: the two points of ff at -40 C did not finish within the bench's 45 minutes while the CI run shared the machine, and are not recorded. At every recorded point the model kept code 2 to 4, its search delay stayed within 2.9 ns, and it agreed with the macro's search within 2.4 %. With the code frozen, four drifts took a search over the 3.0 ns limit, each from 1.32 V to 1.08 V: at ss 3.65 ns (code 2, found at -40 C, used at 105 C), 3.28 ns (code 2, both at -40 C) and 3.14 ns (code 3, both at 105 C), and at fs 3.15 ns (code 2, from -40 C to 105 C). The recalibration rule of section 3.3 therefore stands. The drifts within the rule's limits (a supply fall of 0.12 V and a temperature rise of 72.5 C) were not swept, because the records hold only the ends of the ranges.
 
 6 Area
 ======

@@ -27,7 +27,7 @@ The macro runs on one supply of 1.08 to 1.32 V from -40 to 105 C. Its match-line
 
 The table below gives the rows of the specification with the run that made each figure. The match-line core (the sense amplifier and two cells, used by every word row and the replica row) is drawn in Magic, and every bench simulates its extraction (capacitance only); the other cells and blocks are schematic, with the wire loads of the extracted cell where they sit in the array. Each row says which. Rows that are not met or not built, and parts not built yet, are listed in `signoff/pending`.
 
-The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 98ff635 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF PASS` for the drawn core (`signoff/ml_core.toml`) and `SIGNOFF OPEN` for the macro (`signoff/canmatch.toml`), exit 0: every failure is on the pending list. The rows `model_delay` and `logic_bench` come from `signoff sim` runs of the `model` bench at the five corners and of the `logic` bench on this revision, whose circuits are those of that run.
+The figures come from the sign-off run of `bash .ci/run` on a fresh clone of commit 98ff635 (with an empty HOME), on this machine (8 cores). That run ended in `SIGNOFF PASS` for the drawn core (`signoff/ml_core.toml`) and `SIGNOFF OPEN` for the macro (`signoff/canmatch.toml`), exit 0: every failure is on the pending list. The rows `model_delay` and `logic_bench` come from the CI run on commit 3c3f36a, whose benches gave the same figures for every other row. That run ended in `SIGNOFF PASS` for the drawn core and `SIGNOFF FAIL` for the macro: every row met or pending, but the planted unit-length fault was not caught at fs, where the faulted segment fired after `se` fell in the model's sweeps (design note on the model fault). The sweeps now hold `se` high for 10 ns; no CI run has checked that yet, and the fault stands in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
