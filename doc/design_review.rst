@@ -84,10 +84,10 @@ The plan was reviewed before design work began, by hand calculation and from the
      - replaced: with the clamp the ramp at code 1 was only 2.3 to 2.4 times slower than the search and read the trip 21 to 24 mV above the trip at the calibrated code; the bench now reads the trip at the calibrated code on a line at least four times slower (section 5, MR2)
    * - C1
      - serious
-     - A chip reset at 1.32 V keeps its code when the supply falls to 1.08 V, and the search then takes about 3.5 ns
-     - A recalibration rule in the datasheet: reset after a supply or temperature change beyond the stated drift
-     - ``make drift`` and ``make drift-axes``, calibrating at one end of supply and temperature and searching at the other
-     - run at ss on the clamped path (3.20 ns at 1.08 V and 105 C with the code found at 1.32 V and -40 C), rule stated; the split into supply and temperature ran only on the first sense path
+     - A code kept through a supply fall or temperature rise searches in over 3.0 ns at ss
+     - Datasheet: reset after any supply fall or temperature rise
+     - ``make drift``, range ends only
+     - rule stated; no tolerance derived
    * - C2
      - serious
      - ``repf_b`` cuts a matching row that has not fired before ``laen`` rises, so a margin measured to ``laen`` overstates the real one

@@ -54,7 +54,7 @@ The restore slack of these runs (``repf_b`` rising before ``en`` of the next sea
 3 Rule
 ======
 
-The search delay is the only figure that a drift pushes past its limit, and only a fall of the supply does so to any extent. The rule in the datasheet's calibration section follows: the macro must be reset, and so calibrated again, after the supply has fallen by more than 0.12 V or the temperature has risen by more than 72.5 C since the last reset. The largest drift that the rule allows together, from 1.32 V and -40 C to 1.20 V and 32.5 C, gave 2.38 ns at ss. A change in the other direction needs no reset for the results or the delay.
+In these runs the search delay is the only figure that a drift pushes past its limit, and only a fall of the supply does so to any extent. On the first sense path a drift from 1.32 V and -40 C to 1.20 V and 32.5 C gave 2.38 ns at ss, and limits of 0.12 V and 72.5 C were taken from these runs. They do not hold on the present design: at ss, the code found at 1.20 V and -40 C searches in more than 3.0 ns at 1.08 V and 32.5 C, a fall of 0.12 V together with a rise of 72.5 C. The runs on the present design go only from one end of the ranges to the other, so no drift tolerance is derived. The rule in the datasheet's calibration section is therefore that the macro must be reset, and so calibrated again, after any fall of the supply or rise of the temperature since the last reset. A change in the other direction needs no reset for the results or the delay.
 
 The runs took, on one thread each, 220 to 423 CPU seconds for a code run (ten runs, 3056 s in all) and 95 to 153 CPU seconds for a search run (thirteen runs, 1585 s in all).
 
