@@ -102,7 +102,7 @@ The clamp bias of the sense amplifiers must have settled before the first trial.
 
 ``clk`` must run at 500 to 525 MHz during calibration. The window is one clock period, so a slower clock would let a weaker code fire than the rule of 2.0 ns allows (at ss, 1.08 V and 105 C a clock of 250 MHz keeps code 2, which searches in more than 3.0 ns there), and a faster clock raises the code, which costs energy and miss margin on rows that miss by one bit. Adjacent codes fire at times that differ by more than the 4.8 % by which the window shortens at 525 MHz, at every code that the corners reach, so within the limits the code is at most one step above the code found at 500 MHz, as it is between mismatch samples at one corner (at ss and 105 C, code 5 against 4). The runs at both limits (``make clock-limits``) are given in the design note "Calibration window set by the bench clock".
 
-The code is fixed between resets. The macro must be reset, and so calibrated again, after any fall of the supply or rise of the temperature since the last reset, however small: no such drift has been shown to keep the search delay within its limit. A fall of 0.12 V together with a rise of 72.5 C is too much: at ss, the code found at 1.20 V and -40 C searches in more than 3.0 ns at 1.08 V and 32.5 C, though every result stays right. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
+The code is fixed between resets. The macro must be reset, and so calibrated again, after any fall of the supply or rise of the temperature since the last reset, however small. A fall of 0.12 V together with a rise of 72.5 C is too much: at ss, the code found at 1.20 V and -40 C searches in more than 3.0 ns at 1.08 V and 32.5 C, though every result stays right. A change in the other direction (a higher supply or a lower temperature) leaves the results and the search delay within their limits and needs no reset.
 
 The drift runs freeze the code found at one end of the ranges and search at the other (``make drift``, ``make drift-axes``). With the clamped sense path and the 0.6/0.13 um compare devices (``make drift DRIFT_PROCESSES=ss``), a code found at ss, 1.32 V and -40 C (code 2) gave a search delay of 3.28 ns at 1.08 V and 105 C, against 3.0 ns, and a code found at 1.08 V and 105 C (code 4) gave 1.43 ns and a miss level of 0.088 V at 1.32 V and -40 C. Every search gave the right result. These runs were made with the clamp bias of 24 boost copies, whose level the present bias keeps, and were not repeated with the present bias. The runs that split the drift into supply and temperature (``make drift-axes``) and the other processes were made with the first sense path (commit 920bb6b, listed in the design note "Supply and temperature drift after calibration"): there the supply fall alone gave 3.06 ns at ss and the temperature rise alone 1.94 ns, and a drift to 1.20 V and 32.5 C gave 2.38 ns. Limits of 0.12 V and 72.5 C came from those runs of the first sense path and do not hold on the present one. The runs on the present design go from one end of the ranges to the other, a drift that needs a reset in any case, so no drift tolerance is derived from them.
 
